@@ -1,0 +1,33 @@
+CONFIG := signoff/qbpf.toml
+CORNERS := tt slow_cold fast_hot
+PYTHON ?= python3
+
+.PHONY: all demo test signoff gq check clean
+
+all:
+	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
+
+# the filter at typical: f0, Q and gain at the Q = 40 code
+demo:
+	signoff sim $(CONFIG) ac --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Gq block sweep at every corner, a design aid with no row
+gq:
+	mkdir -p build/gq
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) gq --corner $$corner > build/gq/$$corner.txt || exit 1; \
+	  cat build/gq/$$corner.txt; \
+	done
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test gq signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

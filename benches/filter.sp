@@ -1,0 +1,45 @@
+filter: tone at f0 and blocker at 1.1 f0 through qbpf at its Q = 40 code
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/vce.sp
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+.param atone=0 ablock=0 ftone=2.44g fblock=2.685g
+vsig1 sig sigm dc 0 ac 1 sin(0 {atone} {ftone})
+vsig2 sigm 0 dc 0 sin(0 {ablock} {fblock})
+
+.include $ROOT/benches/search.sp
+.control
+* tone at f0 (-30 dBm), blocker at the grid point nearest 1.1 f0 (-10 dBm)
+let ft = 5e6*floor(f040/5e6 + 0.5)
+let fb = 5e6*floor(1.1*f040/5e6 + 0.5)
+let at = sqrt(8*100*10^((-30 - 30)/10))
+let ab = sqrt(8*100*10^((-10 - 30)/10))
+echo "$&ft $&fb" > tones.txt
+alterparam ftone = $&ft
+alterparam fblock = $&fb
+alterparam atone = $&at
+alterparam ablock = $&ab
+reset
+
+save outp outn sig vdd vddd i(vdd) i(vddd) $vce_nodes
+tran 12.5p 260n 0 12.5p
+let energy = integ(-(v(vdd)*i(vdd) + v(vddd)*i(vddd)))
+let power_mw = energy[length(energy) - 1]/260e-9*1e3
+let vce_max = 0
+foreach pair $vce_pairs
+  let vce_one = vecmax($pair)
+  if vce_one > vce_max
+    let vce_max = vce_one
+  end
+end
+echo "vce_max_v = $&vce_max"
+echo "power_mw = $&power_mw"
+echo "code = $&code40"
+
+linearize v(outp) v(outn) v(sig)
+let vout = v(outp) - v(outn)
+let vin = v(sig)
+wrdata filter.txt vout vin
+.endc
+.end

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Tone amplitudes from the transient records of the twotone and filter benches.
+
+The decks write uniformly sampled records (ngspice linearize, then wrdata) into
+the run folder, with the tone frequencies in a small text file beside them.
+Every tone lies on the 5 MHz grid, so a 200 ns window holds whole cycles of all
+of them and a single DFT term gives each amplitude without leakage.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+GRID_HZ = 5e6
+SLOPE_RANGE = (2.7, 3.3)
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    """Return time, output and input columns of a wrdata file (t vout t vin)."""
+    if not os.path.isfile(path):
+        raise RecordError(f"missing record {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise RecordError(f"unreadable record {path}: {err}") from err
+    if data.shape[1] < 4 or data.shape[0] < 64:
+        raise RecordError(f"record {path} has {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"record {path} holds a value that is not a number")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def read_numbers(path, count):
+    if not os.path.isfile(path):
+        raise RecordError(f"missing settings {path}")
+    with open(path) as handle:
+        words = handle.read().split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError as err:
+        raise RecordError(f"unreadable settings {path}: {err}") from err
+    if len(values) != count:
+        raise RecordError(f"settings {path} hold {len(values)} numbers, {count} expected")
+    return values
+
+
+def window(time, *signals, length=1 / GRID_HZ):
+    """The last `length` seconds of uniformly sampled signals, end point excluded."""
+    step = time[1] - time[0]
+    if step <= 0 or not np.allclose(np.diff(time), step, rtol=1e-3, atol=0):
+        raise RecordError("record is not uniformly sampled")
+    count = int(round(length / step))
+    if count > len(time) - 1:
+        raise RecordError(f"record spans {time[-1] - time[0]:.3e} s, {length:.3e} s needed")
+    start = len(time) - 1 - count
+    return time[start:start + count], [s[start:start + count] for s in signals]
+
+
+def amplitude(time, signal, freq):
+    """Peak amplitude of the component at freq over a window of whole cycles."""
+    phasor = np.exp(-2j * math.pi * freq * time)
+    return 2 * abs(np.dot(signal - np.mean(signal), phasor)) / len(time)
+
+
+def db(value):
+    return 20 * math.log10(value) if value > 0 else -math.inf
+
+
+def twotone(records, f1, f2, pin_low, pin_high):
+    """IIP3 (dBm) from the lower level and the IM3 slope between the two levels.
+
+    records: (time, vout) pairs at the lower and the higher level. The worse of
+    the two IM3 products is used at each level.
+    """
+    im3_db = []
+    fund_db = []
+    for time, vout in records:
+        fund = 0.5 * (amplitude(time, vout, f1) + amplitude(time, vout, f2))
+        im3 = max(amplitude(time, vout, 2 * f1 - f2), amplitude(time, vout, 2 * f2 - f1))
+        if fund <= 0 or im3 <= 0:
+            raise RecordError("a tone or an IM3 product is missing from the record")
+        fund_db.append(db(fund))
+        im3_db.append(db(im3))
+    slope = (im3_db[1] - im3_db[0]) / (pin_high - pin_low)
+    iip3 = pin_low + (fund_db[0] - im3_db[0]) / 2
+    return iip3, slope
+
+
+def rejection(time, vout, vin, f0, fb):
+    """Gain at f0 less gain at fb, each as output over input amplitude, in dB."""
+    gain_f0 = amplitude(time, vout, f0) / amplitude(time, vin, f0)
+    gain_fb = amplitude(time, vout, fb) / amplitude(time, vin, fb)
+    return db(gain_f0) - db(gain_fb)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("twotone", "filter"):
+        print("usage: spectrum.py twotone|filter", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if argv[1] == "twotone":
+            f1, f2, pin_low, pin_high = read_numbers(os.path.join(folder, "tones.txt"), 4)
+            records = []
+            for name in ("twotone_low.txt", "twotone_high.txt"):
+                time, vout, _ = read_record(os.path.join(folder, name))
+                time, (vout,) = window(time, vout)
+                records.append((time, vout))
+            iip3, slope = twotone(records, f1, f2, pin_low, pin_high)
+            print(f"im3_slope = {slope:.3f}")
+            if SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+                print(f"iip3_dbm = {iip3:.2f}")
+            else:
+                print(f"twotone: IM3 slope {slope:.2f} lies outside {SLOPE_RANGE}, so no IIP3 is given")
+        else:
+            f0, fb = read_numbers(os.path.join(folder, "tones.txt"), 2)
+            time, vout, vin = read_record(os.path.join(folder, "filter.txt"))
+            time, (vout, vin) = window(time, vout, vin)
+            print(f"rejection_db = {rejection(time, vout, vin, f0, fb):.2f}")
+    except RecordError as err:
+        print(f"spectrum: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,47 @@
+* qbpf: Q-enhanced LC bandpass filter, top level
+.subckt qbpf inp inn outp outn q0 q1 q2 q3 q4 q5 iref vdd vddd vss
+
+xbias iref nb vd vcas vb vdd vss bias
+* bias wire loads, about 0.1 fF/um
+cwb_nb nb vss 5f
+cwb_vd vd vss 5f
+cwb_vcas vcas vss 5f
+cwb_vb vb vss 5f
+cwb_iref iref vss 10f
+
+xgf inp inn tp tn vb vcas nb vdd vss gf
+* gf wire loads: pads to the pair 100 um, pair to the tank 50 um, bias 150 um
+cwg_inp inp vss 10f
+cwg_inn inn vss 10f
+cwg_tp tp vss 5f
+cwg_tn tn vss 5f
+cwg_vb vb vss 15f
+cwg_vcas vcas vss 15f
+cwg_nb nb vss 15f
+
+xtank tp tn vdd vss tank
+* tank wire loads: tank to the core, 150 um each side
+cwt_tp tp vss 15f
+cwt_tn tn vss 15f
+
+xqcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vss qcore
+* qcore wire loads: tank to the divider 80 um, bias 100 um, code lines 100 um
+cwq_tp tp vss 8f
+cwq_tn tn vss 8f
+cwq_vd vd vss 10f
+cwq_nb nb vss 10f
+cwq_q0 q0 vss 10f
+cwq_q1 q1 vss 10f
+cwq_q2 q2 vss 10f
+cwq_q3 q3 vss 10f
+cwq_q4 q4 vss 10f
+cwq_q5 q5 vss 10f
+
+xbuffer tp tn outp outn nb vdd vss buffer
+* buffer wire loads: tank to the followers 50 um, followers to the pads 100 um
+cwo_tp tp vss 5f
+cwo_tn tn vss 5f
+cwo_outp outp vss 10f
+cwo_outn outn vss 10f
+cwo_nb nb vss 15f
+.ends qbpf
