@@ -2,14 +2,18 @@ CONFIG := signoff/qbpf.toml
 CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: all demo test signoff gq check clean
+.PHONY: all demo test probes signoff gq check clean
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
 
 # the filter at typical: f0, Q and gain at the Q = 40 code
 demo:
-	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) ac --corner tt --samples 0
+
+# collector-emitter probes of every npn13G2, read by the filter and step benches
+probes:
+	$(PYTHON) tools/vce_probes.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -16,5 +16,11 @@ echo "code_max = $&code_max"
 echo "gain_db = $&gain40"
 echo "q_fixed = $&q_fixed"
 echo "stable_fixed = $&stable_fixed"
+
+* response at the chosen code, for the datasheet
+save outp outn
+ac lin 451 2.0e9 2.9e9
+let response = v(outp) - v(outn)
+wrdata response.txt response
 .endc
 .end

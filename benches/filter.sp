@@ -1,5 +1,9 @@
 filter: tone at f0 and blocker at 1.1 f0 through qbpf at its Q = 40 code
 .include $ROOT/benches/fixture.sp
+
+* gear integration damps the enhanced tank at these steps and reads the gain
+* about 3 dB low, so the transient runs use the trapezoidal rule
+.options method=trap
 .include $ROOT/benches/vce.sp
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

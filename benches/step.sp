@@ -1,5 +1,9 @@
 step: power-up and input step of qbpf at its Q = 40 code and at the fixed code
 .include $ROOT/benches/fixture.sp
+
+* gear integration damps the enhanced tank at these steps and reads the gain
+* about 3 dB low, so the transient runs use the trapezoidal rule
+.options method=trap
 .include $ROOT/benches/vce.sp
 
 * supplies: flat while the code is searched (ramp = 0), then vdd rises from 0
@@ -64,6 +68,7 @@ while run < 2
     end
   end
   if run = 0
+    wrdata step.txt vout
     echo "decay_ratio = $&ratio"
     echo "tau_ns = $&tau_ns"
     echo "code = $&code_run"

@@ -1,5 +1,9 @@
 twotone: in-band IIP3 of qbpf at its Q = 40 code
 .include $ROOT/benches/fixture.sp
+
+* gear integration damps the enhanced tank at these steps and reads the gain
+* about 3 dB low, so the transient runs use the trapezoidal rule
+.options method=trap
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
