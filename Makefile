@@ -2,7 +2,7 @@ CONFIG := signoff/qbpf.toml
 CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: all demo test probes signoff gq check clean
+.PHONY: all demo test probes signoff gq plots check clean
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
@@ -22,12 +22,16 @@ test:
 gq:
 	mkdir -p build/gq
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) gq --corner $$corner > build/gq/$$corner.txt || exit 1; \
-	  cat build/gq/$$corner.txt; \
+	  signoff sim $(CONFIG) gq --corner $$corner || exit 1; \
+	  grep -E '^[a-z_0-9]+ = ' build/signoff/qbpf.sim.gq/spec/gq/$$corner/run.log > build/gq/$$corner.txt || exit 1; \
 	done
 
 signoff:
 	signoff run $(CONFIG)
+
+# datasheet plots from the last sign-off run and make gq; needs matplotlib
+plots:
+	$(PYTHON) tools/plots.py build/signoff/qbpf/spec build/gq doc/plots
 
 check: test gq signoff
 	@echo "signoff/pending:"

@@ -41,7 +41,6 @@ echo "vce_max_v = $&vce_max"
 echo "power_mw = $&power_mw"
 echo "code = $&code40"
 
-linearize v(outp) v(outn) v(sig)
 let vout = v(outp) - v(outn)
 let vin = v(sig)
 wrdata filter.txt vout vin

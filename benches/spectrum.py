@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Tone amplitudes from the transient records of the twotone and filter benches.
 
-The decks write uniformly sampled records (ngspice linearize, then wrdata) into
-the run folder, with the tone frequencies in a small text file beside them.
-Every tone lies on the 5 MHz grid, so a 200 ns window holds whole cycles of all
-of them and a single DFT term gives each amplitude without leakage.
+The decks write the simulator's own time points (wrdata, no linearize) into the
+run folder, with the tone frequencies in a small text file beside them. The
+last 200 ns are resampled onto a uniform grid by cubic interpolation, because
+ngspice's linear interpolation leaves spurs about 50 dB below the tones
+wherever the time steps fall off the grid. Every tone lies on the 5 MHz grid,
+so the window holds whole cycles of all of them and a single DFT term gives
+each amplitude without leakage.
 """
 
 import math
@@ -51,15 +54,27 @@ def read_numbers(path, count):
 
 
 def window(time, *signals, length=1 / GRID_HZ):
-    """The last `length` seconds of uniformly sampled signals, end point excluded."""
-    step = time[1] - time[0]
-    if step <= 0 or not np.allclose(np.diff(time), step, rtol=1e-3, atol=0):
-        raise RecordError("record is not uniformly sampled")
-    count = int(round(length / step))
-    if count > len(time) - 1:
+    """The last `length` seconds of the signals on a uniform grid, end point excluded.
+
+    Four-point Lagrange interpolation on the simulator's own time points.
+    """
+    steps = np.diff(time)
+    if len(time) < 4 or np.any(steps <= 0):
+        raise RecordError("record time does not rise")
+    start = time[-1] - length
+    if start < time[0]:
         raise RecordError(f"record spans {time[-1] - time[0]:.3e} s, {length:.3e} s needed")
-    start = len(time) - 1 - count
-    return time[start:start + count], [s[start:start + count] for s in signals]
+    count = int(round(length / np.median(steps[time[1:] > start])))
+    grid = start + np.arange(count) * (length / count)
+    index = np.clip(np.searchsorted(time, grid, side="right") - 2, 0, len(time) - 4)
+    nodes = np.stack([time[index + k] for k in range(4)])
+    weights = np.ones((4, count))
+    for k in range(4):
+        for m in range(4):
+            if m != k:
+                weights[k] *= (grid - nodes[m]) / (nodes[k] - nodes[m])
+    resampled = [np.sum(weights * np.stack([s[index + k] for k in range(4)]), axis=0) for s in signals]
+    return grid, resampled
 
 
 def amplitude(time, signal, freq):

@@ -36,7 +36,6 @@ while level < 2
   reset
   save outp outn sig
   tran 12.5p 260n 0 12.5p
-  linearize v(outp) v(outn) v(sig)
   let vout = v(outp) - v(outn)
   let vin = v(sig)
   if level = 0

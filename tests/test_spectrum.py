@@ -137,3 +137,20 @@ def test_cli_short_record_fails(tmp_path):
     write_record(tmp_path / "filter.txt", time, np.cos(2e9 * time), np.cos(2e9 * time))
     result = run_cli(tmp_path, "filter")
     assert result.returncode != 0
+
+
+def test_uneven_time_steps_leave_no_spurs():
+    rng = np.random.default_rng(7)
+    time = np.concatenate([[0], np.cumsum(rng.uniform(4e-12, 12.5e-12, 40000))])
+    time = time[time < 260e-9]
+    signal = tones(0.03)(time)
+    grid, (resampled,) = spectrum.window(time, signal)
+    assert spectrum.amplitude(grid, resampled, F1) == pytest.approx(0.03, rel=1e-4)
+    assert spectrum.amplitude(grid, resampled, 2 * F1 - F2) < 0.03 * 1e-5
+
+
+def test_time_that_does_not_rise_fails():
+    time = np.arange(0, 260e-9, STEP)
+    time[100] = time[99]
+    with pytest.raises(spectrum.RecordError):
+        spectrum.window(time, np.cos(2e9 * time))

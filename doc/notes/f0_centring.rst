@@ -1,0 +1,15 @@
+Centre frequency landed high
+============================
+
+The first closed filter at tt peaked at 2.527 GHz with two 18 um tank MIMs,
+3.6 % above the 2.44 GHz centre that keeps every corner inside 2.30 to
+2.60 GHz.
+
+Cause. The tank capacitance of the plan assumed more loading from the core
+than the blocks present. The divider and doublet put 0.28 pF differential on
+the tank and gf and the buffer about 0.03 pF each, so the MIMs must supply
+more.
+
+Fix. The two anti-parallel tank MIMs are 18.85 um square (0.53 pF each).
+The ac bench gives 2.440 GHz at tt, 2.328 GHz at slow_cold and 2.569 GHz at
+fast_hot.
