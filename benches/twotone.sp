@@ -1,9 +1,10 @@
 twotone: in-band IIP3 of qbpf at its Q = 40 code
 .include $ROOT/benches/fixture.sp
 
-* gear integration damps the enhanced tank at these steps and reads the gain
-* about 3 dB low, so the transient runs use the trapezoidal rule
-.options method=trap
+* gear integration at 6.25 ps steps: at 12.5 ps it damps the enhanced tank and
+* reads the gain 3 dB low, and the trapezoidal rule leaves spurs about 55 dB
+* below the tones in mismatch samples, where the IM3 products must be read
+.options method=gear
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
@@ -35,7 +36,7 @@ while level < 2
   alterparam atone = $&amp
   reset
   save outp outn sig
-  tran 12.5p 260n 0 12.5p
+  tran 6.25p 260n 0 6.25p
   let vout = v(outp) - v(outn)
   let vin = v(sig)
   if level = 0

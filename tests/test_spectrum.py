@@ -154,3 +154,16 @@ def test_time_that_does_not_rise_fails():
     time[100] = time[99]
     with pytest.raises(spectrum.RecordError):
         spectrum.window(time, np.cos(2e9 * time))
+
+
+def test_cli_gives_no_iip3_off_slope(tmp_path):
+    a1 = 2.5
+    a5 = a1 / dbm_to_volts(-15) ** 4
+    for name, pin in (("twotone_low.txt", -34), ("twotone_high.txt", -28)):
+        time, vin = record(tones(dbm_to_volts(pin)))
+        write_record(tmp_path / name, time, a1 * vin - a5 * vin ** 5, vin)
+    (tmp_path / "tones.txt").write_text(f"{F1} {F2} -34 -28\n")
+    result = run_cli(tmp_path, "twotone")
+    assert result.returncode == 0, result.stderr
+    assert "im3_slope = 5." in result.stdout or "im3_slope = 4.9" in result.stdout
+    assert "iip3_dbm" not in result.stdout

@@ -16,7 +16,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import spectrum  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def finish(fig, ax, out, name, xlabel, ylabel, title, legend=False):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, alpha=0.3)
+    if legend:
+        ax.legend()
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, name), dpi=90)
 
 
 def response(spec, out):
@@ -26,32 +40,20 @@ def response(spec, out):
         freq, real, imag = data[:, 0], data[:, 1], data[:, 2]
         gain = 20 * np.log10(2 * np.hypot(real, imag))
         ax.plot(freq / 1e9, gain, label=corner)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("transducer gain (dB)")
-    ax.set_title("response at the Q = 40 code of each corner (schematic)")
-    ax.grid(True, alpha=0.3)
-    ax.legend()
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "response.png"), dpi=90)
+    finish(fig, ax, out, "response.png", "frequency (GHz)", "transducer gain (dB)",
+           "response at the Q = 40 code of each corner (schematic)", legend=True)
 
 
 def twotone(spec, out):
-    data = np.loadtxt(os.path.join(spec, "twotone", "tt", "twotone_high.txt"))
-    time, vout = data[:, 0], data[:, 1]
-    step = time[1] - time[0]
-    count = int(round(200e-9 / step))
-    vout = vout[-count - 1:-1]
-    spectrum = np.abs(np.fft.rfft(vout - vout.mean())) * 2 / count
-    freq = np.fft.rfftfreq(count, step)
+    time, vout, _ = spectrum.read_record(os.path.join(spec, "twotone", "tt", "twotone_high.txt"))
+    time, (vout,) = spectrum.window(time, vout)
+    amplitudes = np.abs(np.fft.rfft(vout - vout.mean())) * 2 / len(vout)
+    freq = np.fft.rfftfreq(len(vout), time[1] - time[0])
     band = (freq > 2.3e9) & (freq < 2.6e9)
     fig, ax = plt.subplots(figsize=(6, 3.6))
-    ax.plot(freq[band] / 1e9, 20 * np.log10(spectrum[band] + 1e-12), marker=".", linestyle="none")
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("output amplitude (dBV)")
-    ax.set_title("two tones at -28 dBm each, tt (schematic transient)")
-    ax.grid(True, alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "twotone.png"), dpi=90)
+    ax.plot(freq[band] / 1e9, 20 * np.log10(amplitudes[band] + 1e-12), marker=".", linestyle="none")
+    finish(fig, ax, out, "twotone.png", "frequency (GHz)", "output amplitude (dBV)",
+           "two tones at -28 dBm each, tt (schematic transient)")
 
 
 def step_response(spec, out):
@@ -60,12 +62,8 @@ def step_response(spec, out):
     keep = time > 480e-9
     fig, ax = plt.subplots(figsize=(6, 3.6))
     ax.plot(time[keep] * 1e9, vout[keep] * 1e3, linewidth=0.6)
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("differential output (mV)")
-    ax.set_title("100 mV input step at 500 ns, tt (schematic transient)")
-    ax.grid(True, alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "step.png"), dpi=90)
+    finish(fig, ax, out, "step.png", "time (ns)", "differential output (mV)",
+           "100 mV input step at 500 ns, tt (schematic transient)")
 
 
 def gq(folder, out):
@@ -76,13 +74,8 @@ def gq(folder, out):
         if len(pairs) != 64:
             raise SystemExit(f"plots: {corner}.txt holds {len(pairs)} codes, 64 expected")
         ax.plot([c for c, _ in pairs], [g for _, g in pairs], label=corner)
-    ax.set_xlabel("code")
-    ax.set_ylabel("negative conductance at the tank (mS)")
-    ax.set_title("doublet conductance against code (gq bench, schematic)")
-    ax.grid(True, alpha=0.3)
-    ax.legend()
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "gq.png"), dpi=90)
+    finish(fig, ax, out, "gq.png", "code", "negative conductance at the tank (mS)",
+           "doublet conductance against code (gq bench, schematic)", legend=True)
 
 
 def main(argv):
