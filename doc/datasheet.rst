@@ -83,8 +83,11 @@ Operating conditions
 Performance
 -----------
 
-From ``signoff run signoff/qbpf.toml``, benches ac, noise, twotone, step and
-filter, each at its own Q = 40 code.
+From ``signoff run signoff/qbpf.toml`` as ``make check`` runs it on the
+sources of this revision, benches ac, noise, twotone, step and filter, each
+at its own Q = 40 code. With mismatch (fixed seeds at tt), the loaded Q stays
+within 38.1 to 42.5 over ten seeds and IIP3 within -9.7 to -7.7 dBm over
+five.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +133,7 @@ filter, each at its own Q = 40 code.
      - 19.3
      - at most 24
    * - IIP3, tones at f0 +- 5 MHz (dBm)
-     - -8.9
+     - -9.4
      -
      -
      - at least -15
@@ -195,6 +198,5 @@ Not yet characterised
 ---------------------
 
 The drawn qcore and its extracted netlist, the real-number model with its
-SFDR figure, and qctl are not built. IIP3 with mismatch is not met (see the
-pending list), and the crossings outside continuous integration have not
-been run.
+SFDR figure, and qctl are not built. IIP3 misses its stretch goal of -8 dBm
+at tt. The crossings outside continuous integration have not been run.

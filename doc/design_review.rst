@@ -38,7 +38,8 @@ added C1 and C2.
        vd by about 0.35 V during a 100 ns supply ramp and Vce reaches
        1.43 V.
      - Cb and the vd decoupling return to vdd, so the bases follow vd.
-     - row vce_step at every corner (step bench)
+     - row vce_step at every corner (step bench); the crossing run at slow
+       process, -20 C and 2.625 V is not run yet (pending list, crossings)
    * - R4
      - moderate
      - With vdd up and vddd at 0 V, a reference switch gated from vddd
@@ -46,7 +47,9 @@ added C1 and C2.
        several times their current.
      - The always-on reference switch takes its gate from an rppd tap at
        0.45 vdd.
-     - the step bench ramps vddd 50 ns after vdd; row vce_step
+     - the step bench ramps vddd 50 ns after vdd; row vce_step; the
+       crossing run with vddd held at 0 V for 1 us is not run yet (pending
+       list, crossings)
    * - R5
      - moderate
      - Buffer sinks of 3 mA fall to 2.5 mA at -20 C against 3 mA peak into

@@ -31,20 +31,20 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 
 ## Results
 
-Schematic simulation with estimated wire loads, from `signoff run signoff/qbpf.toml` (the runs of the benches named below, at the corners tt, slow_cold and fast_hot of the specification). Each bench searches its own Q = 40 code. No figure here comes from an extracted layout or from a model.
+Schematic simulation with estimated wire loads, from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision (the runs of the benches named below, at the corners tt, slow_cold and fast_hot of the specification). Each bench searches its own Q = 40 code. No figure here comes from an extracted layout or from a model.
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | centre frequency f0 (GHz) | ac | 2.440 | 2.328 | 2.569 | 2.30 to 2.60 |
 | Q at the chosen code | ac | 41.0 | 41.1 | 41.5 | 36 to 44 |
 | Q = 40 code | ac | 31 | 36 | 27 | |
-| Q at code 0 | ac | 7.23 | 7.00 | 7.49 | at most 8 |
+| Q at code 0 | ac | 7.24 | 7.00 | 7.49 | at most 8 |
 | highest stable code | ac | 39 | 45 | 34 | |
 | Q of the typical code 31 | ac | 41.0 | 26.2 | 93.9 | (datasheet spread) |
-| transducer gain (dB) | ac | 11.6 | 11.1 | 12.6 | at least 4 |
+| transducer gain (dB) | ac | 11.8 | 11.1 | 12.6 | at least 4 |
 | noise figure (dB) | noise | 19.1 | 19.0 | 19.3 | at most 24 |
 | IIP3, tones at f0 +- 5 MHz (dBm) | twotone | -9.4 | | | at least -15 (stretch -8) |
-| IM3 slope between -34 and -28 dBm | twotone | 3.01 | | | 2.7 to 3.3 |
+| IM3 slope between -34 and -28 dBm | twotone | 2.91 | | | 2.7 to 3.3 |
 | step decay ratio, chosen code | step | 0.069 | 0.092 | 0.062 | at most 0.5 |
 | step decay ratio, code 31 | step | 0.069 | 0.055 | 0.272 | at most 0.5 |
 | largest Vce, power-up and step (V) | step | 0.96 | 1.00 | 0.90 | at most 1.5 |
@@ -52,7 +52,7 @@ Schematic simulation with estimated wire loads, from `signoff run signoff/qbpf.t
 | blocker rejection at 1.1 f0 (dB) | filter | 17.3 | 16.7 | 17.5 | at least 15 |
 | power (mW) | filter | 31.8 | 25.9 | 39.4 | at most 40 at tt |
 
-The mismatch rows run ten (Q window) and five (IIP3) fixed seeds at tt. Q at the chosen code stayed within 38.1 to 42.5 over the ten seeds. Two of the five IIP3 seeds show an IM3 slope outside 2.7 to 3.3, so the twotone bench gives no IIP3 for them and the row iip3_mismatch stands unmet in `signoff/pending`.
+The mismatch rows run ten (Q window) and five (IIP3) fixed seeds at tt. Q at the chosen code stays within 38.1 to 42.5 over the ten seeds, and IIP3 within -9.7 to -7.7 dBm over the five. IIP3 misses the stretch goal of -8 dBm at tt. The SFDR stretch row needs the model, which is not built yet.
 
 Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
@@ -85,4 +85,4 @@ The project needs `signoff`, the sign-off command of this workplace. It runs the
 
 ## Documents
 
-The design review with its findings and coverage is in `doc/design_review.rst`. Design failures met while building, with their cause and fix, are in `doc/notes/`.
+The datasheet, with the Q spread of a fixed code and the main curves, is `doc/datasheet.rst`; `make plots` redraws its plots in `doc/plots/` from the last sign-off run and `make gq`. The design review with its findings and coverage is in `doc/design_review.rst`. Design failures met while building, with their cause and fix, are in `doc/notes/`.
