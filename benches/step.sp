@@ -1,8 +1,8 @@
 step: power-up and input step of qbpf at its Q = 40 code and at the fixed code
 .include $ROOT/benches/fixture.sp
 
-* gear integration damps the enhanced tank at these steps and reads the gain
-* about 3 dB low, so the transient runs use the trapezoidal rule
+* gear integration adds loss to the enhanced tank at these steps and would
+* hide a slowly growing response, so the transient runs use the trapezoidal rule
 .options method=trap
 .include $ROOT/benches/vce.sp
 
