@@ -17,7 +17,9 @@ vsig sig 0 dc 0 ac 1 pwl(0 0 {tstep} 0 {tstep + 50p} 0.1)
 
 .include $ROOT/benches/search.sp
 .control
+* the step time; the pwl source takes it from here
 let t_step = 500e-9
+alterparam tstep = $&t_step
 let run = 0
 while run < 2
   if run = 0
