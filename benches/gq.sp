@@ -32,12 +32,12 @@ vq5 q5 0 {vddd*bit5}
 vtp tp 0 dc {vdd} ac 0.5 sin({vdd} {amp/2} {freq})
 vtn tn 0 dc {vdd} ac 0.5 180 sin({vdd} {-amp/2} {freq})
 
-xdut tp tn vd nb q0 q1 q2 q3 q4 q5 vdd 0 qcore
+xdut tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd 0 qcore
 
 .control
 option noinit
 save vtp#branch vtn#branch tp tn xdut.basep xdut.basen xdut.taila xdut.tailb
-+ xdut.eap xdut.ean xdut.ebp xdut.ebn xdut.sa5 xdut.sb5 nb
++ xdut.eap xdut.ean xdut.ebp xdut.ebn xdut.sa5_1 xdut.sb5_1 nb
 
 * conductance against code
 let code = 0
@@ -73,8 +73,8 @@ let vtail = v(xdut.taila)
 let vce_small = v(tn)-v(xdut.eap)
 let vce_large = v(tp)-v(xdut.ean)
 let vce_diode = v(xdut.ean)-v(xdut.taila)
-let vds_leg = v(xdut.taila)-v(xdut.sa5)
-let vds_switch = v(xdut.sa5)
+let vds_leg = v(xdut.taila)-v(xdut.sa5_1)
+let vds_switch = v(xdut.sa5_1)
 let itail = -500*(i(vtp)+i(vtn))
 echo tail_v = $&vtail
 echo vce_small_v = $&vce_small

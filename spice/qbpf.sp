@@ -24,7 +24,7 @@ xtank tp tn vdd vss tank
 cwt_tp tp vss 15f
 cwt_tn tn vss 15f
 
-xqcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vss qcore
+xqcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd vss qcore
 * qcore wire loads: tank to the divider 80 um, bias 100 um, code lines 100 um
 cwq_tp tp vss 8f
 cwq_tn tn vss 8f
