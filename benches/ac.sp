@@ -17,10 +17,37 @@ echo "gain_db = $&gain40"
 echo "q_fixed = $&q_fixed"
 echo "stable_fixed = $&stable_fixed"
 
+* operating point at the chosen code
+save xdut.vd xdut.vcas xdut.vb xdut.nb xdut.xqcore.taila xdut.xqcore.tailb
+op
+let vd_v = v(xdut.vd)
+let vcas_v = v(xdut.vcas)
+let vb_v = v(xdut.vb)
+let nb_v = v(xdut.nb)
+let tail_v = (v(xdut.xqcore.taila) + v(xdut.xqcore.tailb))/2
+echo "vd_v = $&vd_v"
+echo "vcas_v = $&vcas_v"
+echo "vb_v = $&vb_v"
+echo "nb_v = $&nb_v"
+echo "tail_v = $&tail_v"
+
 * response at the chosen code, for the datasheet
-save outp outn
+* the source gives 1 V differential open-circuit, so the tank voltage at the
+* output peak is the tank voltage gain
+save outp outn xdut.tp xdut.tn
 ac lin 451 2.0e9 2.9e9
 let response = v(outp) - v(outn)
+let tank = mag(v(xdut.tp) - v(xdut.tn))
+let peak = vecmax(mag(response))
+let tank_gain = 0
+let i = 0
+while i < length(response)
+  if mag(response[i]) = peak
+    let tank_gain = tank[i]
+  end
+  let i = i + 1
+end
+echo "tank_gain = $&tank_gain"
 wrdata response.txt response
 .endc
 .end

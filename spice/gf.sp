@@ -16,9 +16,10 @@ xpair_p collector_p base_p emitter_p vss npn13G2 Nx=2
 xpair_n collector_n base_n emitter_n vss npn13G2 Nx=2
 
 * degeneration
-* 680 ohm. the drain capacitance of the tail sinks bypasses part of it at
-* 2.45 GHz, so the length is set for 1.35 mS there (1.22 mS at 200 MHz).
-xdegen emitter_p emitter_n vss rsil w=1u l=98u
+* about 950 ohm, for a tank voltage gain of about 2.0 at the Q = 40 code. the
+* doublet and the buffer set most of the third-order product and both see the
+* tank swing, so a lower gain raises IIP3 by 1.4 dB at a cost of 1.5 dB of gain.
+xdegen emitter_p emitter_n vss rsil w=1u l=137u
 
 * tail sinks, 50 mirror fingers each
 xtail_p emitter_p nb vss vss sg13_hv_nmos w=200u l=1u ng=50

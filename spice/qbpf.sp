@@ -25,7 +25,8 @@ cwt_tp tp vss 15f
 cwt_tn tn vss 15f
 
 xqcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd vss qcore
-* qcore wire loads: tank to the divider 80 um, bias 100 um, code lines 100 um
+* wire loads between qcore and the other blocks: tank to the divider 80 um, bias
+* 100 um, code lines 100 um. the wiring inside qcore comes from its extraction.
 cwq_tp tp vss 8f
 cwq_tn tn vss 8f
 cwq_vd vd vss 10f
