@@ -1,8 +1,9 @@
 CONFIG := signoff/qbpf.toml
 CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
+JOBS ?= 4
 
-.PHONY: all demo test probes signoff gq plots check clean
+.PHONY: all demo test probes signoff blocks crossings plots check clean
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
@@ -18,22 +19,38 @@ probes:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Gq block sweep at every corner, a design aid with no row
-gq:
-	mkdir -p build/gq
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) gq --corner $$corner || exit 1; \
-	  grep -E '^[a-z_0-9]+ = ' build/signoff/qbpf.sim.gq/spec/gq/$$corner/run.log > build/gq/$$corner.txt || exit 1; \
-	done
+# block benches at every corner, design aids with no row: the Gq sweep and the
+# code drivers' pin load and gate skew
+BLOCK_BENCHES := gq drivers
+
+blocks:
+	mkdir -p build/blocks
+	for bench in $(BLOCK_BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner > build/blocks/$$bench.$$corner.log 2>&1 & \
+	  done; \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for bench in $(BLOCK_BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    grep -E '^[a-z_0-9]+ = ' build/blocks/$$bench.$$corner/spec/$$bench/$$corner/run.log > build/blocks/$$bench.$$corner.txt || status=1; \
+	    echo "$$bench $$corner:"; cat build/blocks/$$bench.$$corner.txt; \
+	  done; \
+	done; \
+	exit $$status
 
 signoff:
 	signoff run $(CONFIG)
 
 # datasheet plots from the last sign-off run and make gq; needs matplotlib
 plots:
-	$(PYTHON) tools/plots.py build/signoff/qbpf/spec build/gq doc/plots
+	$(PYTHON) tools/plots.py build/signoff/qbpf/spec build/blocks doc/plots
 
-check: test gq signoff
+# block benches at the crossings, outside CI; writes doc/crossings.rst
+crossings:
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+check: test blocks signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -101,3 +101,101 @@ added C1 and C2.
        stable_fixed) and runs the step test with it.
      - project row stable_fixed (step bench, decay_ratio_fixed) at every
        corner
+   * - R9
+     - serious
+     - The extraction gives capacitance only, and an npn13G2's own wires get
+       no resistance. A Metal2 strap of 60 x 2 um (2.6 ohm) in series with
+       the four-unit side of a pair (3.55 ohm of emitter resistance) would
+       move Q at a fixed code by about 13 % and shift the effective K, and
+       no extracted figure would show it.
+     - Each transistor is placed beside its own diode and each tail bus is
+       fed at its centroid on stacked metal. ``make gds`` prints the
+       resistance of every emitter, diode and tail strap from its squares
+       and the sheet resistance, and fails when the wiring in series with a
+       doublet side exceeds 10 % of that side's emitter resistance.
+     - the strap table of ``make gds``; rows q40, q_high and iip3 on the
+       extracted core (signoff/qbpf.toml)
+   * - R10
+     - serious
+     - A model that applies the divider ratio again to the Gq sweep's
+       conductance, or uses its cubic term as an instantaneous one, reads
+       the doublet's IIP3 about 11 dB optimistic.
+     - The model takes the tank voltage as its one reference, with
+       i = G(code) v (1 - (4/3) g3 v^2) and g3 at the corner's own Q = 40
+       code. Not built yet.
+     - pending (model, model_gain)
+   * - R11
+     - serious
+     - A code walk with no signal cannot fail, because a code step of the
+       balanced doublet injects only common-mode current.
+     - The walk carries a -40 dBm tone at f0 and a 100 mV step at each end.
+       Not built yet.
+     - pending (qctl)
+   * - R12
+     - serious
+     - q5's switches present about 0.8 pF. From a logic output the bits
+       skew by about 3 ns, so the carry from 31 to 32 passes through code
+       63 long enough for an in-band signal to grow.
+     - qcore has a two-inverter driver for each bit on vddd, sized to its
+       switch gates. The drivers bench gives at most 22 fF on a code pin
+       and a skew of the six gates of 79 ps (rising) and 60 ps (falling) at
+       slow_cold on the schematic.
+     - drivers bench (``make check`` prints it at every corner); the code
+       walk and the flow's load on each q output are not built yet (pending
+       qctl)
+   * - R13
+     - serious
+     - Until reset acts, the code is whatever the flops power up to, and at
+       code 63 the filter oscillates with Vce above 1.5 V.
+     - qctl holds q at 0 while rst_n is low. Not built yet. The code-63 run
+       is part of the crossings, with its amplitude and largest Vce in the
+       crossings report.
+     - ``make crossings`` (code 63 at every corner); rtl_reset pending
+   * - R14
+     - serious
+     - With qcore's layout key, a fault patched into spice/qcore.sp alone
+       breaks LVS or leaves the simulated core unchanged, so the planted
+       circuit fault tests nothing.
+     - doublet_uncrossed patches layout/qcore.py and spice/qcore.sp
+       together and remakes the GDS. The fault that must move a model
+       figure waits for the model.
+     - the faults check of signoff/qbpf.toml; circuit_fault_model pending
+   * - C3
+     - moderate
+     - IIP3 read -8.84 dBm at tt with the drawn divider's unit MIMs,
+       short of the -8 dBm stretch goal.
+     - Gf's degeneration was lengthened so that the tank voltage gain falls
+       from 2.41 to about 2.0, which gave -7.43 dBm on the schematic (one
+       recorded attempt, in the design notes).
+     - row iip3_stretch (printed, gates nothing)
+   * - C4
+     - serious
+     - At code 63 the first cut oscillated with up to 2.70 V peak-to-peak
+       on the tank and a largest Vce of 1.41 to 1.69 V.
+     - Codes above the Q = 60 point are outside specified use. The result
+       at every corner is recorded by the crossings, and the datasheet
+       states it. qctl's reset and ceiling must keep the filter out of
+       those codes.
+     - ``make crossings``; pending (qctl)
+   * - C5
+     - moderate
+     - The ac bench's operating point passes through singular-matrix
+       warnings and gmin stepping, and no run showed the point it settled
+       on.
+     - The ac bench prints vd, vcas, vb, nb and the doublet tail voltage
+       at the Q = 40 code at every corner.
+     - ac bench figures vd_v, vcas_v, vb_v, nb_v and tail_v
+   * - C6
+     - moderate
+     - Gain, IIP3 and noise are tied to a tank voltage gain between about
+       1 and 3.8, and no run printed it.
+     - The ac bench prints the tank voltage over the source's open-circuit
+       voltage at the output peak.
+     - ac bench figure tank_gain
+   * - C7
+     - moderate
+     - f0 sat 1.2 % inside each limit on the schematic, and the drawn core
+       adds capacitance on the tank.
+     - After extraction the tank MIMs, outside the core, re-centre typical
+       f0 so that slow_cold and fast_hot keep about equal margin.
+     - rows f0 and f0_extracted on the extracted core

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of a sign-off run and from make gq.
+"""Datasheet plots from the run folders of a sign-off run and from make blocks.
 
-usage: plots.py SPEC_FOLDER GQ_FOLDER OUT_FOLDER
+usage: plots.py SPEC_FOLDER BLOCKS_FOLDER OUT_FOLDER
 SPEC_FOLDER holds BENCH/CORNER/ run folders (build/signoff/qbpf/spec after
-signoff run), GQ_FOLDER the outputs of make gq (build/gq).
+signoff run), BLOCKS_FOLDER the outputs of make blocks (build/blocks).
 """
 
 import os
@@ -69,10 +69,10 @@ def step_response(spec, out):
 def gq(folder, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        text = open(os.path.join(folder, f"{corner}.txt")).read()
+        text = open(os.path.join(folder, f"gq.{corner}.txt")).read()
         pairs = sorted((int(code), -float(value)) for code, value in re.findall(r"^g_code(\d+)_ms = (\S+)$", text, re.M))
         if len(pairs) != 64:
-            raise SystemExit(f"plots: {corner}.txt holds {len(pairs)} codes, 64 expected")
+            raise SystemExit(f"plots: gq.{corner}.txt holds {len(pairs)} codes, 64 expected")
         ax.plot([c for c, _ in pairs], [g for _, g in pairs], label=corner)
     finish(fig, ax, out, "gq.png", "code", "negative conductance at the tank (mS)",
            "doublet conductance against code (gq bench, schematic)", legend=True)
@@ -82,12 +82,12 @@ def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
-    spec, gq_folder, out = argv[1:]
+    spec, blocks, out = argv[1:]
     os.makedirs(out, exist_ok=True)
     response(spec, out)
     twotone(spec, out)
     step_response(spec, out)
-    gq(gq_folder, out)
+    gq(blocks, out)
     return 0
 
 
