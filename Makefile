@@ -3,7 +3,7 @@ CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all demo test probes signoff blocks crossings plots check clean
+.PHONY: all demo test probes gds extract layout-plot signoff blocks crossings plots check clean
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
@@ -18,6 +18,19 @@ probes:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the drawn qcore from the kit's PCells; prints the emitter and tail strap table
+gds:
+	$(PYTHON) layout/qcore.py build/gds/qcore.gds
+
+# magic's extraction of the drawn qcore, with its MOS fingers merged for simulation
+extract: gds
+	signoff extract layout/extract.toml qcore
+	$(PYTHON) tools/merge_fingers.py build/extracted/qcore.spice build/extracted/qcore.merged.spice
+
+# a picture of the drawn qcore for the datasheet
+layout-plot: gds
+	$(PYTHON) tools/layout_plot.py build/gds/qcore.gds doc/plots/qcore_layout.png
 
 # block benches at every corner, design aids with no row: the Gq sweep and the
 # code drivers' pin load and gate skew
@@ -40,6 +53,7 @@ blocks:
 	exit $$status
 
 signoff:
+	signoff run signoff/qcore.toml
 	signoff run $(CONFIG)
 
 # datasheet plots from the last sign-off run and make gq; needs matplotlib
@@ -50,7 +64,7 @@ plots:
 crossings:
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
-check: test blocks signoff
+check: test extract blocks signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -8,8 +8,8 @@ ln vdd lnm 1.5n
 rln lnm tn 2.89
 
 * tank capacitance, two mim anti-parallel so tp and tn see the same bottom plate
-xcp tp tn cap_cmim w=18.85u l=18.85u
-xcn tn tp cap_cmim w=18.85u l=18.85u
+xcp tp tn cap_cmim w=18.6u l=18.6u
+xcn tn tp cap_cmim w=18.6u l=18.6u
 
 * damping, 0.22 mS, holds Q at code 0 below 8 when the inductor Q rises with f0
 xrd tp tn vss rppd w=1u l=17u

@@ -1,0 +1,405 @@
+"""qcore layout: the kit's PCells placed one at a time and wired by hand.
+
+usage: python3 layout/qcore.py [OUT.gds], from the project's root
+"""
+import os
+import sys
+
+import klayout.db as db
+
+# counts and sizes that may change
+NX = 4                      # emitters of every npn13G2 unit
+CA_UNITS = 4                # divider: Ca units per side (tp -> base)
+CB_UNITS = 7                # divider: Cb units per side (base -> vdd)
+CAP_SIDE = 11.52            # um, the unit cap_cmim
+RB_W, RB_L = 1.0, 38.0      # um, base resistors rppd
+# the doublet, left to right: one (transistor over its diode) slot per entry; dummies at the ends
+ORDER = ["an", "bp", "an", "bp", "ap", "bn", "bp", "an", "bp", "an"]
+# which tank node each side's collectors go to: crossed, for a negative conductance
+COLLECTOR = {"ap": "tn", "an": "tp", "bp": "tn", "bn": "tp"}
+BASE = {"ap": "basep", "bp": "basep", "an": "basen", "bn": "basen"}
+TAIL = {"ap": "taila", "an": "taila", "bp": "tailb", "bn": "tailb"}
+EMITTER = {"ap": "eap", "an": "ean", "bp": "ebp", "bn": "ebn"}
+R_EMITTER = {"ap": 14.2, "an": 3.55, "bp": 3.55, "bn": 14.2}   # ohm, each side's emitter resistance (Q + D)
+sys.modules["pya"] = db
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
+sys.path[:0] = [KIT + "/libs.tech/klayout/python",
+                KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+
+def sheet_resistances():
+    """Ohm per square of each metal and ohm per cut of each via, from the kit's typical ITF."""
+    rsq, rcut = {}, {}
+    for line in open(KIT + "/libs.tech/parasitics/itf/sg13g2_typ.itf"):
+        w = line.split()
+        if len(w) > 1 and w[0] in ("CONDUCTOR", "VIA"):
+            for kv in line.replace("{", " ").replace("}", " ").split():
+                if kv.startswith("RPSQ="):
+                    rsq[w[1]] = float(kv[5:])
+                if kv.startswith("RPV="):
+                    rcut[w[1]] = float(kv[4:])
+    return rsq, rcut
+
+
+RSQ, RCUT = sheet_resistances()
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("qcore")
+L = {n: ly.layer(a, b) for n, (a, b) in {
+    "Activ": (1, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0), "MIM": (36, 0)}.items()}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+        "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+# cut: size, pitch x, pitch y (space 0.29 one way in big arrays), inset from the smaller metal
+CUT = {"Via1": (0.19, 0.48, 0.41, 0.06), "Via2": (0.19, 0.48, 0.41, 0.06),
+       "Via3": (0.19, 0.48, 0.41, 0.06), "Via4": (0.19, 0.48, 0.41, 0.06),
+       "TopVia1": (0.42, 0.84, 0.84, 0.42), "TopVia2": (0.9, 1.96, 1.96, 0.5)}
+
+
+def box(layer, x0, y0, x1, y1):
+    b = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    top.shapes(L[layer]).insert(b)
+    return b
+
+
+def grid(v):
+    return round(v / 0.005) * 0.005
+
+
+def cuts(cut, x0, y0, x1, y1):
+    """An array of cut on the overlap (x0..x1, y0..y1) of its two metals; returns the count."""
+    s, px, py, e = CUT[cut]
+    x0, x1, y0, y1 = min(x0, x1) + e, max(x0, x1) - e, min(y0, y1) + e, max(y0, y1) - e
+    nx, ny = int((x1 - x0 - s) / px + 1e-6) + 1, int((y1 - y0 - s) / py + 1e-6) + 1
+    assert nx > 0 and ny > 0, (cut, x0, y0, x1, y1)
+    ox = grid((x0 + x1 - (nx - 1) * px - s) / 2)
+    oy = grid((y0 + y1 - (ny - 1) * py - s) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            box(cut, ox + i * px, oy + j * py, ox + i * px + s, oy + j * py + s)
+    return nx * ny
+
+
+def stack(lo, hi, x0, y0, x1, y1):
+    """Metals lo..hi and every cut between them over one rectangle."""
+    i, j = METALS.index(lo), METALS.index(hi)
+    for k in range(i, j + 1):
+        box(METALS[k], x0, y0, x1, y1)
+    return [cuts(CUTS[k], x0, y0, x1, y1) for k in range(i, j)]
+
+
+def label(layer, text, x, y):
+    top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(text, x, y))
+
+
+def pcell(name, params):
+    c = ly.create_cell(name, "SG13_dev", params)
+    assert c is not None, name
+    return c
+
+
+def place(cell, x, y, rot=0, mirror=False):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rot, mirror, x, y)))
+
+
+# the resistance table (R9)
+rows = []      # (unit, strap, its geometry, ohm)
+
+
+def strap(unit, what, layer, length, width):
+    rows.append((unit, what, f"{layer} {length:.2f} x {width:.2f} um, {length / width:.2f} sq x {RSQ[layer]} ohm",
+                 RSQ[layer] * length / width))
+
+
+def via(unit, what, cut, n):
+    rows.append((unit, what, f"{n} x {cut} at {RCUT[cut]} ohm", RCUT[cut] / n))
+
+
+# the doublet
+npn = pcell("npn13G2", {"Nx": NX})
+UB = npn.dbbox()                          # the unit's outline, read before anything is flattened
+PX, PY = UB.width(), UB.height()          # units abut
+NCOL = len(ORDER) + 2                     # one dummy column at each end
+# the unit's strips, relative to its origin
+M1E = [s.dbbox() for s in npn.shapes(L["Metal1"]).each()]
+E2 = [s.dbbox() for s in npn.shapes(L["Metal2"]).each()][0]
+C1 = max(M1E, key=lambda b: b.top)        # collector strip
+B1 = min(M1E, key=lambda b: b.bottom)     # base strip
+FIN = max(b.right for b in M1E if b.height() > 1.0)   # rightmost emitter finger
+FIN0 = min(b.left for b in M1E if b.height() > 1.0)
+
+
+def col_x(k):
+    return (k - (NCOL - 1) / 2) * PX - UB.center().x
+
+
+YD, YQ = 0.0, PY                          # diode row and transistor row origins
+# channel between the diode's collector strip and the transistor's base strip
+CH_M1 = YD + C1.top + 1.5                 # top of the diode's collector extension
+BUS_BASE = {"basen": (YD + C1.top + 1.9, YD + C1.top + 2.5),
+            "basep": (YD + C1.top + 2.9, YD + C1.top + 3.5)}
+assert BUS_BASE["basep"][1] + 0.3 < YQ + B1.bottom
+EBUS = {"ean": (YQ + B1.top - 0.8, YQ + B1.top + 0.1), "ebp": (YQ + B1.top + 0.5, YQ + B1.top + 1.4)}
+EBUS["eap"] = EBUS["ebn"] = (YQ + E2.top + 0.05, YQ + E2.top + 0.95)
+assert EBUS["ean"][0] > BUS_BASE["basep"][1] + 0.25
+PAD = (-2.8, 2.8)                         # Metal3/Metal4 pads over each diode's emitter
+TAILY = {"taila": (0.82, 12.0), "tailb": (-12.0, -0.82)}   # TopMetal1 tail buses
+M5PAD = {"taila": (-0.8, 4.5), "tailb": (-4.5, 0.8)}
+RING = 0.78                                # guard ring width
+RX = NCOL * PX / 2 + 0.6                   # ring inner half width
+RY0, RY1 = YD + UB.bottom - 0.6, YQ + UB.top + 0.6
+BUS_C = {"tp": (RY1 + RING + 0.8, RY1 + RING + 2.8), "tn": (RY1 + RING + 3.4, RY1 + RING + 5.4)}
+XA0, XA1 = col_x(1) + UB.left, col_x(NCOL - 2) + UB.right   # the active columns
+
+tail_x = {}    # unit -> x of its diode's centre, for the bus table
+for k in range(NCOL):
+    x = col_x(k)
+    place(npn, x, YD)
+    place(npn, x, YQ)
+    if k == 0 or k == NCOL - 1:
+        # dummy column: every terminal of both units to a strap on the outer side, then to the ring
+        sx0, sx1 = (x + C1.left - 0.7, x + FIN0 - 0.25) if k == 0 else (x + FIN + 0.2, x + C1.right + 0.45)
+        box("Metal1", sx0, YD + B1.bottom, sx1, YQ + C1.top)
+        for y in (YD, YQ):
+            ex0, ex1 = (x + E2.left, x + E2.left + 0.3) if k == 0 else (x + E2.right - 0.3, x + E2.right)
+            cuts("Via1", ex0 - 0.01, y + E2.bottom, ex1 + 0.01, y + E2.top)
+        rx = -RX - RING / 2 if k == 0 else RX + RING / 2
+        box("Metal1", rx, YD - 1.5, sx1 if k == 0 else sx0, YD - 0.9)
+        continue
+    side = ORDER[k - 1]
+    name = f"{side}{sum(1 for s in ORDER[:k] if s == side)}"
+    ux0, ux1 = x + C1.left, x + C1.right
+    # diode: base strip strapped to its collector strip beside the last emitter finger
+    box("Metal1", x + FIN + 0.2, YD + B1.bottom, x + B1.right, YD + C1.top)
+    # transistor emitter down to the diode's collector, over the transistor's base strip
+    box("Metal1", ux0, YD + C1.bottom, ux1, CH_M1)
+    n1 = cuts("Via1", ux0, YD + C1.bottom, ux1, CH_M1)
+    link = box("Metal2", ux0, YD + C1.bottom, ux1, YQ + E2.top)
+    strap(name, "link M2", "Metal2", YQ + E2.bottom - CH_M1, link.width())
+    via(name, "link V1", "Via1", n1)
+    strap(name, "Dc M1", "Metal1", CH_M1 - YD - C1.top, link.width())
+    # the side's emitters joined on Metal4 above the base buses
+    ey = EBUS[EMITTER[side]]
+    box("Metal3", ux0, EBUS["ean"][0], ux1, ey[1])
+    cuts("Via2", ux0, EBUS["ean"][0], ux1, min(ey[1], YQ + E2.top))
+    cuts("Via3", ux0, ey[0], ux1, ey[1])
+    box("Metal4", ux0, ey[0], ux1, ey[1])
+    # transistor base: a tab left of the base strip down to its bus
+    by0, by1 = BUS_BASE[BASE[side]]
+    tx0, tx1 = x + B1.left - 0.95, x + C1.left - 0.3
+    box("Metal1", tx0, YQ + B1.bottom, x + B1.left + 0.3, YQ + B1.top)
+    box("Metal1", tx0, by0, tx1, YQ + B1.top)
+    cuts("Via1", tx0, by0, tx1, by1)
+    box("Metal2", tx0, by0, tx1, by1)
+    cuts("Via2", tx0, by0, tx1, by1)
+    # transistor collector up to its tank bus
+    cy0, cy1 = BUS_C[COLLECTOR[side]]
+    box("Metal2", ux0, YQ + C1.bottom, ux1, cy1)
+    cuts("Via1", ux0, YQ + C1.bottom, ux1, YQ + C1.top)
+    cuts("Via2", ux0, cy0, ux1, cy1)
+    # diode emitter up to the tail bus on TopMetal1
+    t = TAIL[side]
+    ey0, ey1 = YD + E2.bottom, YD + E2.top
+    box("Metal3", ux0, PAD[0], ux1, PAD[1])
+    box("Metal4", ux0, PAD[0], ux1, PAD[1])
+    m5 = box("Metal5", ux0, M5PAD[t][0], ux1, M5PAD[t][1])
+    via(name, "De V2", "Via2", cuts("Via2", ux0, ey0, ux1, ey1))
+    via(name, "V3", "Via3", cuts("Via3", ux0, PAD[0], ux1, PAD[1]))
+    o = (max(PAD[0], m5.bottom), min(PAD[1], m5.top))
+    via(name, "V4", "Via4", cuts("Via4", ux0, o[0], ux1, o[1]))
+    v = (max(TAILY[t][0], m5.bottom), min(TAILY[t][1], m5.top))
+    via(name, "TV1", "TopVia1", cuts("TopVia1", ux0, v[0], ux1, v[1]))
+    strap(name, "M5 pad", "Metal5", abs((v[0] + v[1]) / 2 - (ey0 + ey1) / 2), m5.width())
+    tail_x[name] = (side, x + E2.center().x)
+
+# tail buses, fed at their centroid (x = 0) from below
+tail_bus = {}
+for t, (y0, y1) in TAILY.items():
+    tail_bus[t] = box("TopMetal1", XA0, y0, XA1, y1)
+    label("TopMetal1", t, 0.0, (y0 + y1) / 2)
+for n in ("ean", "ebp", "eap", "ebn"):
+    xs = [x for u, (side, x) in tail_x.items() if EMITTER[side] == n]
+    box("Metal4", min(xs) - 3.7, EBUS[n][0], max(xs) + 3.7, EBUS[n][1])
+    label("Metal4", n, xs[0], sum(EBUS[n]) / 2)
+# base buses and collector buses, the full width of the array and out to the divider
+for n, (y0, y1) in BUS_BASE.items():
+    x = -RX - RING - 9.0 if n == "basep" else RX + RING + 9.0
+    box("Metal3", x, y0, XA1 if n == "basep" else XA0, y1)
+    label("Metal3", n, 0.0, (y0 + y1) / 2)
+for n, (y0, y1) in BUS_C.items():
+    x = -RX - RING - 3.5 if n == "tp" else RX + RING + 3.5
+    box("Metal3", x, y0, XA1 if n == "tp" else XA0, y1)
+
+# ptap guard ring round the array, on vss
+rl = 2 * RX + 2 * RING
+ring_h = pcell("ptap1", {"w": f"{rl:.2f}u", "l": f"{RING:.2f}u"})
+ring_v = pcell("ptap1", {"w": f"{RING:.2f}u", "l": f"{RY1 - RY0 - 1.0:.2f}u"})
+place(ring_h, -RX - RING, RY0 - RING)
+place(ring_h, -RX - RING, RY1)
+place(ring_v, -RX - RING, RY0 + 0.5)
+place(ring_v, RX, RY0 + 0.5)
+for x0 in (-RX - RING, RX):
+    box("Metal1", x0 + 0.14, RY0 - RING + 0.09, x0 + RING - 0.14, RY1 + RING - 0.09)
+label("Metal1", "vss", 0.0, RY0 - RING / 2)
+
+# base resistors, mirrored above the array (drawn with the divider, below)
+rppd = pcell("rppd", {"w": f"{RB_W}u", "l": f"{RB_L}u"})
+RT = sorted((s.dbbox() for s in rppd.shapes(L["Metal1"]).each()), key=lambda b: b.bottom)  # its two ends
+RIN = 1.5                                          # inner ends, on vd, this far from the centre
+ROUT = RIN - RT[0].bottom + RT[1].top              # outer edge of the outer end
+
+# divider: Ca (tp to base) and Cb (base to vdd) of equal unit MIMs, mirrored
+mim = pcell("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"})
+MB = mim.dbbox()                                   # Metal5 bottom plate, the outline
+MT = [s.dbbox() for s in mim.shapes(L["TopMetal1"]).each()][0]   # TopMetal1 top plate
+MI = [s.dbbox() for s in mim.shapes(L["MIM"]).each()][0]         # the dielectric
+YC0 = BUS_BASE["basen"][0] - 0.7 - MI.top          # row 0's origin: the base buses pass between rows 0 and 1
+CPY = BUS_BASE["basep"][1] + 0.7 - MI.bottom - YC0  # row pitch
+CB_ROWS = (CB_UNITS + 1) // 2
+NROW = max(CA_UNITS, CB_ROWS)
+YTOP = YC0 + (NROW - 1) * CPY + MB.top             # top of the divider
+D0 = RX + RING                                     # outer edge of the ring
+DCA = D0 + 5.5                                     # near edge of the Ca column
+DCB = DCA + MB.width() + 4.5                       # near edge of the first Cb column
+YR = BUS_C["tn"][1] + 1.5                          # base resistors' row
+YVDD = (YTOP + 1.2, YTOP + 3.2)                    # vdd rail on Metal4
+
+
+def dbox(sgn, layer, d0, y0, d1, y1):
+    return box(layer, sgn * d0, y0, sgn * d1, y1)
+
+
+def cap(sgn, d, j):
+    """A unit MIM whose bottom plate's near edge is d from the centre, in row j."""
+    place(mim, (sgn * d if sgn > 0 else -d - MB.width()) - MB.left, YC0 + j * CPY)
+
+
+for sgn, tank, base in ((-1, "tp", "basep"), (1, "tn", "basen")):
+    mt0, mt1 = MT.left - MB.left, MT.right - MB.left        # top plate across the column, from its near edge
+    ys = [YC0 + j * CPY for j in range(NROW)]
+    # Ca column: one bottom plate sheet (base), top plates bridged on TopMetal1 (tank)
+    for j in range(CA_UNITS):
+        cap(sgn, DCA, j)
+    dbox(sgn, "Metal5", DCA, ys[0] + MB.bottom, DCA + MB.width() + 3.1, ys[CA_UNITS - 1] + MB.top)
+    dbox(sgn, "TopMetal1", DCA + mt0 + 3.0, ys[0] + MT.bottom, DCA + mt1 - 3.0, YTOP + 6.0)
+    # the tank bus comes up to TopMetal1 beside the column and leaves the core at the top
+    cy0, cy1 = BUS_C[tank]
+    stack("Metal3", "TopMetal1", sgn * (D0 + 0.5), cy0, sgn * (D0 + 4.5), cy1)
+    dbox(sgn, "TopMetal1", D0 + 0.5, cy0, D0 + 4.5, YTOP + 6.0)
+    exitw = dbox(sgn, "TopMetal1", D0 + 0.5, YTOP + 2.0, DCA + mt1 - 3.0, YTOP + 6.0)
+    label("TopMetal1", tank, exitw.center().x, YTOP + 5.0)
+    # the base bus onto the Ca bottom plates, in the gap between rows 0 and 1
+    by0, by1 = BUS_BASE[base]
+    dbox(sgn, "Metal3", D0, by0, DCA + 6.0, by1)
+    stack("Metal3", "Metal5", sgn * (DCA + 1.0), by0, sgn * (DCA + 6.0), by1)
+    # Ca bottom plates to Cb top plates: TopVia1 in the gap between the columns
+    g0 = DCA + MB.width()
+    cuts("TopVia1", sgn * (g0 + 1.0), ys[0] + MB.bottom, sgn * (g0 + 3.1), ys[CA_UNITS - 1] + MB.top)
+    dbox(sgn, "TopMetal1", g0 + 1.0, ys[0] + MB.bottom, g0 + 3.1, ys[CA_UNITS - 1] + MB.top)
+    # Cb: two columns, top plates bridged row by row to that strip, bottom plates one vdd sheet
+    for j in range(CB_ROWS):
+        cols = min(2, CB_UNITS - 2 * j)
+        for c in range(cols):
+            cap(sgn, DCB + c * (MB.width() + 2.0), j)
+        dbox(sgn, "TopMetal1", g0 + 1.0, ys[j] + MT.bottom + 3.0,
+             DCB + (cols - 1) * (MB.width() + 2.0) + mt1 - 3.0, ys[j] + MT.top - 3.0)
+    dbox(sgn, "Metal5", DCB, ys[0] + MB.bottom, DCB + 2 * MB.width() + 2.0, YVDD[1])
+    cuts("Via4", sgn * DCB, YVDD[0], sgn * (DCB + 2 * MB.width() + 2.0), YVDD[1])
+    # base resistor, mirrored: its inner end on vd, its outer end down to the base bus on Metal4
+    place(rppd, sgn * (RIN - RT[0].bottom), YR, 1, sgn > 0)
+    dbox(sgn, "Metal1", ROUT - 0.3, YR + 0.02, ROUT + 1.5, YR + 0.98)
+    stack("Metal1", "Metal4", sgn * (ROUT + 0.3), YR - 0.2, sgn * (ROUT + 1.5), YR + 1.2)
+    dbox(sgn, "Metal4", ROUT + 0.3, YR - 0.2, DCA + 6.0, YR + 1.2)
+    dbox(sgn, "Metal4", DCA + 1.0, by0, DCA + 6.0, YR + 1.2)
+
+box("Metal4", -DCB - 2 * MB.width() - 2.0, YVDD[0], DCB + 2 * MB.width() + 2.0, YVDD[1])
+label("Metal4", "vdd", 0.0, sum(YVDD) / 2)
+box("Metal1", -RIN - RT[0].height(), YR + 0.02, RIN + RT[0].height(), YR + 0.98)
+label("Metal1", "vd", 0.0, YR + 0.5)
+
+# the tail DAC below the doublet (layout/qcore_dac.py)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from qcore_dac import draw_dac  # noqa: E402
+
+dac, dpins = draw_dac(ly)
+DAC_TOP = TAILY["tailb"][0] - 5.0                  # the DAC's top edge
+dy = DAC_TOP - dac.dbbox().top
+place(dac, 0.0, dy)
+LNAME = {L[n]: n for n in L}
+
+
+def dpin(net):
+    """The DAC's pins of net: (layer name, DBox in the top cell)."""
+    return [(LNAME[li], b.to_dtype(ly.dbu).moved(db.DVector(0, dy))) for li, b in dpins[net]]
+
+
+for net in ("nb", "vddd", "q0", "q1", "q2", "q3", "q4", "q5"):
+    for layer, b in dpin(net):
+        label(layer, net, b.center().x, b.center().y)
+# taila: TopMetal2 from the centre of its bus straight down onto the DAC's pin on Metal5
+(layer, pa), = dpin("taila")
+assert layer == "Metal5" and abs(pa.center().x) < 0.5, (layer, pa)
+ta = TAILY["taila"]
+box("TopMetal2", -5.0, ta[0], 5.0, ta[1])
+cuts("TopVia2", -5.0, ta[0], 5.0, ta[1])
+box("TopMetal2", pa.left, pa.bottom, pa.right, ta[1])
+box("TopMetal1", pa.left, pa.bottom, pa.right, pa.top)
+cuts("TopVia2", pa.left, pa.bottom, pa.right, pa.top)
+cuts("TopVia1", pa.left, pa.bottom, pa.right, pa.top)
+# tailb: down from the bottom of its bus, beside the taila strap, onto the DAC's pins on Metal4
+tb = TAILY["tailb"]
+for layer, b in dpin("tailb"):
+    assert layer == "Metal4" and abs(b.center().x) > 1.0, (layer, b)
+    sgn = 1 if b.center().x > 0 else -1
+    stack("Metal4", "TopMetal1", sgn * 5.0, tb[0] - 1.0, sgn * 9.0, tb[0] + 3.0)
+    dbox(sgn, "Metal4", abs(b.center().x) - b.width() / 2, tb[0] - 1.0, 9.0, tb[0] + 1.0)
+    box("Metal4", b.left, b.bottom, b.right, tb[0])
+# vss: the DAC's ring up to the guard ring, at both outer corners
+for layer, b in dpin("vss"):
+    if layer == "Metal2" and b.height() > b.width():
+        box("Metal2", b.left, b.top - 1.0, b.right, RY0)
+        box("Metal1", b.left, RY0 - RING, b.right, RY0)
+        cuts("Via1", b.left, RY0 - RING, b.right, RY0)
+
+# the resistance table
+def report():
+    """Every strap of every unit from the geometry drawn, then the sum in series with each side."""
+    for t, bus in tail_bus.items():                 # the tail bus from its feed at x = 0 to each diode
+        for u, (side, x) in tail_x.items():
+            if TAIL[side] == t:
+                strap(u, "bus TM1", "TopMetal1", abs(x), bus.height())
+    kinds = list(dict.fromkeys(what for _, what, _, _ in rows))
+    first = rows[0][0]
+    for what in kinds:
+        print(f"  {what:8} {next(d for u, w, d, _ in rows if u == first and w == what)}  (unit {first})")
+    r = {(u, w): ohm for u, w, _, ohm in rows}
+    units = list(tail_x)
+    print("ohm   " + " ".join(f"{k:>8}" for k in kinds) + "  unit sum")
+    for u in units:
+        print(f"{u:5} " + " ".join(f"{r[u, k]:8.4f}" for k in kinds) + f" {sum(r[u, k] for k in kinds if k != 'bus TM1'):8.4f}")
+    ok = True
+    print(f"{'side':5} {'units':>5} {'straps in parallel':>19} {'tail bus to farthest':>21} {'sum':>8} {'limit':>8}")
+    for side in ("ap", "an", "bp", "bn"):
+        us = [u for u in units if tail_x[u][0] == side]
+        par = 1.0 / sum(1.0 / sum(r[u, k] for k in kinds if k != "bus TM1") for u in us)
+        rb = max(r[u, "bus TM1"] for u in us)
+        lim = 0.1 * R_EMITTER[side]
+        print(f"{side:5} {len(us):5} {par:19.4f} {rb:21.4f} {par + rb:8.4f} {lim:8.4f}")
+        ok = ok and par + rb < lim
+    return ok
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/qcore.gds"
+    ok = report()
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    ly.write(out)
+    print("wrote", out)
+    if not ok:
+        sys.exit("qcore: wiring in series with a doublet side is over 10% of its emitter resistance")

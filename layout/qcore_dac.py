@@ -1,0 +1,433 @@
+"""Tail DAC, switches and code drivers of qcore, drawn from the kit's PCells.
+
+draw_dac(layout) returns the cell qcore_dac and, for each port net, a list of
+(layer index, db.Box) in the cell's own dbu. Run alone, it writes the DAC with
+its ports labelled for a check of its own.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+sys.modules.setdefault('pya', db)
+_K = os.environ.get('PDK_ROOT', '/opt/pdk') + '/ihp-sg13g2/libs.tech/klayout/python'
+for _p in (_K + '/pycell4klayout-api/source/python', _K):
+    if _p not in sys.path:
+        sys.path.insert(0, _p)
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+LAYERS = {
+    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Via1': (19, 0),
+    'Metal2': (10, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0),
+    'Via4': (66, 0), 'Metal5': (67, 0), 'NWell': (31, 0),
+}
+TEXT = {'Metal1': (8, 25), 'Metal2': (10, 25), 'Metal3': (30, 25), 'Metal4': (50, 25), 'Metal5': (67, 25)}
+
+# all lengths in nm (dbu 1 nm)
+HVP, LVP = 1380, 510          # finger pitch of nmosHV (l = 1 um) and of nmos/pmos (l = 0.13 um)
+FW = 4000                     # finger width of legs and switches
+GAP = 600                     # nmosHV diffusion to thin-oxide diffusion (TGO.b twice: 540)
+P = 6400                      # row pitch
+O1 = 1180                     # origin (diffusion bottom) of the first row; its rail centre is y = 0
+C = 2600                      # half-width of the gate channel; inner switches start at x = C
+TRK_L = (200, 1700)           # source strap (Metal2) over the devices
+TRK_U = (2200, 3800)          # drain strap over the legs, vss patch over the inner switch
+RAIL = (-1570, -790)          # ptap rail (Activ) below each row
+VSSR = (C + 200, C + 8600)    # vss riser (Metal3) over the inner switches
+SLINK = (C + 9160, C + 10160) # Metal3 link between the two source straps of bit 5
+STUB = 4180                   # bottom of the first switch-gate stub (Metal2) above a row
+GLINE = {0: (-2500, -2100), 2: (-1800, -1400), 4: (-1100, -550), 5: (-250, 350),
+         3: (650, 1200), 1: (1500, 1900)}   # switch-gate lines in the channel (Metal3)
+ROWS = [[(5, 32, 16)], [(5, 32, 16)], [(4, 32, 16)], [(3, 16, 8), (2, 8, 4), (1, 4, 2), (0, 2, 1)]]
+# drivers: bit -> ((n_in w, ng), (p_in w, ng), (n_out w, ng), (p_out w, ng)), widths in um
+DRV = {0: ((0.3, 1), (0.6, 1), (1, 1), (2, 1)), 1: ((0.3, 1), (0.6, 1), (2, 1), (4, 1)),
+       2: ((0.5, 1), (1, 1), (4, 1), (8, 2)), 3: ((1, 1), (2, 1), (8, 2), (16, 4)),
+       4: ((2, 1), (4, 1), (16, 4), (32, 8)), 5: ((4, 1), (8, 2), (32, 8), (64, 16))}
+DRV_LEFT, DRV_RIGHT = [5, 1, 0], [4, 3, 2]   # from the channel outwards
+
+
+class Pen:
+    """Draws boxes and PCells into one cell through a transformation."""
+
+    def __init__(self, layout, cell, trans=db.Trans()):
+        self.ly, self.cell, self.t = layout, cell, trans
+        self.li = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+        self._pc = {}
+
+    def at(self, trans):
+        p = Pen.__new__(Pen)
+        p.ly, p.cell, p.li, p._pc = self.ly, self.cell, self.li, self._pc
+        p.t = self.t * trans
+        return p
+
+    def box(self, layer, x1, y1, x2, y2):
+        b = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(self.t)
+        self.cell.shapes(self.li[layer]).insert(b)
+        return b
+
+    def pcell(self, name, x, y, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self._pc:
+            self._pc[key] = self.ly.create_cell(name, 'SG13_dev', params)
+        self.cell.insert(db.CellInstArray(self._pc[key].cell_index(), self.t * db.Trans(x, y)))
+
+    def vias(self, via, x1, y1, x2, y2, enc=50, size=190, space=290):
+        """Fills a box with vias, at least enc inside it (0.29 um apart: Vn.b1 for arrays)."""
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+        nx = max(1, (x2 - x1 - 2 * enc + space) // (size + space))
+        ny = max(1, (y2 - y1 - 2 * enc + space) // (size + space))
+        x0 = (x1 + x2 - nx * size - (nx - 1) * space) // 2 // 5 * 5
+        y0 = (y1 + y2 - ny * size - (ny - 1) * space) // 2 // 5 * 5
+        for i in range(nx):
+            for j in range(ny):
+                xa, ya = x0 + i * (size + space), y0 + j * (size + space)
+                self.box(via, xa, ya, xa + size, ya + size)
+
+    def via1_pad(self, x, y):
+        """Via1 centred at (x, y) on a Metal1 pad of 0.29 x 0.33 um (on a device strip; M1.d)."""
+        self.box('Metal1', x - 145, y - 165, x + 145, y + 165)
+        self.box('Via1', x - 95, y - 95, x + 95, y + 95)
+
+
+def strip(i, pitch):
+    """Centre x of the i-th source/drain strip of a MOS PCell placed at x = 0."""
+    return 150 + pitch * i
+
+
+def gate_c(j, pitch, l):
+    return 340 + pitch * j + l // 2
+
+
+def mos_w(ng, pitch):
+    return 300 + pitch * ng
+
+
+# array rows
+
+def draw_row(pen, pieces, sx, rail):
+    """One row in its own frame: diffusion y 0..4 um, inner end at x = C, outer end to the right.
+
+    pieces: [(bit, hv fingers, switch fingers)] from the inner end outwards; sx is the sign of x
+    in the cell (the gate lines are placed in the cell's x); rail: draw the ptap rail (a rail shared
+    by two rows is drawn once).
+    """
+    x = C
+    hv_ranges, stubs = [], {}
+    nb_x1 = None
+    for level, (bit, nh, ns) in enumerate(pieces):
+        # switch: even strips vss (down to the rail), odd strips the source node (track L)
+        sw0 = x
+        pen.pcell('nmos', sw0, 0, w=FW * ns * 1e-9, l=0.13e-6, ng=ns)
+        sw1 = sw0 + mos_w(ns, LVP)
+        for i in range(ns + 1):
+            cx = sw0 + strip(i, LVP)
+            if i % 2 == 0:
+                pen.box('Metal1', cx - 80, RAIL[1] + 30, cx + 80, 0)
+            else:
+                pen.via1_pad(cx, (TRK_L[0] + TRK_L[1]) // 2)
+        # switch gate bar above, contacted, Via1 at the inner gate, stub to the channel
+        g0, gl = sw0 + gate_c(0, LVP, 130), sw0 + gate_c(ns - 1, LVP, 130)
+        pen.box('GatPoly', g0 - 150, 4180, gl + 150, 4480)
+        for j in range(ns):
+            gc = sw0 + gate_c(j, LVP, 130)
+            pen.box('Cont', gc - 80, 4250, gc + 80, 4410)
+        pen.box('Metal1', g0 - 145, 4200, max(gl + 145, g0 + 175), 4490)   # M1.d: 0.09 um2
+        pen.box('Via1', g0 - 95, 4250, g0 + 95, 4440)
+        ys = STUB + 600 * level
+        pen.box('Metal2', g0 + 145, 4185, g0 - 145, ys + 300)
+        stubs[bit] = (g0, ys)
+        # the leg
+        hv0 = sw1 + GAP
+        pen.pcell('nmosHV', hv0, 0, w=FW * nh * 1e-9, l=1e-6, ng=nh)
+        hv1 = hv0 + mos_w(nh, HVP)
+        hv_ranges.append((hv0, hv1))
+        for i in range(nh + 1):
+            cx = hv0 + strip(i, HVP)
+            if i % 2 == 0:
+                pen.via1_pad(cx, (TRK_L[0] + TRK_L[1]) // 2)
+            else:
+                pen.via1_pad(cx, (TRK_U[0] + TRK_U[1]) // 2)
+        # nb gate bar below
+        g0h, glh = hv0 + gate_c(0, HVP, 1000), hv0 + gate_c(nh - 1, HVP, 1000)
+        pen.box('GatPoly', hv0 + 340, -480, hv0 + 340 + HVP * (nh - 1) + 1000, -180)
+        for j in range(nh):
+            gc = hv0 + gate_c(j, HVP, 1000)
+            pen.box('Cont', gc - 80, -410, gc + 80, -250)
+        pen.box('Metal1', g0h - 130, -490, glh + 130, -200)
+        pen.vias('Via1', g0h - 130, -490, glh + 130, -200, enc=50)
+        # source strap: switch odd strips and leg even strips
+        pen.box('Metal2', sw0 + strip(1, LVP) - 145, TRK_L[0], hv0 + strip(nh, HVP) + 145, TRK_L[1])
+        last_d = hv0 + strip(nh - 1 if nh % 2 == 0 else nh, HVP)
+        x = hv1 + GAP
+    end = hv_ranges[-1][1]
+    first_hv = hv_ranges[0][0]
+    # drain strap over all legs of the row (over the small switches too: no vias there)
+    pen.box('Metal2', first_hv + strip(1, HVP) - 145, TRK_U[0], last_d + 145, TRK_U[1])
+    # nb strap (Metal2) over the gate bars out to the nb riser
+    pen.box('Metal2', first_hv + gate_c(0, HVP, 1000) - 130, -490, XNB[1], -200)
+    pen.vias('Via2', XNB[0], -490, XNB[1], -200, enc=50)
+    # vss patch over the inner switch on track U, to the vss riser
+    bit, nh, ns = pieces[0]
+    for i in range(0, ns + 1, 2):
+        pen.via1_pad(C + strip(i, LVP), (TRK_U[0] + TRK_U[1]) // 2)
+    patch = C + strip(ns, LVP) + 145
+    pen.box('Metal2', C + strip(0, LVP) - 145, TRK_U[0], patch, TRK_U[1])
+    pen.vias('Via2', VSSR[0], TRK_U[0], min(VSSR[1], patch), TRK_U[1])
+    # ptap rail below the row, with Metal1 over it and a stack to the vss riser
+    if rail:
+        pen.pcell('ptap1', -RX, RAIL[0], w=2 * RX * 1e-9, l=(RAIL[1] - RAIL[0]) * 1e-9)
+        pen.box('Metal1', -RING_IN, RAIL[0] - 30, RING_IN, RAIL[1] + 30)
+    pen.box('Metal2', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
+    pen.vias('Via1', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
+    pen.vias('Via2', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
+    # stubs to the gate lines in the channel (Metal2), Via2 onto the line
+    for bit, (g0, ys) in stubs.items():
+        gx0, gx1 = GLINE[bit] if sx > 0 else (-GLINE[bit][1], -GLINE[bit][0])
+        pen.box('Metal2', gx0, ys, g0 + 145, ys + 300)
+        pen.box('Via2', (gx0 + gx1) // 2 - 95, ys + 55, (gx0 + gx1) // 2 + 95, ys + 245)
+    return {'hv': (first_hv, end), 'stubs': stubs}
+
+
+# x extents set by the widest row (bits 3..0)
+def _row_end(pieces):
+    x = C
+    for bit, nh, ns in pieces:
+        x += mos_w(ns, LVP) + GAP + mos_w(nh, HVP) + GAP
+    return x - GAP
+
+
+XEND = max(_row_end(r) for r in ROWS)
+XNB = (XEND + 700, XEND + 1500)          # nb riser (Metal3)
+RING_IN = XNB[1] + 500                   # inner edge of the ring's sides
+RX = RING_IN - 400                       # half-length of the row rails (Activ; pSD.b to the ring)
+RING_W = 1000
+TAILR = [(C + 10700 + 5300 * j, C + 12700 + 5300 * j) for j in range(8)]  # tail risers, right column
+
+
+def draw_dac(layout):
+    assert abs(layout.dbu - 0.001) < 1e-9, 'qcore_dac draws in 1 nm database units'
+    cell = layout.create_cell('qcore_dac')
+    pen = Pen(layout, cell)
+    li = pen.li
+    pins = {}
+
+    def pin(net, layer, b):
+        pins.setdefault(net, []).append((li[layer], b))
+
+    quads = {(1, 1): db.Trans(0, False, 0, 0), (-1, 1): db.Trans(db.Trans.M90),
+             (1, -1): db.Trans(db.Trans.M0), (-1, -1): db.Trans(db.Trans.R180)}
+    nrow = len(ROWS)
+    top_row_o = O1 + (nrow - 1) * P
+    stub_top = STUB + 600 * (len(ROWS[-1]) - 1) + 300      # highest stub of the outer row
+    y_ring_top = top_row_o + stub_top + 320                 # ring segment above the array
+    y_bus = y_ring_top                                      # tail buses over the ring
+    bus_a = (y_bus, y_bus + 3000)
+    bus_b = (y_bus + 3300, y_bus + 6300)
+    band = [-(top_row_o + stub_top + 400 + 600 * k) for k in range(6)]   # Metal4 lines to the drivers
+
+    for (sx, sy), qt in quads.items():
+        q = pen.at(qt)
+        for r, pieces in enumerate(ROWS):
+            o = O1 + r * P
+            rp = q.at(db.Trans(0, o))
+            draw_row(rp, pieces, sx, rail=(sx > 0 and not (sy < 0 and r == 0)))
+        # the drains of this quadrant's rows go to its risers: even ones at the top, odd below
+        for j, (x1, x2) in enumerate(TAILR):
+            if j % 2 != (0 if sy > 0 else 1):
+                continue
+            for r in range(nrow):
+                o = O1 + r * P
+                q.vias('Via2', x1, o + TRK_U[0], x2, o + TRK_U[1])
+        # link of the two bit-5 source straps
+        q.box('Metal3', SLINK[0], O1 + TRK_L[0], SLINK[1], O1 + P + TRK_L[1])
+        q.vias('Via2', SLINK[0], O1 + TRK_L[0], SLINK[1], O1 + TRK_L[1])
+        q.vias('Via2', SLINK[0], O1 + P + TRK_L[0], SLINK[1], O1 + P + TRK_L[1])
+
+    # tail risers: in each column the even ones serve the top quadrant, the odd ones the bottom
+    for sx in (1, -1):
+        col = pen.at(db.Trans(db.Trans.M90) if sx < 0 else db.Trans())
+        for j, (x1, x2) in enumerate(TAILR):
+            serves_top = (j % 2 == 0)
+            tail = ('tailb' if sx > 0 else 'taila') if serves_top else ('taila' if sx > 0 else 'tailb')
+            ylo = (O1 + TRK_U[0]) if serves_top else -(top_row_o + TRK_U[1])
+            bus = bus_a if tail == 'taila' else bus_b
+            col.box('Metal3', x1, ylo, x2, bus[1])
+            col.vias('Via3', x1, bus[0], x2, bus[1])
+    # vss risers: from the bottom edge (a pin) through the centre up to the top ring
+    y_bottom = draw_drivers(pen, band, pin, top_row_o)
+    for sx in (1, -1):
+        col = pen.at(db.Trans(db.Trans.M90) if sx < 0 else db.Trans())
+        col.box('Metal3', VSSR[0], y_bottom - 30, VSSR[1], y_ring_top + RING_W)
+        col.vias('Via2', VSSR[0], y_ring_top, VSSR[1], y_ring_top + RING_W)
+        col.vias('Via2', VSSR[0], y_bottom, VSSR[1], y_bottom + RING_W)
+        pin('vss', 'Metal3', col.box('Metal3', VSSR[0], y_bottom - 30, VSSR[1], y_bottom + 2000))
+
+    # channel gate lines, from the band at the bottom to the top row's stubs
+    for bit, (gx0, gx1) in GLINE.items():
+        pen.box('Metal3', gx0, band[bit] - 150, gx1, top_row_o + stub_top)
+
+    # tail buses (Metal4) at the top, fed at x = 0: tailb at the top edge, taila by a Metal5 strap
+    xb = TAILR[-1][1]
+    pen.box('Metal4', -xb, bus_a[0], xb, bus_a[1])
+    pen.box('Metal4', -xb, bus_b[0], xb, bus_b[1])
+    top = bus_b[1]
+    pen.box('Metal5', -1500, bus_a[0], 1500, top)
+    pen.vias('Via4', -1500, bus_a[0], 1500, bus_a[1])
+    pin('taila', 'Metal5', db.Box(-1500, bus_b[0], 1500, top))
+    pin('tailb', 'Metal4', db.Box(-4000, bus_b[0], -2000, top))
+    pin('tailb', 'Metal4', db.Box(2000, bus_b[0], 4000, top))
+
+    # nb: risers at both outer edges, joined through the centre on Metal4
+    for sx in (1, -1):
+        col = pen.at(db.Trans(db.Trans.M90) if sx < 0 else db.Trans())
+        col.box('Metal3', XNB[0], y_bottom - 30, XNB[1], top_row_o - 200)
+        col.vias('Via3', XNB[0], -700, XNB[1], 700)
+        b = col.box('Metal3', XNB[0], y_bottom - 30, XNB[1], y_bottom + 2000)
+        pin('nb', 'Metal3', b)
+    pen.box('Metal4', -XNB[1], -700, XNB[1], 700)
+
+    # ptap ring with Metal1 and Metal2 (vss)
+    xo = RING_IN + RING_W
+    for y1, y2 in ((y_bottom, y_bottom + RING_W), (y_ring_top, y_ring_top + RING_W)):
+        pen.pcell('ptap1', -xo, y1, w=2 * xo * 1e-9, l=RING_W * 1e-9)
+        for lay in ('Metal1', 'Metal2'):
+            pin('vss', lay, pen.box(lay, -xo, y1, xo, y2))
+        pen.vias('Via1', -xo, y1, xo, y2, enc=100)
+    for sx in (1, -1):
+        col = pen.at(db.Trans(db.Trans.M90) if sx < 0 else db.Trans())
+        y1, y2 = y_bottom + RING_W + 400, y_ring_top - 400
+        col.pcell('ptap1', RING_IN, y1, w=RING_W * 1e-9, l=(y2 - y1) * 1e-9)
+        for lay in ('Metal1', 'Metal2'):
+            b = col.box(lay, RING_IN, y_bottom, xo, y_ring_top + RING_W)
+            pin('vss', lay, b)
+        col.vias('Via1', RING_IN, y1, xo, y2, enc=100)
+    return cell, pins
+
+
+# drivers
+
+def draw_drivers(pen, band, pin, top_row_o):
+    """The six two-inverter drivers in one row below the array. Returns the cell's bottom y."""
+    y_ntap_top = band[5] - 700
+    y_ntap = y_ntap_top - 1000
+    y_pb = y_ntap - 800 - 4000            # bottom of every pmos diffusion
+    y_nt = y_pb - 1400                    # top of every nmos diffusion
+    y_ring = y_nt - 4000 - 500 - 1000     # bottom of the ring
+    y_m = (y_nt + y_pb) // 2              # qb and q routes between the gate bars
+    y_dn, y_dp = y_nt - 150, y_pb + 150   # drain straps
+
+    def inverter(x, n, p):
+        """Inverter with its diffusions starting at x; gate link at x - 600. Returns (x end, joint x)."""
+        wn, ngn = int(round(n[0] * 1000)), n[1]
+        wp, ngp = int(round(p[0] * 1000)), p[1]
+        fn, fp = wn // ngn, wp // ngp
+        pen.pcell('nmos', x, y_nt - fn, w=wn * 1e-9, l=0.13e-6, ng=ngn)
+        pen.pcell('pmos', x, y_pb, w=wp * 1e-9, l=0.13e-6, ng=ngp)
+        for ng, ybar, f, sgn in ((ngn, y_nt, fn, 1), (ngp, y_pb, fp, -1)):
+            g0, gl = x + gate_c(0, LVP, 130), x + gate_c(ng - 1, LVP, 130)
+            b0, b1 = ybar + sgn * 180, ybar + sgn * 480
+            pen.box('GatPoly', g0 - 150, b0, gl + 150, b1)
+            c0, c1 = ybar + sgn * 250, ybar + sgn * 410
+            for j in range(ng):
+                gc = x + gate_c(j, LVP, 130)
+                pen.box('Cont', gc - 80, c0, gc + 80, c1)
+            pen.box('Metal1', x - 730, ybar + sgn * 200, gl + 130, ybar + sgn * 490)
+            # sources to the rails, drains to the strap
+            for i in range(ng + 1):
+                cx = x + strip(i, LVP)
+                if i % 2 == 0:
+                    if sgn > 0:
+                        pen.box('Metal1', cx - 80, y_ring + 1000 - 30, cx + 80, y_nt - f)
+                    else:
+                        pen.box('Metal1', cx - 80, y_pb + f, cx + 80, y_ntap + 30)
+                else:
+                    pen.via1_pad(cx, y_dn if sgn > 0 else y_dp)
+            last_d = x + strip(ng if ng % 2 else ng - 1, LVP)
+            yd = y_dn if sgn > 0 else y_dp
+            pen.box('Metal2', x + strip(1, LVP) - 145, yd - 150, last_d + 145, yd + 150)
+        pen.box('Metal1', x - 730, y_nt + 200, x - 470, y_pb - 200)     # gate link
+        jx = x + strip(1, LVP)
+        pen.box('Metal2', jx - 145, y_dn - 150, jx + 145, y_dp + 150)   # output joint
+        return x + max(mos_w(ngn, LVP), mos_w(ngp, LVP)), jx
+
+    xs = {}
+    # right group from the channel outwards, then the left group mirrored in order
+    def width(bit):
+        n_in, p_in, n_out, p_out = DRV[bit]
+        return 1000 + max(mos_w(n_in[1], LVP), mos_w(p_in[1], LVP)) + 1000 + \
+            max(mos_w(n_out[1], LVP), mos_w(p_out[1], LVP)) + 400
+
+    x = VSSR[1] + 700                     # clear of the vss risers
+    for bit in DRV_RIGHT:
+        xs[bit] = x
+        x += width(bit)
+    xr = x
+    x = -VSSR[1] - 700
+    for bit in DRV_LEFT:
+        x -= width(bit)
+        xs[bit] = x
+    xl = x
+    for bit, x0 in xs.items():
+        n_in, p_in, n_out, p_out = DRV[bit]
+        xin = x0 + 1000
+        xe, jin = inverter(xin, n_in, p_in)
+        xout = xe + 1000
+        xe2, jout = inverter(xout, n_out, p_out)
+        # qb: input joint to the output gate link
+        pen.box('Metal2', jin - 145, y_m - 150, xout - 600 + 145, y_m + 150)
+        pen.box('Via1', xout - 600 - 95, y_m - 95, xout - 600 + 95, y_m + 95)
+        # q: the input gate link down to the bottom edge on Metal3
+        qx = xin - 600
+        pen.box('Via1', qx - 95, y_m - 95, qx + 95, y_m + 95)
+        pen.box('Metal2', qx - 145, y_m - 250, qx + 145, y_m + 250)    # M2.d: 0.144 um2
+        pen.box('Via2', qx - 95, y_m - 95, qx + 95, y_m + 95)
+        pen.box('Metal3', qx - 200, y_ring - 30, qx + 200, y_m + 150)
+        pin('q%d' % bit, 'Metal3', db.Box(qx - 200, y_ring - 30, qx + 200, y_ring + 2000))
+        # g: output joint up to the band line, across to the channel line
+        pen.box('Via2', jout - 95, y_dp - 95, jout + 95, y_dp + 95)
+        pen.box('Metal3', jout - 150, y_dp - 150, jout + 150, band[bit] + 150)
+        gx = (GLINE[bit][0] + GLINE[bit][1]) // 2
+        pen.box('Metal4', min(gx, jout) - 150, band[bit] - 150, max(gx, jout) + 150, band[bit] + 150)
+        for vx in (gx, jout):
+            pen.box('Via3', vx - 95, band[bit] - 95, vx + 95, band[bit] + 95)
+    # ntap rail (vddd) and the nwell over all pmos
+    x1, x2 = xl - 1500, xr + 300
+    pen.pcell('ntap1', x1, y_ntap, w=(x2 - x1) * 1e-9, l=1000 * 1e-9)
+    pen.box('Metal1', x1, y_ntap + 30, x2, y_ntap_top - 30)
+    pen.box('NWell', x1 - 240, y_pb - 310, x2 + 240, y_ntap_top + 240)
+    # vddd down to the bottom edge on Metal3, at the left end
+    vx = x1 + 500
+    pen.vias('Via1', vx - 300, y_ntap + 100, vx + 300, y_ntap_top - 100)
+    pen.box('Metal2', vx - 300, y_ntap + 100, vx + 300, y_ntap_top - 100)
+    pen.vias('Via2', vx - 300, y_ntap + 100, vx + 300, y_ntap_top - 100)
+    pen.box('Metal3', vx - 300, y_ring - 30, vx + 300, y_ntap_top - 100)
+    pin('vddd', 'Metal3', db.Box(vx - 300, y_ring - 30, vx + 300, y_ring + 2000))
+    return y_ring
+
+
+def label_pins(layout, cell, pins):
+    """Port labels on the pins' metal (text layers), for checking the DAC alone."""
+    names = {layout.layer(*ld): name for name, ld in LAYERS.items()}
+    for net, boxes in pins.items():
+        li, b = boxes[0]
+        t = layout.layer(*TEXT[names[li]])
+        cell.shapes(t).insert(db.Text(net, db.Trans(b.center().x, b.center().y)))
+
+
+def main(argv):
+    out = argv[1] if len(argv) > 1 else 'build/dac/qcore_dac.gds'
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cell, pins = draw_dac(ly)
+    label_pins(ly, cell, pins)
+    bb = cell.dbbox()
+    print('qcore_dac: %.2f x %.2f um (%s)' % (bb.width(), bb.height(), bb))
+    for net in sorted(pins):
+        for li, b in pins[net]:
+            print('  %-6s %-16s %s' % (net, ly.get_info(li), b.to_dtype(ly.dbu)))
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    ly.write(out)
+
+
+if __name__ == '__main__':
+    main(sys.argv)
