@@ -13,3 +13,10 @@ more.
 Fix. The two anti-parallel tank MIMs are 18.85 um square (0.53 pF each).
 The ac bench gives 2.440 GHz at tt, 2.328 GHz at slow_cold and 2.569 GHz at
 fast_hot.
+
+After extraction. The drawn core lowered f0 by about 25 MHz at
+tt, and slow_cold fell to 2.308 GHz, 8 MHz from its limit, while fast_hot
+kept 60 MHz. The tank MIMs, which sit outside the core, were reduced to
+18.6 um square. The ac bench on the extracted core then gives 2.440 GHz at
+tt, 2.332 GHz at slow_cold and 2.563 GHz at fast_hot, 1.4 % inside each
+limit.
