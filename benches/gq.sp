@@ -37,7 +37,7 @@ xdut tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd 0 qcore
 .control
 option noinit
 save vtp#branch vtn#branch tp tn xdut.basep xdut.basen xdut.taila xdut.tailb
-+ xdut.eap xdut.ean xdut.ebp xdut.ebn xdut.sa5_1 xdut.sb5_1 nb
++ xdut.eap xdut.ean xdut.ebp xdut.ebn nb
 
 * conductance against code
 let code = 0
@@ -73,15 +73,11 @@ let vtail = v(xdut.taila)
 let vce_small = v(tn)-v(xdut.eap)
 let vce_large = v(tp)-v(xdut.ean)
 let vce_diode = v(xdut.ean)-v(xdut.taila)
-let vds_leg = v(xdut.taila)-v(xdut.sa5_1)
-let vds_switch = v(xdut.sa5_1)
 let itail = -500*(i(vtp)+i(vtn))
 echo tail_v = $&vtail
 echo vce_small_v = $&vce_small
 echo vce_large_v = $&vce_large
 echo vce_diode_v = $&vce_diode
-echo vds_leg_v = $&vds_leg
-echo vds_switch_v = $&vds_switch
 echo itail_full_ma = $&itail
 destroy all
 

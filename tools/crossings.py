@@ -275,6 +275,25 @@ def load_corners(config_path):
     return corners + config.get("corner", [])
 
 
+def drawn_cells(path):
+    """The cells that a configuration, with what it includes, simulates from a layout."""
+    with open(os.path.join(ROOT, path), "rb") as handle:
+        config = tomllib.load(handle)
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout") or cell.get("extracted")]
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        drawn += drawn_cells(name)
+    return drawn
+
+
+def netlist_words(config_path):
+    drawn = drawn_cells(config_path)
+    if not drawn:
+        return "the schematics with estimated wire loads"
+    return (f"the extracted layout of {', '.join(drawn)} and the schematics of the other blocks "
+            "with estimated wire loads")
+
+
 def render(runs, config_path, corners):
     """The text of doc/crossings.rst from the finished runs, keyed by (bench, corner)."""
     lines = [
@@ -287,8 +306,8 @@ def render(runs, config_path, corners):
         "The sign-off corners tt, slow_cold and fast_hot move process, passives, supply and temperature "
         "together. The runs below take the benches of qbpf to the crossings between them that those "
         "corners miss. They are too long for continuous integration and are made by ``make crossings``. "
-        f"Each is one run of ``signoff sim {config_path} BENCH --corner NAME -j 1 --samples 0`` on the "
-        "schematics with estimated wire loads, with one ngspice thread and without mismatch. The "
+        f"Each is one run of ``signoff sim {config_path} BENCH --corner NAME -j 1 --samples 0`` on "
+        f"{netlist_words(config_path)}, with one ngspice thread and without mismatch. The "
         "configuration includes the sign-off configuration, so the cells, options and benches are the "
         "same and only corners and benches are added. The limits are the specification's. A run that "
         "failed or printed no figure is listed as such and counts as a failure.")
