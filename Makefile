@@ -38,12 +38,14 @@ BLOCK_BENCHES := gq drivers
 
 blocks:
 	mkdir -p build/blocks
+	status=0; pids=; \
 	for bench in $(BLOCK_BENCHES); do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner > build/blocks/$$bench.$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
 	  done; \
 	done; \
-	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for bench in $(BLOCK_BENCHES); do \
 	  for corner in $(CORNERS); do \
 	    grep -E '^[a-z_0-9]+ = ' build/blocks/$$bench.$$corner/spec/$$bench/$$corner/run.log > build/blocks/$$bench.$$corner.txt || status=1; \
