@@ -9,7 +9,7 @@ all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
 
 # the filter at typical: f0, Q and gain at the Q = 40 code
-demo:
+demo: extract
 	signoff sim $(CONFIG) ac --corner tt --samples 0
 
 # collector-emitter probes of every npn13G2, read by the filter and step benches
@@ -58,7 +58,7 @@ signoff:
 	signoff run signoff/qcore.toml
 	signoff run $(CONFIG)
 
-# datasheet plots from the last sign-off run and make gq; needs matplotlib
+# datasheet plots from the last sign-off run and make blocks; needs matplotlib
 plots:
 	$(PYTHON) tools/plots.py build/signoff/qbpf/spec build/blocks doc/plots
 

@@ -24,7 +24,7 @@ added C1 and C2.
      - Units are npn13G2 with Nx = 4. The DAC full scale is sized from the
        Gq block sweep at slow_cold.
      - rows q40 and q_high at every corner; the gq bench (G0 against code
-       and cubic term, ``make gq``) at every corner
+       and cubic term, ``make blocks``) at every corner
    * - R2
      - serious
      - Other losses are about 20 uS, not 0.5 mS, and the inductor Q rises to
@@ -39,7 +39,8 @@ added C1 and C2.
        1.43 V.
      - Cb and the vd decoupling return to vdd, so the bases follow vd.
      - row vce_step at every corner (step bench); the crossing run at slow
-       process, -20 C and 2.625 V is not run yet (pending list, crossings)
+       process, -20 C and 2.625 V (``make crossings``, largest Vce 1.02 V on
+       the extracted core)
    * - R4
      - moderate
      - With vdd up and vddd at 0 V, a reference switch gated from vddd
@@ -48,8 +49,8 @@ added C1 and C2.
      - The always-on reference switch takes its gate from an rppd tap at
        0.45 vdd.
      - the step bench ramps vddd 50 ns after vdd; row vce_step; the
-       crossing run with vddd held at 0 V for 1 us is not run yet (pending
-       list, crossings)
+       crossing run with vddd held at 0 V for 1 us (``make crossings``,
+       largest Vce 0.99 V at slow_cold on the extracted core)
    * - R5
      - moderate
      - Buffer sinks of 3 mA fall to 2.5 mA at -20 C against 3 mA peak into
@@ -89,9 +90,11 @@ added C1 and C2.
        stability pass on schematics, and a qcore with an LVS mismatch
        would pass every row.
      - A configuration of kind analog for the drawn qcore, with DRC, LVS
-       and the ac and step benches on its extracted netlist at all three
-       corners. Not built yet, because qcore is not drawn yet.
-     - listed in the pending list (qcore_layout, qcore_analog_config)
+       and the whole filter around its extracted netlist at all three
+       corners. Every filter bench of the models configuration also runs
+       on the extracted core.
+     - signoff/qcore.toml (DRC, LVS, row f0_extracted); the rows f0, gain
+       and stable of signoff/qbpf.toml on the extracted core
    * - C2
      - serious
      - Each corner searches for its own Q = 40 code, which hides the Q
@@ -137,9 +140,9 @@ added C1 and C2.
        skew by about 3 ns, so the carry from 31 to 32 passes through code
        63 long enough for an in-band signal to grow.
      - qcore has a two-inverter driver for each bit on vddd, sized to its
-       switch gates. The drivers bench gives at most 22 fF on a code pin
-       and a skew of the six gates of 79 ps (rising) and 60 ps (falling) at
-       slow_cold on the schematic.
+       switch gates. On the extracted core the drivers bench gives at most
+       18 fF on a code pin and a skew of the six gates of 91 ps (rising)
+       and 63 ps (falling) at slow_cold.
      - drivers bench (``make check`` prints it at every corner); the code
        walk and the flow's load on each q output are not built yet (pending
        qctl)
@@ -150,7 +153,9 @@ added C1 and C2.
      - qctl holds q at 0 while rst_n is low. Not built yet. The code-63 run
        is part of the crossings, with its amplitude and largest Vce in the
        crossings report.
-     - ``make crossings`` (code 63 at every corner); rtl_reset pending
+     - ``make crossings`` (code 63 at every corner: oscillation at every
+       corner, largest Vce 1.46, 1.37 and 1.61 V at tt, slow_cold and
+       fast_hot on the extracted core); rtl_reset pending
    * - R14
      - serious
      - With qcore's layout key, a fault patched into spice/qcore.sp alone
@@ -166,7 +171,9 @@ added C1 and C2.
        short of the -8 dBm stretch goal.
      - Gf's degeneration was lengthened so that the tank voltage gain falls
        from 2.41 to about 2.0, which gave -7.43 dBm on the schematic (one
-       recorded attempt, in the design notes).
+       recorded attempt, in the design notes). On the extracted core the
+       doublet's cubic term is larger and IIP3 reads -9.86 dBm, so the
+       stretch goal stays unmet.
      - row iip3_stretch (printed, gates nothing)
    * - C4
      - serious

@@ -41,7 +41,7 @@ def response(spec, out):
         gain = 20 * np.log10(2 * np.hypot(real, imag))
         ax.plot(freq / 1e9, gain, label=corner)
     finish(fig, ax, out, "response.png", "frequency (GHz)", "transducer gain (dB)",
-           "response at the Q = 40 code of each corner (schematic)", legend=True)
+           "response at the Q = 40 code of each corner (extracted core)", legend=True)
 
 
 def twotone(spec, out):
@@ -53,7 +53,7 @@ def twotone(spec, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     ax.plot(freq[band] / 1e9, 20 * np.log10(amplitudes[band] + 1e-12), marker=".", linestyle="none")
     finish(fig, ax, out, "twotone.png", "frequency (GHz)", "output amplitude (dBV)",
-           "two tones at -28 dBm each, tt (schematic transient)")
+           "two tones at -28 dBm each, tt (extracted core)")
 
 
 def step_response(spec, out):
@@ -63,7 +63,7 @@ def step_response(spec, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     ax.plot(time[keep] * 1e9, vout[keep] * 1e3, linewidth=0.6)
     finish(fig, ax, out, "step.png", "time (ns)", "differential output (mV)",
-           "100 mV input step at 500 ns, tt (schematic transient)")
+           "100 mV input step at 500 ns, tt (extracted core)")
 
 
 def gq(folder, out):
@@ -75,7 +75,7 @@ def gq(folder, out):
             raise SystemExit(f"plots: gq.{corner}.txt holds {len(pairs)} codes, 64 expected")
         ax.plot([c for c, _ in pairs], [g for _, g in pairs], label=corner)
     finish(fig, ax, out, "gq.png", "code", "negative conductance at the tank (mS)",
-           "doublet conductance against code (gq bench, schematic)", legend=True)
+           "doublet conductance against code (gq bench, extracted core)", legend=True)
 
 
 def main(argv):

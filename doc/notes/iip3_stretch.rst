@@ -44,5 +44,16 @@ part of the drawn core.
 The figures come from ``signoff sim signoff/qbpf.toml twotone --corner tt``,
 and ``ac`` and ``noise`` at each corner, on copies of the sources before and
 after the change, with qcore as a schematic. The "before" noise figures are
-those of the first schematic cut with the single-MIM divider. The extracted
-figures of the sign-off run are in the datasheet.
+those of the first schematic cut with the single-MIM divider.
+
+On the extracted core. The sign-off run on the drawn qcore reads -9.86 dBm
+at tt (code 28, Q 39.1, IM3 slope 2.83), and the schematic of the same
+revision, with the tank capacitor re-centred for the extracted core, reads
+-8.82 dBm (code 30, Q 42.2). The gq bench at tt and code 31 gives a cubic
+term of 0.44 per square volt on the extracted core against 0.27 on the
+schematic, with divider ratios of 0.328 and 0.338. The extraction therefore
+makes the doublet itself less linear. The parasitic capacitance of the
+emitter straps and tail buses, which differs between the one-unit and
+four-unit sides, is the likely cause, but no run has isolated it. The
+stretch goal is missed on the extracted core, and the Gf change is kept,
+because it raises IIP3 on either netlist.

@@ -2,7 +2,7 @@
 
 qbpf is a Q-enhanced LC bandpass filter for the receive path of a 2.45 GHz radio on IHP SG13G2. It sits ahead of the mixer and rejects images and blockers. An rsil-degenerated npn pair (Gf) drives a 3 nH differential tank whose inductor has a Q of 8. A cap_cmim divider scales the tank swing by a = 1/3 into a series-diode multi-tanh doublet (Gq, K = 4, N = 2, unit npn13G2 of Nx = 4), whose cross-coupled collectors cancel most of the tank loss. A 6-bit tail DAC sets the loaded Q from the q[5:0] pins, and emitter followers drive a 100 ohm differential load. The linearization follows W. Gao and W. M. Snelgrove, "A Linear Integrated LC Bandpass Filter with Q-Enhancement", IEEE Transactions on Circuits and Systems II, 1998, sections II and III.
 
-The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks.
+The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks. qcore, the doublet with its tail DAC, code drivers, divider and base resistors, is also drawn, by a klayout.db script (`layout/qcore.py`, with the DAC in `layout/qcore_dac.py`) from the kit's PCells, and every filter bench simulates its extraction.
 
 ## Block diagram
 
@@ -13,48 +13,66 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
            │  └──► sg13_hv cascode ─────►│ tp    tank   tn │──► buffer (EF) ──► outp, outn
            │                             │  Ctank (MIM)   │         100 ohm diff load
            │                             └──┬────────┬───┘
-           │             qcore              │        │
+           │             qcore (drawn)      │        │
            │   Ca/Cb divider ◄──────────────┘        │
            │   doublet, collectors cross-coupled ───►┘
-           │   tail DAC (6 bit, sg13_hv legs, sg13_lv switches) ◄── q[5:0]
+           │   tail DAC (6 bit, sg13_hv legs, sg13_lv switches, drivers) ◄── q[5:0]
  bias: iref (PTAT) ─► sg13_hv mirror line nb ; rppd string ─► vd, vcas, vb
 ```
 
 | block | file | contents |
 |---|---|---|
-| tank | `spice/tank.sp` | inductor model (two 1.5 nH halves with 2.89 ohm each), two anti-parallel cap_cmim, 4.4 kohm rppd damping |
-| gf | `spice/gf.sp` | npn13G2 pair (Nx = 2), 682 ohm rsil between the emitters, 0.5 mA sg13_hv tail sinks, sg13_hv cascodes, 1 pF input coupling |
-| qcore | `spice/qcore.sp` | Ca 0.8 pF and Cb 1.43 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB |
+| tank | `spice/tank.sp` | inductor model (two 1.5 nH halves with 2.89 ohm each), two anti-parallel 18.6 um cap_cmim, 4.4 kohm rppd damping |
+| gf | `spice/gf.sp` | npn13G2 pair (Nx = 2), about 950 ohm of rsil between the emitters, 0.5 mA sg13_hv tail sinks, sg13_hv cascodes, 1 pF input coupling |
+| qcore | `spice/qcore.sp`, `layout/qcore.py` | Ca 4 and Cb 7 unit MIMs of 0.2 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB with every leg in two halves, a two-inverter driver for each bit on vddd |
 | buffer | `spice/buffer.sp` | npn13G2 emitter followers (Nx = 5) with 4 mA sg13_hv sinks |
 | bias | `spice/bias.sp` | sg13_hv mirror diode with an always-on sg13_lv switch, rppd string for vd, vcas, vb and the switch gate |
 | top | `spice/qbpf.sp` | the blocks and their estimated wire loads |
 
 ## Results
 
-Schematic simulation with estimated wire loads, from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision (the runs of the benches named below, at the corners tt, slow_cold and fast_hot of the specification). Each bench searches its own Q = 40 code. No figure here comes from an extracted layout or from a model.
+The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision, with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. The schematic rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0 --schematic` on the same sources, with every block as a schematic. Each bench searches its own Q = 40 code. No figure comes from a model.
 
-| figure | bench | tt | slow_cold | fast_hot | limit |
-|---|---|---|---|---|---|
-| centre frequency f0 (GHz) | ac | 2.440 | 2.328 | 2.569 | 2.30 to 2.60 |
-| Q at the chosen code | ac | 41.0 | 41.1 | 41.5 | 36 to 44 |
-| Q = 40 code | ac | 31 | 36 | 27 | |
-| Q at code 0 | ac | 7.24 | 7.00 | 7.49 | at most 8 |
-| highest stable code | ac | 39 | 45 | 34 | |
-| Q of the typical code 31 | ac | 41.0 | 26.2 | 93.9 | (datasheet spread) |
-| transducer gain (dB) | ac | 11.8 | 11.1 | 12.6 | at least 4 |
-| noise figure (dB) | noise | 19.1 | 19.0 | 19.3 | at most 24 |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | -9.4 | | | at least -15 (stretch -8) |
-| IM3 slope between -34 and -28 dBm | twotone | 2.91 | | | 2.7 to 3.3 |
-| step decay ratio, chosen code | step | 0.069 | 0.092 | 0.062 | at most 0.5 |
-| step decay ratio, code 31 | step | 0.069 | 0.055 | 0.272 | at most 0.5 |
-| largest Vce, power-up and step (V) | step | 0.96 | 1.00 | 0.90 | at most 1.5 |
-| largest Vce, tone and blocker (V) | filter | 1.03 | 1.08 | 0.98 | at most 1.5 |
-| blocker rejection at 1.1 f0 (dB) | filter | 17.3 | 16.7 | 17.5 | at least 15 |
-| power (mW) | filter | 31.8 | 25.9 | 39.4 | at most 40 at tt |
+| figure | bench | netlist | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|---|
+| centre frequency f0 (GHz) | ac | extracted | 2.440 | 2.331 | 2.563 | 2.30 to 2.60 |
+| centre frequency f0 (GHz) | ac | schematic | 2.467 | 2.354 | 2.597 | 2.30 to 2.60 |
+| Q at the Q = 40 code | ac | extracted | 39.1 | 39.7 | 38.8 | 36 to 44 |
+| Q at the Q = 40 code | ac | schematic | 42.2 | 38.8 | 41.7 | 36 to 44 |
+| Q = 40 code | ac | extracted | 28 | 33 | 24 |  |
+| Q = 40 code | ac | schematic | 30 | 34 | 26 |  |
+| Q at code 0 | ac | extracted | 7.20 | 6.98 | 7.45 | at most 8 |
+| Q at code 0 | ac | schematic | 7.30 | 7.07 | 7.56 | at most 8 |
+| highest stable code | ac | extracted | 36 | 42 | 31 | Q of 60 reachable |
+| highest stable code | ac | schematic | 37 | 43 | 32 | Q of 60 reachable |
+| Q of the typical code 28 | ac | extracted | 39.1 | 26.0 | 79.1 |  |
+| Q of the typical code 28 | ac | schematic | 33.4 | 23.3 | 58.6 |  |
+| transducer gain (dB) | ac | extracted | 9.8 | 9.2 | 10.4 | at least 4 |
+| transducer gain (dB) | ac | schematic | 10.6 | 9.1 | 11.3 | at least 4 |
+| tank voltage gain | ac | extracted | 2.05 | 1.98 | 2.15 | about 1 to 3.8 |
+| tank voltage gain | ac | schematic | 2.25 | 1.96 | 2.36 | about 1 to 3.8 |
+| noise figure (dB) | noise | extracted | 20.3 | 20.2 | 20.5 | at most 24 |
+| noise figure (dB) | noise | schematic | 20.4 | 20.2 | 20.6 | at most 24 |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | -9.86 |  |  | at least -15 (stretch -8) |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | -8.82 |  |  | at least -15 (stretch -8) |
+| IM3 slope, -34 to -28 dBm | twotone | extracted | 2.83 |  |  | 2.7 to 3.3 |
+| IM3 slope, -34 to -28 dBm | twotone | schematic | 2.91 |  |  | 2.7 to 3.3 |
+| step decay ratio, Q = 40 code | step | extracted | 0.062 | 0.086 | 0.052 | at most 0.5 |
+| step decay ratio, Q = 40 code | step | schematic | 0.073 | 0.078 | 0.059 | at most 0.5 |
+| step decay ratio, code 28 | step | extracted | 0.062 | 0.053 | 0.217 | at most 0.5 |
+| step decay ratio, code 28 | step | schematic | 0.046 | 0.050 | 0.125 | at most 0.5 |
+| largest Vce, power-up and step (V) | step | extracted | 0.96 | 1.00 | 0.90 | at most 1.5 |
+| largest Vce, power-up and step (V) | step | schematic | 0.96 | 1.00 | 0.90 | at most 1.5 |
+| largest Vce, tone and blocker (V) | filter | extracted | 1.01 | 1.06 | 0.95 | at most 1.5 |
+| largest Vce, tone and blocker (V) | filter | schematic | 1.02 | 1.06 | 0.96 | at most 1.5 |
+| blocker rejection at 1.1 f0 (dB) | filter | extracted | 17.0 | 16.9 | 16.9 | at least 15 |
+| blocker rejection at 1.1 f0 (dB) | filter | schematic | 17.8 | 16.8 | 17.8 | at least 15 |
+| power (mW) | filter | extracted | 31.2 | 25.5 | 38.6 | at most 40 at tt |
+| power (mW) | filter | schematic | 31.6 | 25.6 | 39.1 | at most 40 at tt |
 
-The mismatch rows run ten (Q window) and five (IIP3) fixed seeds at tt. Q at the chosen code stays within 38.1 to 42.5 over the ten seeds, and IIP3 within -9.7 to -7.7 dBm over the five. IIP3 misses the stretch goal of -8 dBm at tt. The SFDR stretch row needs the model, which is not built yet.
+On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.8 to 42.1 and IIP3 within -10.5 to -9.6 dBm. IIP3 misses the stretch goal of -8 dBm at tt on the extracted core. The SFDR stretch row needs the model, which is not built yet.
 
-Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
+The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, and f0 of the whole filter around the extracted core: 2.440, 2.331 and 2.563 GHz). Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
 ## Pins
 
@@ -68,21 +86,30 @@ Open rows and parts are listed in `signoff/pending`, which continuous integratio
 | vddd | supply | 1.2 V +-10 % | logic supply of the code drivers |
 | vss | supply | 0 V | ground and substrate |
 
-The code is not trimmed. Codes above the Q = 60 point are outside specified use and may oscillate at fast_hot, where the highest stable code is 34.
+The code is not trimmed. Codes above the Q = 60 point are outside specified use. Code 63 oscillates at every corner and, at fast_hot, drives the largest npn13G2 Vce over the 1.5 V limit, so the code source must stay at or below the highest stable code until qctl, with its reset and code ceiling, is built.
 
 ## Use
 
 On a fresh machine of the project's kind (ngspice, the SG13G2 kit under `$PDK_ROOT` and `signoff` present), two commands do all the set-up and work:
 
 ```
-make demo        # the filter at typical: prints f0_ghz, q and gain_db at the Q = 40 code
+make demo        # draws and extracts qcore, then the filter at typical: f0_ghz, q and gain_db at the Q = 40 code
 bash .ci/run     # installs what the tests use, then runs every test and the whole sign-off
 ```
 
-`make gq` prints the Gq block sweep (doublet conductance against code, divider ratio and cubic term) at every corner. `make probes` regenerates `benches/vce.sp`, the list of npn13G2 collector-emitter probes, from the netlists.
+| target | what it does |
+|---|---|
+| `make gds` | draws qcore into `build/gds/qcore.gds` and prints the emitter, diode and tail strap resistances; fails when a doublet side's wiring exceeds 10 % of its emitter resistance |
+| `make extract` | Magic's extraction of qcore, with the MOS fingers merged into their devices, for both sign-off configurations |
+| `make blocks` | the Gq sweep (doublet conductance against code, divider ratio, cubic term) and the code drivers' pin load and gate skew, at every corner |
+| `make signoff` | `signoff run` on the drawn core (`signoff/qcore.toml`) and on the filter (`signoff/qbpf.toml`) |
+| `make check` | the unit tests, then all of the above; what continuous integration runs |
+| `make crossings` | the benches at the crossings that the three corners miss, outside continuous integration; writes the crossing runs report |
+| `make plots`, `make layout-plot` | the datasheet's curves and the picture of the drawn core (need matplotlib) |
+| `make probes` | regenerates `benches/vce.sp`, the list of npn13G2 collector-emitter probes, from the netlists |
 
 The project needs `signoff`, the sign-off command of this workplace. It runs the benches at every corner and with fixed-seed mismatch and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Documents
 
-The datasheet, with the Q spread of a fixed code and the main curves, is `doc/datasheet.rst`; `make plots` redraws its plots in `doc/plots/` from the last sign-off run and `make gq`. The design review with its findings and coverage is in `doc/design_review.rst`. Design failures met while building, with their cause and fix, are in `doc/notes/`.
+The qbpf datasheet gives the figures with their spread, the drawn core and the main curves. The design review keeps the findings with their coverage, the crossing runs report gives every figure at the crossings, and the design notes record each design failure met while building, with its cause and fix. All of them are under `doc/`.
