@@ -31,23 +31,6 @@ echo "vb_v = $&vb_v"
 echo "nb_v = $&nb_v"
 echo "tail_v = $&tail_v"
 
-* response at the chosen code, for the datasheet
-* the source gives 1 V differential open-circuit, so the tank voltage at the
-* output peak is the tank voltage gain
-save outp outn xdut.tp xdut.tn
-ac lin 451 2.0e9 2.9e9
-let response = v(outp) - v(outn)
-let tank = mag(v(xdut.tp) - v(xdut.tn))
-let peak = vecmax(mag(response))
-let tank_gain = 0
-let i = 0
-while i < length(response)
-  if mag(response[i]) = peak
-    let tank_gain = tank[i]
-  end
-  let i = i + 1
-end
-echo "tank_gain = $&tank_gain"
-wrdata response.txt response
 .endc
+.include $ROOT/benches/response.sp
 .end

@@ -11,70 +11,11 @@ bref vdd nb i=100u*(temper+273.15)/300.15
 xref nb nb sref 0 sg13_hv_nmos w=40u l=1u ng=10
 xrefsw sref gsw 0 0 sg13_lv_nmos w=20u l=0.13u ng=2
 
-* all six bits rise at 2 ns and fall at 6 ns, 50 ps edges, 200 ohm source
-vcode qsrc 0 pwl(0 0 2n 0 2.05n {vddd} 6n {vddd} 6.05n 0)
-vq0 qsrc qs0 0
-vq1 qsrc qs1 0
-vq2 qsrc qs2 0
-vq3 qsrc qs3 0
-vq4 qsrc qs4 0
-vq5 qsrc qs5 0
-rq0 qs0 q0 200
-rq1 qs1 q1 200
-rq2 qs2 q2 200
-rq3 qs3 q3 200
-rq4 qs4 q4 200
-rq5 qs5 q5 200
-
 * tank nodes held at vdd
 vtp tp 0 {vdd}
 vtn tn 0 {vdd}
 
 xdut tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd 0 qcore
 
-.control
-save vq0#branch vq1#branch vq2#branch vq3#branch vq4#branch vq5#branch
-+ vddd xdut.g0 xdut.g1 xdut.g2 xdut.g3 xdut.g4 xdut.g5
-tran 2p 10n 0 2p
-let vlogic = mean(v(vddd))
-
-* input capacitance of each code pin, charge over swing on the rising edge
-let bit = 0
-let cmax = 0
-while bit < 6
-  let iq = vq{$&bit}#branch
-  meas tran qin integ iq from=1.9n to=4n
-  let cin = qin/vlogic*1e15
-  echo "cin_q{$&bit}_ff = $&cin"
-  if cin > cmax
-    let cmax = cin
-  end
-  let bit = bit + 1
-end
-echo "cin_max_ff = $&cmax"
-
-* gate crossings at half of vddd, both edges
-let half = vlogic/2
-set halfv = "$&half"
-let rise = vector(6)
-let fall = vector(6)
-let bit = 0
-while bit < 6
-  let gate = xdut.g{$&bit}
-  meas tran trise when gate=$halfv rise=1
-  meas tran tfall when gate=$halfv fall=1
-  let rise[bit] = trise
-  let fall[bit] = tfall
-  let bit = bit + 1
-end
-let skew_rise = (vecmax(rise) - vecmin(rise))*1e12
-let skew_fall = (vecmax(fall) - vecmin(fall))*1e12
-let delay_rise = (vecmax(rise) - 2.025e-9)*1e12
-let delay_fall = (vecmax(fall) - 6.025e-9)*1e12
-echo "skew_rise_ps = $&skew_rise"
-echo "skew_fall_ps = $&skew_fall"
-echo "delay_rise_ps = $&delay_rise"
-echo "delay_fall_ps = $&delay_fall"
-
-.endc
+.include $ROOT/benches/gate_skew.sp
 .end

@@ -1,0 +1,60 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASE = os.path.join(HERE, "cases", "gate_skew_lines.sp")
+
+
+def run_case(tmp_path, delays=None, drop=None):
+    text = open(CASE).read().replace("../../benches/gate_skew.sp", os.path.join(ROOT, "benches", "gate_skew.sp"))
+    if delays is not None:
+        text = re.sub(r"^\.param td0=.*$", ".param " + " ".join(f"td{i}={d}p" for i, d in enumerate(delays)),
+                      text, flags=re.M)
+    for line in drop or ():
+        assert line in text
+        text = text.replace(line, "")
+    deck = tmp_path / "case.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return result, {key: float(value) for key, value in figures.items()}
+
+
+@pytest.fixture(autouse=True)
+def need_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+
+
+def test_pin_capacitance_is_charge_over_swing(tmp_path):
+    result, fig = run_case(tmp_path)
+    assert result.returncode == 0
+    for bit in range(6):
+        assert fig[f"cin_q{bit}_ff"] == pytest.approx(10 * (bit + 1), rel=0.02)
+    assert fig["cin_max_ff"] == pytest.approx(60, rel=0.02)
+
+
+@pytest.mark.parametrize("delays", [(150, 100, 200, 120, 180, 130), (200, 180, 150, 130, 120, 100)])
+def test_skew_is_spread_of_gate_crossings_in_any_order(tmp_path, delays):
+    _, fig = run_case(tmp_path, delays=delays)
+    for edge in ("rise", "fall"):
+        assert fig[f"skew_{edge}_ps"] == pytest.approx(100, abs=2)
+        assert fig[f"delay_{edge}_ps"] == pytest.approx(200, abs=2)
+
+
+def test_missing_gate_fails(tmp_path):
+    result, fig = run_case(tmp_path, drop=["t3 a3 0 g3 0 z0=50 td={td3}\n", "r3 g3 0 50\n"])
+    assert "skew_rise_ps" not in fig
+    assert "gate g3 does not cross" in result.stdout
+
+
+def test_gate_that_never_switches_fails(tmp_path):
+    result, fig = run_case(tmp_path, drop=["e3 a3 0 qsrc 0 1\n"])
+    assert "skew_rise_ps" not in fig
+    assert "gate g3 does not cross" in result.stdout

@@ -1,0 +1,49 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASE = os.path.join(HERE, "cases", "tank_gain_rlc.sp")
+
+
+def run_case(tmp_path, replace=(), rename=None):
+    text = open(CASE).read().replace("../../benches/response.sp", os.path.join(ROOT, "benches", "response.sp"))
+    for old, new in replace:
+        assert old in text
+        text = text.replace(old, new)
+    if rename:
+        text = re.sub(rf"\b{rename[0]}\b", rename[1], text)
+    deck = tmp_path / "case.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return result, {key: float(value) for key, value in figures.items()}
+
+
+@pytest.fixture(autouse=True)
+def need_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+
+
+def test_tank_gain_of_known_tank(tmp_path):
+    _, fig = run_case(tmp_path)
+    assert fig["tank_gain"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_tank_gain_follows_the_loss_not_the_output(tmp_path):
+    # half the loss resistance halves the tank gain; a larger output stage changes nothing
+    _, fig = run_case(tmp_path, replace=[("r1 tp tn 2k", "r1 tp tn 1k"), ("tp tn 0.25", "tp tn 1"),
+                                         ("tp tn -0.25", "tp tn -1")])
+    assert fig["tank_gain"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_missing_tank_fails(tmp_path):
+    result, fig = run_case(tmp_path, rename=("tp", "tank"))
+    assert "tank_gain" not in fig
+    assert "response: error" in result.stdout
