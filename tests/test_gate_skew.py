@@ -1,35 +1,19 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-CASE = os.path.join(HERE, "cases", "gate_skew_lines.sp")
+from decks import case_text, run_deck
 
 
 def run_case(tmp_path, delays=None, drop=None):
-    text = open(CASE).read().replace("../../benches/gate_skew.sp", os.path.join(ROOT, "benches", "gate_skew.sp"))
+    text = case_text("gate_skew_lines.sp", "gate_skew.sp")
     if delays is not None:
         text = re.sub(r"^\.param td0=.*$", ".param " + " ".join(f"td{i}={d}p" for i, d in enumerate(delays)),
                       text, flags=re.M)
     for line in drop or ():
         assert line in text
         text = text.replace(line, "")
-    deck = tmp_path / "case.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return result, {key: float(value) for key, value in figures.items()}
-
-
-@pytest.fixture(autouse=True)
-def need_ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
+    return run_deck(tmp_path, text)
 
 
 def test_pin_capacitance_is_charge_over_swing(tmp_path):

@@ -1,34 +1,18 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-CASE = os.path.join(HERE, "cases", "tank_gain_rlc.sp")
+from decks import case_text, run_deck
 
 
 def run_case(tmp_path, replace=(), rename=None):
-    text = open(CASE).read().replace("../../benches/response.sp", os.path.join(ROOT, "benches", "response.sp"))
+    text = case_text("tank_gain_rlc.sp", "response.sp")
     for old, new in replace:
         assert old in text
         text = text.replace(old, new)
     if rename:
         text = re.sub(rf"\b{rename[0]}\b", rename[1], text)
-    deck = tmp_path / "case.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return result, {key: float(value) for key, value in figures.items()}
-
-
-@pytest.fixture(autouse=True)
-def need_ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
+    return run_deck(tmp_path, text)
 
 
 def test_tank_gain_of_known_tank(tmp_path):

@@ -1,38 +1,21 @@
-import os
-import re
-import shutil
-import subprocess
-
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-CASE = os.path.join(HERE, "cases", "search_rlc.sp")
+from decks import case_text, run_deck
+
 W0C = 1.4e-12 / (3e-9 * 1.4e-12) ** 0.5
 
 
 def run_case(tmp_path, dg=None, drop=None):
-    text = open(CASE).read().replace("../../benches/search.sp", os.path.join(ROOT, "benches", "search.sp"))
+    text = case_text("search_rlc.sp", "search.sp")
     if dg is not None:
         text = text.replace(".param dg=0.055m", f".param dg={dg}")
     if drop is not None:
         text = text.replace(drop, "")
-    deck = tmp_path / "case.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return result, {key: float(value) for key, value in figures.items()}
+    return run_deck(tmp_path, text)
 
 
 def q_of(code, dg):
     return W0C / (2.94e-3 - code * dg)
-
-
-@pytest.fixture(autouse=True)
-def need_ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
 
 
 def test_nearest_code_above(tmp_path):
