@@ -1,0 +1,52 @@
+// Q code controller for qbpf, on vddd
+module qctl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       load,
+    input  logic       load_ceiling,
+    input  logic [5:0] target,
+    output logic [5:0] q,
+    output logic       refused
+);
+
+    // the typical Q = 40 code, stable at every corner
+    localparam logic [5:0] CEILING_RESET = 6'd28;
+
+    logic [5:0] goal;
+    logic [5:0] code;
+    logic [5:0] ceiling;
+
+    // ceiling and goal
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ceiling <= CEILING_RESET;
+            goal    <= '0;
+            refused <= 1'b0;
+        end else if (load_ceiling) begin
+            ceiling <= target;
+            if (goal > target)
+                goal <= target;
+        end else if (load) begin
+            if (target <= ceiling) begin
+                goal    <= target;
+                refused <= 1'b0;
+            end else begin
+                refused <= 1'b1;
+            end
+        end
+    end
+
+    // one LSB per clock toward the goal
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            code <= '0;
+        else if (code < goal)
+            code <= code + 6'd1;
+        else if (code > goal)
+            code <= code - 6'd1;
+    end
+
+    // a flop that powered up to a high code must not reach the DAC before reset acts
+    assign q = code & {6{rst_n}};
+
+endmodule
