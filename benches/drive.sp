@@ -1,0 +1,16 @@
+* qbpf in its sources, load and reference, without the blocks or the code drivers
+
+xdut inp inn outp outn q0 q1 q2 q3 q4 q5 iref vdd vddd 0 qbpf
+
+* 50 ohm per side; the source resistors sit at 290 K so .noise gives the standard noise figure
+esp sp 0 sig 0 0.5
+esn sn 0 sig 0 -0.5
+rsp sp inp 50 temp=16.85
+rsn sn inn 50 temp=16.85
+
+* 100 ohm differential load
+rload outp outn 100
+
+* ptat reference, 100 uA at 27 C; the last factor gives it a 50 mV compliance
+* so that it does not force current while vdd is still low
+bref vdd iref i=100u*(temper+273.15)/300.15*(1 - exp(-max(v(vdd,iref), 0)/50m))
