@@ -4,6 +4,10 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vsig sig 0 dc 0 ac 1
 
+.control
+* the datasheet gives the Q of the codes either side of the Q = 40 code
+set search_neighbours
+.endc
 .include $ROOT/benches/search.sp
 .control
 let f0_ghz = f040/1e9
@@ -15,6 +19,12 @@ echo "q_max = $&q_max"
 echo "code_max = $&code_max"
 echo "gain_db = $&gain40"
 echo "q_fixed = $&q_fixed"
+let code_below = max(code40 - 1, 0)
+let code_above = min(code40 + 1, 63)
+let q_below = qv[code_below]
+let q_above = qv[code_above]
+echo "q_below = $&q_below"
+echo "q_above = $&q_above"
 echo "stable_fixed = $&stable_fixed"
 
 * operating point at the chosen code

@@ -18,7 +18,7 @@ let lo = 0
 let hi = 63
 let code_max = 63
 let code40 = 0
-while phase < 5
+while phase < 7
   if phase = 0
     let c = 0
   end
@@ -30,6 +30,12 @@ while phase < 5
   end
   if phase = 4
     let c = code_fixed
+  end
+  if phase = 5
+    let c = max(code40 - 1, 0)
+  end
+  if phase = 6
+    let c = min(code40 + 1, 63)
   end
 
   * one ac run per code, remembered
@@ -102,8 +108,25 @@ while phase < 5
   end
 
   * next step
+  if phase = 6
+    let phase = 7
+  end
+  if phase = 5
+    let phase = 6
+  end
   if phase = 4
-    let phase = 5
+    let code40 = 0
+    let i = 0
+    while i < 64
+      if sv[i] > 0 & abs(qv[i] - q_target) < abs(qv[code40] - q_target)
+        let code40 = i
+      end
+      let i = i + 1
+    end
+    let phase = 7
+    if $?search_neighbours
+      let phase = 5
+    end
   end
   if phase = 3
     if sv[c] > 0 & qv[c] < q_target
@@ -145,16 +168,8 @@ while phase < 5
   end
 end
 
-* the code nearest the target, among the stable codes that were run
+* code40 is the code nearest the target among the stable codes that were run
 setplot const
-let code40 = 0
-let i = 0
-while i < 64
-  if sv[i] > 0 & abs(qv[i] - q_target) < abs(qv[code40] - q_target)
-    let code40 = i
-  end
-  let i = i + 1
-end
 let q40 = qv[code40]
 let f040 = fv[code40]
 let gain40 = gv[code40]
