@@ -12,5 +12,14 @@ let nin = mean(inoise_spectrum)
 let nf_db = 10*log10(nin^2/(4*1.380649e-23*290*100))
 echo "nf_db = $&nf_db"
 echo "code = $&code40"
+
+* noise figure across the band, for the datasheet
+let f_low = f040 - 150e6
+let f_high = f040 + 150e6
+noise v(outp,outn) vsig lin 61 $&f_low $&f_high
+* a swept .noise leaves the integrated plot current; the spectra are in the one before
+setplot previous
+let nf_band = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
+wrdata noise.txt nf_band
 .endc
 .end
