@@ -3,7 +3,7 @@ CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all demo test probes gds extract layout-plot signoff blocks crossings plots check clean
+.PHONY: all demo test probes gds extract layout-plot signoff blocks crossings plots check clean rtl-bench flow
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
@@ -53,6 +53,14 @@ blocks:
 	  done; \
 	done; \
 	exit $$status
+
+# qctl's Icarus reset test and its Verilator bench around the model
+rtl-bench:
+	$(PYTHON) benches/rtl.py
+
+# qctl through the kit's stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 signoff:
 	signoff run signoff/qcore.toml

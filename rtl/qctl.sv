@@ -15,23 +15,24 @@ module qctl (
     logic [5:0] goal;
     logic [5:0] code;
     logic [5:0] ceiling;
+    logic       refused_flag;
 
     // ceiling and goal
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ceiling <= CEILING_RESET;
-            goal    <= '0;
-            refused <= 1'b0;
+            ceiling      <= CEILING_RESET;
+            goal         <= '0;
+            refused_flag <= 1'b0;
         end else if (load_ceiling) begin
             ceiling <= target;
             if (goal > target)
                 goal <= target;
         end else if (load) begin
             if (target <= ceiling) begin
-                goal    <= target;
-                refused <= 1'b0;
+                goal         <= target;
+                refused_flag <= 1'b0;
             end else begin
-                refused <= 1'b1;
+                refused_flag <= 1'b1;
             end
         end
     end
@@ -48,5 +49,8 @@ module qctl (
 
     // a flop that powered up to a high code must not reach the DAC before reset acts
     assign q = code & {6{rst_n}};
+
+    // gated like q, so that every output is 0 while rst_n is low
+    assign refused = refused_flag & rst_n;
 
 endmodule

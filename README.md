@@ -88,6 +88,30 @@ The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, an
 
 The code is not trimmed. Codes above the Q = 60 point are outside specified use. Code 63 oscillates at every corner and, at fast_hot, drives the largest npn13G2 Vce over the 1.5 V limit, so the code source must stay at or below the highest stable code until qctl, with its reset and code ceiling, is built.
 
+## Logic
+
+qctl (`rtl/qctl.sv`, on vddd) sets the code on q[5:0]. A load registers the target when it is not above the ceiling register and otherwise raises refused, which the next accepted load clears. q then steps one LSB per clock toward the registered goal. A load_ceiling writes the ceiling from target and pulls a higher goal down to it. While rst_n is low, every register is held in reset with no clock needed, and q and refused are gated to 0.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 100 MHz clock |
+| rst_n | input | asynchronous reset, active low, held low until vddd is valid |
+| load | input | registers target as the goal, or raises refused if target is above the ceiling |
+| load_ceiling | input | writes target into the ceiling |
+| target[5:0] | input | code for load and load_ceiling |
+| q[5:0] | output | code to qcore's drivers |
+| refused | output | the last load was above the ceiling |
+
+| register | reset value | description |
+|---|---|---|
+| ceiling | 28 | highest code a load may set; 28 is the typical Q = 40 code and is stable at every corner |
+| goal | 0 | code that q walks to |
+| code | 0 | code on q, one LSB per clock toward goal |
+
+The bench `rtl` (`make rtl-bench`) runs two tests. The reset test in Icarus (`benches/rtl/reset_tb.sv`) powers up with every register unknown, holds rst_n low with no clock, releases it and clocks, and counts unknown output bits at each step (unknown_outputs). The bench under Verilator (`benches/rtl/bench_tb.sv`) drives qctl into the real-number model, checks every q step against the expected goal, ceiling and refused, and at settled codes measures Q from the free decay of vtank after a 20-cycle burst at f0. The measured Q must lie within 5 % of the model's q_of and the ring frequency within 3 % of its f0 (failures). Both read their step lists from `tests/cases/rtl_reset_*.txt` and `tests/cases/rtl_bench_*.txt`. The model's parameters are read from `tests/cases/qbpf_model_tt.params`. The environment variables QBPF_MODEL and QBPF_MODEL_PARAMS name another model source or parameter file.
+
+The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow into `build/flow` with the slow and fast Liberty corners, a 5 % derate, an 18 fF load on each q output and an output delay of 2 ns. It prints the routing violations and, at each corner, the worse of the setup and hold slack. In the run of `signoff sim signoff/qbpf.toml flow --corner tt` on this revision, qctl synthesised to 134 cells and routed with no violation. On the routed netlist with the flow's extracted parasitics, the worst slack was the hold slack at both corners, 0.379 ns at slow and 0.099 ns at fast, with setup slack of 4.58 and 5.34 ns. Every q output is driven by an sg13g2_buf_1 that the flow places at the port.
+
 ## Use
 
 On a fresh machine of the project's kind (ngspice, the SG13G2 kit under `$PDK_ROOT` and `signoff` present), two commands do all the set-up and work:
@@ -106,6 +130,8 @@ bash .ci/run     # installs what the tests use, then runs every test and the who
 | `make check` | the unit tests, then all of the above; what continuous integration runs |
 | `make crossings` | the benches at the crossings that the three corners miss, outside continuous integration; writes the crossing runs report |
 | `make plots`, `make layout-plot` | the datasheet's curves and the picture of the drawn core (need matplotlib) |
+| `make rtl-bench` | qctl's reset test in Icarus and its bench around the model under Verilator |
+| `make flow` | qctl through the kit's stock OpenROAD flow, with its violations, slack and q drivers |
 | `make probes` | regenerates `benches/vce.sp`, the list of npn13G2 collector-emitter probes, from the netlists |
 
 The project needs `signoff`, the sign-off command of this workplace. It runs the benches at every corner and with fixed-seed mismatch and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list.
