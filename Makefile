@@ -3,7 +3,7 @@ CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all demo test probes gds extract layout-plot signoff blocks crossings plots check clean
+.PHONY: all demo test probes gds extract layout-plot signoff blocks crossings plots rtl check clean
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
@@ -54,6 +54,20 @@ blocks:
 	done; \
 	exit $$status
 
+# qctl for ngspice's d_cosim, read by the walk and powerup benches; the second
+# image starts with every flop at one
+RTL_COSIM := rtl/qctl_cosim.sv rtl/qctl.sv
+
+rtl: build/rtl/qctl_cosim.vvp build/rtl/qctl_cosim_preset.vvp
+
+build/rtl/qctl_cosim.vvp: $(RTL_COSIM)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL_COSIM)
+
+build/rtl/qctl_cosim_preset.vvp: $(RTL_COSIM)
+	mkdir -p build/rtl
+	iverilog -g2012 -DPRESET_ONES -o $@ $(RTL_COSIM)
+
 signoff:
 	signoff run signoff/qcore.toml
 	signoff run $(CONFIG)
@@ -66,7 +80,7 @@ plots:
 crossings:
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
-check: test extract blocks signoff
+check: test extract blocks rtl signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

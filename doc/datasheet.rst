@@ -448,8 +448,12 @@ corner.
 
 A full-scale code step pulls the mirror line down for about 40 ns at
 slow_cold, because the legs' gate charge comes from the reference alone.
-A step of one LSB switches fewer legs; how far it moves the line has not
-been run. The code walk that will judge this is not built yet.
+A step of one LSB switches fewer legs. In the code walk under qctl, the
+tone at f0 still settles after the last step with a time constant of about
+30 ns at every corner, slower than the tank, so the walk bench waits 125 ns
+at the top before its input step. The decay ratio of that step is 0.042,
+0.065 and 0.060 at tt, slow_cold and fast_hot, and 0.20 to 0.22 after the
+walk back to code 0 (walk bench, extracted).
 
 Crossings
 ---------

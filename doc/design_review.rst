@@ -131,9 +131,14 @@ added C1 and C2.
      - serious
      - A code walk with no signal cannot fail, because a code step of the
        balanced doublet injects only common-mode current.
-     - The walk carries a -40 dBm tone at f0 and a 100 mV step at each end.
-       Not built yet.
-     - pending (qctl)
+     - The walk bench runs qctl in Icarus under d_cosim on the filter with
+       the extracted core. It walks from code 0 to the corner's own Q = 40
+       code and back with a -40 dBm tone at f0 and a 100 mV step at each
+       end. The tone is fitted before each step and removed before the
+       step bench's decay ratio is read. The ratio is 0.042, 0.065 and
+       0.060 at the top and 0.20, 0.22 and 0.20 at the bottom at tt,
+       slow_cold and fast_hot (walk bench, extracted).
+     - rows walk_top and walk_bottom at every corner
    * - R12
      - serious
      - q5's switches present about 0.8 pF. From a logic output the bits
@@ -143,19 +148,29 @@ added C1 and C2.
        switch gates. On the extracted core the drivers bench gives at most
        18 fF on a code pin and a skew of the six gates of 91 ps (rising)
        and 63 ps (falling) at slow_cold.
-     - drivers bench (``make check`` prints it at every corner); the code
-       walk and the flow's load on each q output are not built yet (pending
-       qctl)
+       In the walk each q pin is driven by the kit's sg13g2_buf_1, the
+       flow's port buffer. qctl's own code never exceeds the Q = 40 code.
+       The code on the pins exceeds it for 42 ps in all at slow_cold,
+       mostly on the step from 32 to 31, which passes through 63 for about
+       14 ps, and for 8 ps at fast_hot (walk bench, extracted).
+     - drivers bench (``make check`` prints it at every corner); rows
+       walk_top and walk_bottom; the flow's load on each q output is
+       pending (qctl)
    * - R13
      - serious
      - Until reset acts, the code is whatever the flops power up to, and at
        code 63 the filter oscillates with Vce above 1.5 V.
-     - qctl holds q at 0 while rst_n is low. Not built yet. The code-63 run
-       is part of the crossings, with its amplitude and largest Vce in the
-       crossings report.
-     - ``make crossings`` (code 63 at every corner: oscillation at every
-       corner, largest Vce 1.46, 1.37 and 1.61 V at tt, slow_cold and
-       fast_hot on the extracted core); rtl_reset pending
+     - qctl holds q at 0 while rst_n is low. The powerup bench starts
+       qctl with every flop at one, ramps the supplies with rst_n low and
+       no clock edge until 205 ns, and releases reset at 250 ns. q stays
+       at 0 and the largest Vce is 0.87, 0.91 and 0.83 V at tt, slow_cold
+       and fast_hot (powerup bench, extracted). The code-63 run is part of
+       the crossings, with its amplitude and largest Vce in the crossings
+       report.
+     - row vce_powerup at every corner; ``make crossings`` (code 63 at
+       every corner: oscillation at every corner, largest Vce 1.46, 1.37
+       and 1.61 V at tt, slow_cold and fast_hot on the extracted core);
+       rtl_reset pending
    * - R14
      - serious
      - With qcore's layout key, a fault patched into spice/qcore.sp alone

@@ -1,0 +1,36 @@
+`timescale 1ns / 1ps
+
+// qctl for ngspice's d_cosim, with one input and one output vector
+module qctl_cosim (
+    input  logic [9:0] controls,
+    output logic [6:0] outputs
+);
+
+    logic [5:0] q;
+    logic       refused;
+
+    qctl dut (
+        .clk          (controls[9]),
+        .rst_n        (controls[8]),
+        .load         (controls[7]),
+        .load_ceiling (controls[6]),
+        .target       (controls[5:0]),
+        .q            (q),
+        .refused      (refused)
+    );
+
+    assign outputs = {q, refused};
+
+`ifdef PRESET_ONES
+    // flops as they might power up; Icarus takes rst_n low at time zero as a
+    // falling edge, so the preset follows it by 1 ps to stand until reset acts
+    initial begin
+        #0.001;
+        dut.goal    = '1;
+        dut.code    = '1;
+        dut.ceiling = '1;
+        dut.refused = 1'b1;
+    end
+`endif
+
+endmodule

@@ -102,6 +102,7 @@ bash .ci/run     # installs what the tests use, then runs every test and the who
 | `make gds` | draws qcore into `build/gds/qcore.gds` and prints the emitter, diode and tail strap resistances; fails when a doublet side's wiring exceeds 10 % of its emitter resistance |
 | `make extract` | Magic's extraction of qcore, with the MOS fingers merged into their devices, for both sign-off configurations |
 | `make blocks` | the Gq sweep (doublet conductance against code, divider ratio, cubic term) and the code drivers' pin load and gate skew, at every corner |
+| `make rtl` | compiles qctl with its d_cosim wrapper for Icarus into `build/rtl/`, once as written and once with every flop starting at one, for the walk and powerup benches |
 | `make signoff` | `signoff run` on the drawn core (`signoff/qcore.toml`) and on the filter (`signoff/qbpf.toml`) |
 | `make check` | the unit tests, then all of the above; what continuous integration runs |
 | `make crossings` | the benches at the crossings that the three corners miss, outside continuous integration; writes the crossing runs report |
