@@ -5,8 +5,10 @@ vddd vddd 0 {vddd}
 vsig sig 0 dc 0 ac 1
 
 .control
-* the datasheet gives the Q of the codes either side of the Q = 40 code
+* the datasheet gives the Q of the codes either side of the Q = 40 code, and
+* the response at every code that the search runs
 set search_neighbours
+set search_responses
 .endc
 .include $ROOT/benches/search.sp
 .control

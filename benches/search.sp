@@ -47,6 +47,11 @@ while phase < 7
     let m = mag(v(outp) - v(outn))
     let ph = cph(v(outp) - v(outn))
     let n = length(m)
+    if $?search_responses
+      let vdiff = v(outp) - v(outn)
+      set code_text = "$&c"
+      wrdata search_code_{$code_text}.txt vdiff
+    end
 
     let mx = 0
     let ipk = 0
