@@ -3,7 +3,7 @@ CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all demo test probes gds extract layout-plot signoff blocks crossings plots check clean
+.PHONY: all demo test model probes gds extract layout-plot signoff blocks crossings plots check clean
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
@@ -16,8 +16,16 @@ demo: extract
 probes:
 	$(PYTHON) tools/vce_probes.py
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
+
+# the real-number model and its testbench under Verilator
+MODEL_SOURCES := model/qbpf_model.sv model/model_tb.sv
+
+model: build/model/model_tb
+
+build/model/model_tb: $(MODEL_SOURCES)
+	verilator --binary -j 1 -O3 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module model_tb -Mdir build/model -o model_tb $(MODEL_SOURCES)
 
 # the drawn qcore from the kit's PCells; prints the emitter and tail strap table
 gds:
@@ -66,7 +74,7 @@ plots:
 crossings:
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
-check: test extract blocks signoff
+check: test extract blocks model signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -101,6 +101,7 @@ bash .ci/run     # installs what the tests use, then runs every test and the who
 |---|---|
 | `make gds` | draws qcore into `build/gds/qcore.gds` and prints the emitter, diode and tail strap resistances; fails when a doublet side's wiring exceeds 10 % of its emitter resistance |
 | `make extract` | Magic's extraction of qcore, with the MOS fingers merged into their devices, for both sign-off configurations |
+| `make model` | builds the real-number model and its testbench with Verilator into `build/model/` |
 | `make blocks` | the Gq sweep (doublet conductance against code, divider ratio, cubic term) and the code drivers' pin load and gate skew, at every corner |
 | `make signoff` | `signoff run` on the drawn core (`signoff/qcore.toml`) and on the filter (`signoff/qbpf.toml`) |
 | `make check` | the unit tests, then all of the above; what continuous integration runs |
@@ -112,4 +113,4 @@ The project needs `signoff`, the sign-off command of this workplace. It runs the
 
 ## Documents
 
-The qbpf datasheet gives the figures with their spread, the drawn core and the main curves. The design review keeps the findings with their coverage, the crossing runs report gives every figure at the crossings, and the design notes record each design failure met while building, with its cause and fix. All of them are under `doc/`.
+The qbpf datasheet gives the figures with their spread, the drawn core and the main curves. The model reference gives the real-number model's equations, ports and parameters, and how the model bench measures each of them. The design review keeps the findings with their coverage, the crossing runs report gives every figure at the crossings, and the design notes record each design failure met while building, with its cause and fix. All of them are under `doc/`.
