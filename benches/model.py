@@ -325,17 +325,55 @@ destroy all""")
             gains.append(signal(grid, traces, amplitudes[index]))
         return compression(gains[0], gains[1], *amplitudes)
 
-    def doublet_cubic(self, freq, code):
-        circuit = f""".include {ROOT}/benches/codes.sp
-vtp tp 0 dc {{vdd}} sin({{vdd}} {{amp/2}} {{freq}})
-vtn tn 0 dc {{vdd}} sin({{vdd}} {{-amp/2}} {{freq}})
-xcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd 0 qcore
-.save vtp#branch vtn#branch"""
+    def exposed_top(self):
+        """qbpf with its tank nodes brought out as ports, written into the run folder."""
+        text = open(os.path.join(ROOT, "spice", "qbpf.sp")).read()
+        exposed, count = re.subn(r"(?m)^\.subckt qbpf ", ".subckt qbpf_tank tp tn ", text)
+        if count != 1:
+            raise BenchError("spice/qbpf.sp has no .subckt qbpf line")
+        path = self.path("qbpf_tank.sp")
+        with open(path, "w") as handle:
+            handle.write(exposed.replace(".ends qbpf", ".ends qbpf_tank"))
+        return path
 
-        def conductance(grid, traces, amp):
-            return inphase(grid, (traces[1] - traces[0]) / 2, freq) / amp
-        return self.compression_runs("doublet_cubic", circuit, freq, AMPLITUDES["qcore"], "i(vtp) i(vtn)",
-                                     conductance, alter=f"alterparam code = {code}\n")
+    # The doublet's cubic term in the whole filter. Its even-order currents
+    # drive the tank's common mode, which the doublet turns back into
+    # differential third-order current, so the tank nodes are driven only
+    # differentially and their common mode is left free. The doublet's share is
+    # the compression at the Q = 40 code less that at code 0.
+    def doublet_cubic(self, freq, code):
+        step = 1 / (STEPS_PER_PERIOD * freq)
+        stop = 20e-9 + 4 / freq
+        amplitudes = AMPLITUDES["qcore"]
+        runs = []
+        for index, (run_code, amp) in enumerate((c, a) for c in (code, 0) for a in amplitudes):
+            runs.append(f"""alterparam code = {run_code}
+alterparam amp = {amp}
+reset
+tran {step} {stop} 0 {step}
+wrdata doublet_cubic_{index}.txt i(vtp) i(vtn)
+destroy all""")
+        self.spice("doublet_cubic", self.blocks() + f".include {self.exposed_top()}\n" + f""".include {ROOT}/benches/codes.sp
+vdd vdd 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+bref vdd iref i=100u*(temper+273.15)/300.15*(1 - exp(-max(v(vdd,iref), 0)/50m))
+xdut tp tn inp inn outp outn q0 q1 q2 q3 q4 q5 iref vdd vddd 0 qbpf_tank
+rsp inp 0 50
+rsn inn 0 50
+rload outp outn 100
+vtp tp common dc 0 sin(0 {{amp/2}} {{freq}})
+vtn tn common dc 0 sin(0 {{-amp/2}} {{freq}})
+.param freq={freq} amp=0
+.save vtp#branch vtn#branch
+.control
+""" + "\n".join(runs) + "\n.endc")
+        conductance = []
+        for index, amp in enumerate(amplitudes * 2):
+            data = self.load(f"doublet_cubic_{index}.txt", 4)
+            grid, (current_p, current_n) = spectrum.window(data[:, 0], data[:, 1], data[:, 3], length=4 / freq)
+            conductance.append(inphase(grid, (current_n - current_p) / 2, freq) / amp)
+        doublet = [conductance[0] - conductance[2], conductance[1] - conductance[3]]
+        return compression(doublet[0], doublet[1], *amplitudes)
 
     def gf(self, freq):
         circuit = """vsig sig 0 dc 0 sin(0 {amp} {freq})

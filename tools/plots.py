@@ -78,6 +78,74 @@ def gq(folder, out):
            "doublet conductance against code (gq bench, extracted core)", legend=True)
 
 
+def figure_of(path, name):
+    found = re.findall(rf"^{name} = (\S+)$", open(path).read(), re.M)
+    if not found:
+        raise SystemExit(f"plots: {path} has no {name}")
+    return float(found[-1])
+
+
+def responses(spec, out):
+    folder = os.path.join(spec, "ac", "tt")
+    code40 = int(figure_of(os.path.join(folder, "run.log"), "code"))
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for name in sorted(os.listdir(folder), key=lambda n: int(re.sub(r"\D", "", n) or -1)):
+        match = re.fullmatch(r"search_code_(\d+)\.txt", name)
+        if not match or int(match[1]) > code40 + 1:
+            continue
+        data = np.loadtxt(os.path.join(folder, name))
+        gain = 20 * np.log10(2 * np.hypot(data[:, 1], data[:, 2]))
+        ax.plot(data[:, 0] / 1e9, gain, label=f"code {match[1]}")
+    finish(fig, ax, out, "responses.png", "frequency (GHz)", "transducer gain (dB)",
+           "response at the codes of the search, tt (ac bench, extracted core)", legend=True)
+
+
+def q_against_code(spec, out):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        data = np.loadtxt(os.path.join(spec, "model", corner, "model_q.txt"))
+        code, q = data[:, 0], data[:, 1]
+        stable = (q > 0) & (q < 200)
+        ax.plot(code[stable], q[stable], color=colour, label=f"{corner} model")
+        text = open(os.path.join(spec, "ac", corner, "run.log")).read()
+        points = [(int(c), float(v)) for c, v, ok in re.findall(r"^search: code (\d+) q (\S+) stable (\d)", text, re.M)
+                  if ok == "1" and 0 < float(v) < 200]
+        ax.plot([c for c, _ in points], [v for _, v in points], "o", color=colour, label=f"{corner} transistors")
+    ax.set_yscale("log")
+    finish(fig, ax, out, "q_code.png", "code", "loaded Q",
+           "Q against code (model bench; ac bench search points, extracted core)", legend=True)
+
+
+def intermodulation(spec, out):
+    data = np.loadtxt(os.path.join(spec, "model", "tt", "model_twotone.txt"))
+    pin, fund, im3 = data[:, 0], data[:, 1], data[:, 2]
+    folder = os.path.join(spec, "twotone", "tt")
+    f1, f2, pin_low, pin_high = spectrum.read_numbers(os.path.join(folder, "tones.txt"), 4)
+    points = []
+    for level, name in ((pin_low, "twotone_low.txt"), (pin_high, "twotone_high.txt")):
+        time, vout, _ = spectrum.read_record(os.path.join(folder, name))
+        time, (vout,) = spectrum.window(time, vout)
+        tone = 0.5 * (spectrum.amplitude(time, vout, f1) + spectrum.amplitude(time, vout, f2))
+        product = max(spectrum.amplitude(time, vout, 2 * f1 - f2), spectrum.amplitude(time, vout, 2 * f2 - f1))
+        points.append((level, spectrum.db(tone), spectrum.db(product)))
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    ax.plot(pin, fund, color="C0", label="fundamental, model")
+    ax.plot(pin, im3, color="C1", label="IM3, model")
+    ax.plot([p[0] for p in points], [p[1] for p in points], "o", color="C0", label="fundamental, transistors")
+    ax.plot([p[0] for p in points], [p[2] for p in points], "o", color="C1", label="IM3, transistors")
+    finish(fig, ax, out, "im3.png", "input power per tone (dBm)", "output amplitude (dBV)",
+           "two tones at f0 +- 5 MHz, tt (model bench; twotone bench, extracted core)", legend=True)
+
+
+def noise(spec, out):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        data = np.loadtxt(os.path.join(spec, "noise", corner, "noise.txt"))
+        ax.plot(data[:, 0] / 1e9, data[:, 1], label=corner)
+    finish(fig, ax, out, "noise.png", "frequency (GHz)", "noise figure (dB)",
+           "noise figure at the Q = 40 code (noise bench, extracted core)", legend=True)
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
@@ -88,6 +156,10 @@ def main(argv):
     twotone(spec, out)
     step_response(spec, out)
     gq(blocks, out)
+    responses(spec, out)
+    q_against_code(spec, out)
+    intermodulation(spec, out)
+    noise(spec, out)
     return 0
 
 
