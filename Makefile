@@ -25,6 +25,7 @@ MODEL_SOURCES := model/qbpf_model.sv model/model_tb.sv
 model: build/model/model_tb
 
 build/model/model_tb: $(MODEL_SOURCES)
+	mkdir -p build/model
 	verilator --binary -j 1 -O3 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module model_tb -Mdir build/model -o model_tb $(MODEL_SOURCES)
 
 # the drawn qcore from the kit's PCells; prints the emitter and tail strap table
