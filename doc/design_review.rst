@@ -5,7 +5,8 @@ The plan was reviewed against the specification before any design work, by
 reading and hand calculation from the kit's models. Each finding below is kept
 with its failing case, its severity, the fix now in the design and the bench or
 row that covers it in continuous integration. A second review of the plan
-added C1 and C2.
+added C1 and C2. C3 to C9 were found later, in the design and its
+verification.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +126,12 @@ added C1 and C2.
        the doublet's IIP3 about 11 dB optimistic.
      - The model takes the tank voltage as its one reference, with
        i = G(code) v (1 - (4/3) g3 v^2) and g3 at the corner's own Q = 40
-       code. Not built yet.
-     - pending (model, model_gain)
+       code. The model bench compares it with the transistors at tt. g3
+       taken from qcore alone left the model's IIP3 1.49 dB high, because
+       the tank's common mode adds to the doublet's cubic term in the
+       filter, so g3 is now taken in the whole filter with the common mode
+       free (C8).
+     - rows model_gain and model_iip3 (model bench)
    * - R11
      - serious
      - A code walk with no signal cannot fail, because a code step of the
@@ -154,8 +159,8 @@ added C1 and C2.
        mostly on the step from 32 to 31, which passes through 63 for about
        14 ps, and for 8 ps at fast_hot (walk bench, extracted).
      - drivers bench (``make check`` prints it at every corner); rows
-       walk_top and walk_bottom; the flow's load on each q output is
-       pending (qctl)
+       walk_top and walk_bottom; rows flow_slack_slow and flow_slack_fast,
+       whose SDC loads each q output with 18 fF
    * - R13
      - serious
      - Until reset acts, the code is whatever the flops power up to, and at
@@ -170,16 +175,18 @@ added C1 and C2.
      - row vce_powerup at every corner; ``make crossings`` (code 63 at
        every corner: oscillation at every corner, largest Vce 1.46, 1.37
        and 1.61 V at tt, slow_cold and fast_hot on the extracted core);
-       rtl_reset pending
+       rows rtl_reset, vce_powerup and reset_code
    * - R14
      - serious
      - With qcore's layout key, a fault patched into spice/qcore.sp alone
        breaks LVS or leaves the simulated core unchanged, so the planted
        circuit fault tests nothing.
      - doublet_uncrossed patches layout/qcore.py and spice/qcore.sp
-       together and remakes the GDS. The fault that must move a model
-       figure waits for the model.
-     - the faults check of signoff/qbpf.toml; circuit_fault_model pending
+       together and remakes the extraction. The fault that moves a model
+       figure ties Gf's cascode gates to vb, in a block that stays
+       schematic. It lowers the gain on the transistors and Gf's
+       transconductance in the model bench's block run (C9).
+     - the faults check of signoff/qbpf.toml (q_high and gain)
    * - C3
      - moderate
      - IIP3 read -8.84 dBm at tt with the drawn divider's unit MIMs,
@@ -221,3 +228,22 @@ added C1 and C2.
      - After extraction the tank MIMs, outside the core, re-centre typical
        f0 so that slow_cold and fast_hot keep about equal margin.
      - rows f0 and f0_extracted on the extracted core
+   * - C8
+     - moderate
+     - The model's IIP3 read 1.49 dB above the transistors' at tt, with the
+       doublet's cubic term taken from qcore alone between ideal sources.
+     - The doublet's even-order currents drive the tank's common mode,
+       which the unbalanced pairs turn into differential third-order
+       current. Holding the tank's common mode with an ideal element
+       brought the transistors' IIP3 to within 0.1 dB of the model. The
+       model bench now takes the cubic term in the whole filter with the
+       common mode free (design note on the model's common-mode miss).
+     - row model_iip3
+   * - C9
+     - moderate
+     - The planned model-moving fault, Gf's degeneration ten times too
+       long, raised the gain from 9.77 to 10.65 dB at tt, so no row caught
+       it.
+     - The planted fault ties Gf's cascode gates to vb in place of vcas
+       (design note on the Gf fault).
+     - the faults check of signoff/qbpf.toml (gain)

@@ -130,8 +130,9 @@ simulation with ``$fatal`` and a non-zero exit.
      - doublet sweep, imaginary part over 2 pi f0
    * - g3_q
      - 1/V^2
-     - cubic term of the doublet, against the tank amplitude
-     - doublet compression run
+     - cubic term of the doublet, against the tank amplitude, with the
+       tank's common mode free
+     - doublet compression run in the whole filter
    * - gm_gf
      - S
      - Gf's transconductance from the source voltage to the tank current
@@ -168,13 +169,23 @@ Doublet sweep. qcore alone, its tank nodes held at vdd by ideal sources with
 1 V of differential AC, is run at the tank's f0 for all 64 codes. The
 differential admittance gives g_code and c_code.
 
-Compression runs. The doublet at its Q = 40 code (tank amplitudes 0.05 and
-0.15 V), Gf from a 50 ohm per side source (0.1 and 0.3 V), and the buffer
-into 100 ohm (tank amplitudes 0.1 and 0.3 V) are each run in transient at
-the resonance of that code. The fundamental over the last four cycles at the
-two amplitudes gives g0 and g3 (the in-phase part for the doublet, the
-magnitude for Gf and the buffer). The small-signal values are the g0 of
-these runs.
+Compression runs. Gf from a 50 ohm per side source (0.1 and 0.3 V) and
+the buffer into 100 ohm (tank amplitudes 0.1 and 0.3 V) are each run in
+transient at the resonance of the Q = 40 code. The fundamental over the last
+four cycles at the two amplitudes gives g0 and g3 (the magnitude of the
+fundamental). The small-signal values are the g0 of these runs.
+
+The doublet's compression is run in the whole filter, because its even-order
+currents drive the tank's common mode, which the unbalanced pairs turn back
+into differential third-order current. The bench writes a copy of qbpf with
+tp and tn brought out as ports, drives them by two floating sources of
+opposite phase (tank amplitudes 0.05 and 0.15 V), so that the common mode is
+set by the tank and its loads as in use, and takes the in-phase fundamental
+of the current into the sources at the Q = 40 code and at code 0. Their
+difference is the doublet's share, from which g0 and g3_q follow. Taken from
+qcore alone with its tank nodes held by ideal sources, g3_q reads about 15 %
+low and the model's IIP3 about 0.6 dB high (design note on the model's
+common-mode miss).
 
 Model bench
 -----------
