@@ -140,8 +140,8 @@ verification.
        the extracted core. It walks from code 0 to the corner's own Q = 40
        code and back with a -40 dBm tone at f0 and a 100 mV step at each
        end. The tone is fitted before each step and removed before the
-       step bench's decay ratio is read. The ratio is 0.042, 0.065 and
-       0.060 at the top and 0.20, 0.22 and 0.20 at the bottom at tt,
+       step bench's decay ratio is read. The ratio is 0.042, 0.070 and
+       0.063 at the top and 0.20, 0.22 and 0.20 at the bottom at tt,
        slow_cold and fast_hot (walk bench, extracted).
      - rows walk_top and walk_bottom at every corner
    * - R12

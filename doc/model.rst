@@ -233,10 +233,11 @@ transistor gain against frequency) into its run folder.
 Agreement with the transistors
 ------------------------------
 
-The figures below come from ``signoff sim signoff/qbpf.toml model`` at each
-corner, with qcore extracted and the other blocks as schematics. The model
-and the transistors are compared at the transistors' Q = 40 code, which was
-also the model's own at every corner.
+The model and the transistors are compared at the transistors' Q = 40 code,
+which was also the model's own at every corner. At tt the figures come from
+the sign-off run (``signoff run signoff/qbpf.toml``), at slow_cold and
+fast_hot from ``signoff sim signoff/qbpf.toml model`` on the same revision,
+with qcore extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -262,35 +263,33 @@ also the model's own at every corner.
      - 0.02
      - 0.05
    * - IIP3 at -34 and -28 dBm (dBm), model / transistors
-     - -8.37 / -9.86
+     - -8.98 / -9.86
      -
      -
    * - IIP3 from the fitted lines (dBm), model
-     - -8.42
-     - -9.50
-     - -7.68
+     - -9.04
+     - -9.98
+     - -8.41
+   * - g3_q (1/V^2)
+     - 0.582
+     - 0.729
+     - 0.474
    * - SFDR (dB), model with the transistors' noise
-     - 49.3
      - 48.8
-     - 49.4
+     - 48.4
+     - 49.0
 
-At tt the model's IIP3 is 1.49 dB above the transistors', outside the
-1 dB of row model_iip3. The doublet dominates the model's third-order
-product (without it the model's IIP3 rises to +2.8 dBm). Recorded outside
-sign-off at tt, on copies of the bench's decks with zero-volt sources
-between qcore and the tank, the doublet's third-order
-current inside the whole filter, less its linear admittance times the tank
-voltage at the product's frequency, was 1.31 and 1.46 times (2.4 and
-3.3 dB) what g3_q predicts from the tank voltage there, while a two-tone
-run on qcore alone with its tank nodes held by ideal sources gave 1.07
-times. The quadrature part of the doublet's compression, which the
-in-phase g3_q leaves out, is 0.43 of the in-phase part and accounts for
-that 1.07. The rest is an effect of the doublet's surroundings in the
-filter that the block run does not reproduce, and the tank with all its
-loads at code 0 showed no compression of its own (0.05 and 0.15 V).
+At tt the model's IIP3 lies 0.88 dB above the transistors', inside the 1 dB
+of row model_iip3. With g3_q taken from qcore alone it lay 1.49 dB above
+(design note on the model's common-mode miss). The doublet dominates the
+model's third-order product: without its cubic term the model's IIP3 rises
+to +2.8 dBm. On the schematic core the comparison reads 1.29 dB (-7.53
+against -8.82 dBm, ``signoff sim ... model --corner tt --schematic``), so
+the agreement is close to the row's limit and holds on the extracted core
+only.
 
 Halving dt with the fast_hot parameter file moved the model's gain by
 0.00002 dB, its Q by 2 ppm and its IIP3 at -34 and -28 dBm by 0.005 dB, and
 it moves the ideal resonator's Q, gain and peak by less than 0.1 % (unit
-tests). The model's two-level two-tone took 0.31 s at tt against 356 s for
-the transistors' twotone deck, code search included.
+tests). The model's two-level two-tone took 0.22 s at tt against 361 s for
+the transistors' twotone deck, code search included (sign-off run).

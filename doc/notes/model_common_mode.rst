@@ -42,3 +42,8 @@ The same mechanism costs the transistors about 1.4 dB of IIP3, which is most
 of the shortfall against the -8 dBm stretch goal. A tank whose common mode
 is held low near 2 f0 without loading the differential mode would recover
 it. That has not been designed.
+
+On the schematic core the same bench reads -7.53 dBm on the model against
+-8.82 dBm on the transistors at tt, 1.29 dB apart (``signoff sim
+signoff/qbpf.toml model --corner tt --schematic``). Row model_iip3 is judged
+on the extracted core, where it is met, but its margin is small.

@@ -31,7 +31,7 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 
 ## Results
 
-The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision, with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. The schematic rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0 --schematic` on the same sources, with every block as a schematic. Each bench searches its own Q = 40 code. No figure comes from a model.
+The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision, with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. The schematic rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0 --schematic` on the same sources, with every block as a schematic. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors; the model at slow_cold and fast_hot comes from `signoff sim signoff/qbpf.toml model --corner CORNER` on the same revision. The schematic rows of the walk, powerup and model benches were run on this revision, the others on the revision that drew qcore, whose circuits are the same.
 
 | figure | bench | netlist | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|---|
@@ -69,8 +69,19 @@ The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` run
 | blocker rejection at 1.1 f0 (dB) | filter | schematic | 17.8 | 16.8 | 17.8 | at least 15 |
 | power (mW) | filter | extracted | 31.2 | 25.5 | 38.6 | at most 40 at tt |
 | power (mW) | filter | schematic | 31.6 | 25.6 | 39.1 | at most 40 at tt |
+| step decay ratio after the code walk up | walk | extracted | 0.042 | 0.070 | 0.063 | at most 0.5 |
+| step decay ratio after the code walk up | walk | schematic | 0.091 | 0.038 | 0.065 | at most 0.5 |
+| step decay ratio after the code walk down | walk | extracted | 0.203 | 0.223 | 0.201 | at most 0.5 |
+| step decay ratio after the code walk down | walk | schematic | 0.196 | 0.238 | 0.206 | at most 0.5 |
+| largest Vce, power-up from preset flops (V) | powerup | extracted | 0.87 | 0.91 | 0.83 | at most 1.5 |
+| largest Vce, power-up from preset flops (V) | powerup | schematic | 0.87 | 0.91 | 0.83 | at most 1.5 |
+| largest code on the q pins in reset | powerup | both | 0 | 0 | 0 | 0 |
+| model gain less transistor gain (dB) | model | extracted | 0.04 | 0.02 | 0.05 | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | extracted | 0.88 |  |  | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | schematic | 1.29 |  |  | at most 1 at tt |
+| SFDR over the 3 dB band, model (dB) | model | extracted | 48.8 | 48.4 | 49.0 | stretch: at least 40 at tt |
 
-On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.8 to 42.1 and IIP3 within -10.5 to -9.6 dBm. IIP3 misses the stretch goal of -8 dBm at tt on the extracted core. The SFDR stretch row needs the model, which is not built yet.
+On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.8 to 42.1 and IIP3 within -10.5 to -9.6 dBm. IIP3 misses the stretch goal of -8 dBm at tt on the extracted core; about 1.4 dB of the shortfall comes from the tank's common mode, which the doublet turns into third-order current (design note on the model's common-mode miss). The model meets the SFDR stretch row with 48.8 dB at tt. qctl's reset test and bench, the flow rows (no violation, 0.379 and 0.099 ns of slack) and the four planted faults all pass in the sign-off run.
 
 The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, and f0 of the whole filter around the extracted core: 2.440, 2.331 and 2.563 GHz). Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
@@ -86,7 +97,7 @@ The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, an
 | vddd | supply | 1.2 V +-10 % | logic supply of the code drivers |
 | vss | supply | 0 V | ground and substrate |
 
-The code is not trimmed. Codes above the Q = 60 point are outside specified use. Code 63 oscillates at every corner and, at fast_hot, drives the largest npn13G2 Vce over the 1.5 V limit, so the code source must stay at or below the highest stable code until qctl, with its reset and code ceiling, is built.
+The code is not trimmed. Codes above the Q = 60 point are outside specified use. Code 63 oscillates at every corner and, at fast_hot, drives the largest npn13G2 Vce over the 1.5 V limit. qctl holds the code at 0 while rst_n is low and refuses targets above its ceiling, which resets to code 28, so such a code is reached only if the ceiling is raised past the highest stable code.
 
 ## Logic
 
@@ -110,7 +121,9 @@ qctl (`rtl/qctl.sv`, on vddd) sets the code on q[5:0]. A load registers the targ
 
 The bench `rtl` (`make rtl-bench`) runs two tests. The reset test in Icarus (`benches/rtl/reset_tb.sv`) powers up with every register unknown, holds rst_n low with no clock, releases it and clocks, and counts unknown output bits at each step (unknown_outputs). The bench under Verilator (`benches/rtl/bench_tb.sv`) drives qctl into the real-number model, checks every q step against the expected goal, ceiling and refused, and at settled codes measures Q from the free decay of vtank after a 20-cycle burst at f0. The measured Q must lie within 5 % of the model's q_of and the ring frequency within 3 % of its f0 (failures). Both read their step lists from `tests/cases/rtl_reset_*.txt` and `tests/cases/rtl_bench_*.txt`. The model's parameters are read from `tests/cases/qbpf_model_tt.params`. The environment variables QBPF_MODEL and QBPF_MODEL_PARAMS name another model source or parameter file.
 
-The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow into `build/flow` with the slow and fast Liberty corners, a 5 % derate, an 18 fF load on each q output and an output delay of 2 ns. It prints the routing violations and, at each corner, the worse of the setup and hold slack. In the run of `signoff sim signoff/qbpf.toml flow --corner tt` on this revision, qctl synthesised to 134 cells and routed with no violation. On the routed netlist with the flow's extracted parasitics, the worst slack was the hold slack at both corners, 0.379 ns at slow and 0.099 ns at fast, with setup slack of 4.58 and 5.34 ns. Every q output is driven by an sg13g2_buf_1 that the flow places at the port.
+The bench `walk` runs qctl in Icarus under ngspice's d_cosim on the whole filter with the extracted core, through the kit's sg13g2_buf_1 on each q pin, walks from code 0 to the corner's own Q = 40 code and back with a -40 dBm tone at f0, and judges a 100 mV input step at each end as the step bench does, with the tone removed first. The bench `powerup` starts qctl with every flop at one and releases reset after the supply ramp.
+
+The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow into `build/flow` with the slow and fast Liberty corners, a 5 % derate, an 18 fF load on each q output and an output delay of 2 ns. It prints the routing violations and, at each corner, the worse of the setup and hold slack. In the sign-off run on this revision, qctl synthesised to 134 cells and routed with no violation. On the routed netlist with the flow's extracted parasitics, the worst slack was the hold slack at both corners, 0.379 ns at slow and 0.099 ns at fast, with setup slack of 4.58 and 5.34 ns. Every q output is driven by an sg13g2_buf_1 that the flow places at the port.
 
 ## Use
 
