@@ -18,6 +18,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spectrum  # noqa: E402
+from spectrum import RecordError  # noqa: E402
+
 FIT_S = 20e-9
 BASE_S = 5e-9
 EARLY_S = (5e-9, 10e-9)
@@ -25,10 +29,6 @@ LATE_S = (20e-9, 25e-9)
 BITS = 6
 COLUMNS = ["time", "vout", "vddd", "rst_n", "refused"] + [f"qa{bit}" for bit in range(BITS)] + \
     [f"q{bit}" for bit in range(BITS)]
-
-
-class RecordError(Exception):
-    pass
 
 
 def read_record(path):
@@ -56,19 +56,9 @@ def read_record(path):
 
 def read_settings(path):
     """Return tone frequency, top and bottom step times and the Q = 40 code."""
-    if not os.path.isfile(path):
-        raise RecordError(f"missing settings {path}")
-    with open(path) as handle:
-        words = handle.read().split()
-    try:
-        values = [float(word) for word in words]
-    except ValueError as err:
-        raise RecordError(f"unreadable settings {path}: {err}") from err
-    if len(values) != 4:
-        raise RecordError(f"settings {path} hold {len(values)} numbers, not 4")
-    ftone, t_top, t_bottom, code40 = values
+    ftone, t_top, t_bottom, code40 = spectrum.read_numbers(path, 4)
     if ftone <= 0 or not 0 < t_top < t_bottom or code40 != int(code40):
-        raise RecordError(f"settings {path} are not a tone, two step times and a code: {words}")
+        raise RecordError(f"settings {path} are not a tone, two step times and a code")
     return ftone, t_top, t_bottom, int(code40)
 
 
