@@ -277,8 +277,7 @@ The schematic column comes from ``signoff sim signoff/qbpf.toml BENCH
 --corner CORNER --samples 0 --schematic``. The walk, powerup and model
 benches were run so on this revision, the others on the revision that drew
 qcore, whose circuits are the same. The extracted column comes from the
-sign-off run above, and the model bench at slow_cold and fast_hot from
-``signoff sim`` without ``--schematic``. The extraction adds about
+sign-off run above. The extraction adds about
 2.0 pF of wiring capacitance inside qcore, which lowers f0 by about 25 MHz
 and moves the Q = 40 code by one to two LSBs. The tank capacitor outside the
 core centres f0 on the extracted netlist, so the schematic's f0 at fast_hot
@@ -511,9 +510,8 @@ The real-number model (model/qbpf_model.sv, under Verilator) takes its tank,
 doublet, Gf and buffer parameters from block simulations that the model
 bench runs at the same corner on the extracted qcore, and is compared with
 the whole transistor filter at the transistors' Q = 40 code, which was also
-the model's own at every corner (model bench; tt from the sign-off run,
-slow_cold and fast_hot from ``signoff sim signoff/qbpf.toml model`` on this
-revision). The model document gives its equations and parameters.
+the model's own at every corner (model bench, sign-off run). The model
+reference gives its equations and parameters.
 
 .. list-table::
    :header-rows: 1
@@ -558,17 +556,19 @@ revision). The model document gives its equations and parameters.
 The model's IIP3 lies 0.88 dB above the transistors' at tt. Its doublet
 cubic term is taken in the whole filter with the tank's common mode free,
 because the doublet's even-order currents drive that common mode and the
-unbalanced pairs turn it back into third-order current; taken from qcore
-alone it read 1.49 dB high (design note on the model's common-mode miss).
-The model has no common-mode state of its own, so that agreement holds for
-the present tank. On the schematic core the same comparison reads -7.53 dBm on the model
-against -8.82 dBm on the transistors, 1.29 dB apart, outside the 1 dB of
-row model_iip3, which is judged on the extracted core (model bench, tt,
-``signoff sim --schematic``).
+unbalanced pairs turn it back into third-order current. Taken from qcore
+alone, the term left the model's IIP3 1.49 dB high (design note on the
+model's common-mode miss). The model has no common-mode state of its own,
+so the agreement holds for the present tank only. On the schematic core
+the same comparison reads -7.53 dBm on the model against -8.82 dBm on the
+transistors, 1.29 dB apart and outside the 1 dB of row model_iip3, which is
+judged on the extracted core (model bench at tt, ``signoff sim
+--schematic``).
 
-The model's two-level two-tone runs in 0.22 s at tt against 361 s for the
-transistors' twotone deck with its code search, a ratio of about 1,600
-(model bench, sign-off run).
+The model's two-level two-tone runs in 0.33 s at tt against 371 s for the
+transistors' twotone deck with its code search, a ratio of about 1,100
+(model bench, sign-off run). Both are wall-clock times on a shared
+machine and vary from run to run.
 
 f0 and Q spread
 ---------------
@@ -635,8 +635,10 @@ Code controller
 qctl (rtl/qctl.sv) sets the code on the q pins. It is synthesised from
 SystemVerilog onto the kit's standard cells and runs from vddd. A code is
 written on target[5:0] with load asserted for one clock. qctl then steps q by
-one LSB on each rising clock edge until q equals the target, so a change of
-code never makes a binary carry across several bits at once in the filter.
+one LSB on each rising clock edge until q equals the target, so the tail
+current moves by one LSB at a time. A carry such as 31 to 32 still switches
+several bits together, and the code drivers in qcore keep their gates within
+about 100 ps of each other.
 
 .. list-table::
    :header-rows: 1

@@ -234,10 +234,9 @@ Agreement with the transistors
 ------------------------------
 
 The model and the transistors are compared at the transistors' Q = 40 code,
-which was also the model's own at every corner. At tt the figures come from
-the sign-off run (``signoff run signoff/qbpf.toml``), at slow_cold and
-fast_hot from ``signoff sim signoff/qbpf.toml model`` on the same revision,
-with qcore extracted and the other blocks as schematics.
+which was also the model's own at every corner. The figures come from the
+sign-off run (``signoff run signoff/qbpf.toml``), with qcore extracted and
+the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -291,5 +290,5 @@ only.
 Halving dt with the fast_hot parameter file moved the model's gain by
 0.00002 dB, its Q by 2 ppm and its IIP3 at -34 and -28 dBm by 0.005 dB, and
 it moves the ideal resonator's Q, gain and peak by less than 0.1 % (unit
-tests). The model's two-level two-tone took 0.22 s at tt against 361 s for
+tests). The model's two-level two-tone took 0.33 s at tt against 371 s for
 the transistors' twotone deck, code search included (sign-off run).

@@ -97,7 +97,7 @@ def responses(spec, out):
         gain = 20 * np.log10(2 * np.hypot(data[:, 1], data[:, 2]))
         ax.plot(data[:, 0] / 1e9, gain, label=f"code {match[1]}")
     finish(fig, ax, out, "responses.png", "frequency (GHz)", "transducer gain (dB)",
-           "response at the codes of the search, tt (ac bench, extracted core)", legend=True)
+           "response at the search codes, tt (ac bench, extracted)", legend=True)
 
 
 def q_against_code(spec, out):
@@ -113,7 +113,7 @@ def q_against_code(spec, out):
         ax.plot([c for c, _ in points], [v for _, v in points], "o", color=colour, label=f"{corner} transistors")
     ax.set_yscale("log")
     finish(fig, ax, out, "q_code.png", "code", "loaded Q",
-           "Q against code (model bench; ac bench search points, extracted core)", legend=True)
+           "Q against code (model, and ac bench on the extracted core)", legend=True)
 
 
 def intermodulation(spec, out):
@@ -134,7 +134,7 @@ def intermodulation(spec, out):
     ax.plot([p[0] for p in points], [p[1] for p in points], "o", color="C0", label="fundamental, transistors")
     ax.plot([p[0] for p in points], [p[2] for p in points], "o", color="C1", label="IM3, transistors")
     finish(fig, ax, out, "im3.png", "input power per tone (dBm)", "output amplitude (dBV)",
-           "two tones at f0 +- 5 MHz, tt (model bench; twotone bench, extracted core)", legend=True)
+           "two tones at f0 +- 5 MHz, tt (model and twotone bench)", legend=True)
 
 
 def noise(spec, out):

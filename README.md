@@ -31,7 +31,7 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 
 ## Results
 
-The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision, with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. The schematic rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0 --schematic` on the same sources, with every block as a schematic. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors; the model at slow_cold and fast_hot comes from `signoff sim signoff/qbpf.toml model --corner CORNER` on the same revision. The schematic rows of the walk, powerup and model benches were run on this revision, the others on the revision that drew qcore, whose circuits are the same.
+The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision, with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. The schematic rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0 --schematic` on the same sources, with every block as a schematic. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The schematic rows of the walk, powerup and model benches were run on this revision, the others on the revision that drew qcore, whose circuits are the same.
 
 | figure | bench | netlist | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|---|
