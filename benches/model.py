@@ -165,13 +165,6 @@ def fit_iip3(pins, fund_db, im3_db):
     return (fund_offset - im3_offset) / 2, slope
 
 
-def tone_levels(time, vout, f1, f2):
-    """Mean of the two fundamentals and the worse IM3 product, in dB of volts."""
-    fund = 0.5 * (spectrum.amplitude(time, vout, f1) + spectrum.amplitude(time, vout, f2))
-    im3 = max(spectrum.amplitude(time, vout, 2 * f1 - f2), spectrum.amplitude(time, vout, 2 * f2 - f1))
-    return spectrum.db(fund), spectrum.db(im3)
-
-
 def tone_amplitude(pin_dbm):
     """Open-circuit differential source amplitude for an available power per tone, 100 ohm source."""
     return math.sqrt(8 * 100 * 10 ** ((pin_dbm - 30) / 10))
@@ -435,12 +428,7 @@ echo "filter_noise $&noise_total"
         body = body.replace(fixture_line, self.fixture().rstrip("\n")).replace("$ROOT", ROOT)
         body = body.rsplit(".end", 1)[0]
         _, seconds = self.spice("twotone", body)
-        f1, f2, pin_low, pin_high = spectrum.read_numbers(self.path("tones.txt"), 4)
-        records = []
-        for name in ("twotone_low.txt", "twotone_high.txt"):
-            time_points, vout, _ = spectrum.read_record(self.path(name))
-            grid, (vout,) = spectrum.window(time_points, vout)
-            records.append((grid, vout))
+        f1, f2, pin_low, pin_high, records = spectrum.read_twotone(self.folder)
         iip3, slope = spectrum.twotone(records, f1, f2, pin_low, pin_high)
         return iip3, slope, seconds
 
@@ -559,7 +547,7 @@ def measure(bench, corner, folder):
         if compared:
             model_seconds += seconds
     iip3_model, slope_model = spectrum.twotone([levels[PIN_LOW], levels[PIN_HIGH]], f1, f2, PIN_LOW, PIN_HIGH)
-    sweep = [(pin, *tone_levels(*levels[pin], f1, f2)) for pin in SWEEP_DBM]
+    sweep = [(pin, *spectrum.tone_levels(*levels[pin], f1, f2)) for pin in SWEEP_DBM]
     iip3_fit, slope_fit = fit_iip3(*zip(*sweep))
 
     floor = noise_floor_dbm(noise_volts, gain_transistor)

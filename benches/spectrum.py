@@ -87,24 +87,36 @@ def db(value):
     return 20 * math.log10(value) if value > 0 else -math.inf
 
 
+def tone_levels(time, vout, f1, f2):
+    """Mean of the two fundamentals and the worse IM3 product, in dB of volts."""
+    fund = 0.5 * (amplitude(time, vout, f1) + amplitude(time, vout, f2))
+    im3 = max(amplitude(time, vout, 2 * f1 - f2), amplitude(time, vout, 2 * f2 - f1))
+    return db(fund), db(im3)
+
+
 def twotone(records, f1, f2, pin_low, pin_high):
     """IIP3 (dBm) from the lower level and the IM3 slope between the two levels.
 
     records: (time, vout) pairs at the lower and the higher level. The worse of
     the two IM3 products is used at each level.
     """
-    im3_db = []
-    fund_db = []
-    for time, vout in records:
-        fund = 0.5 * (amplitude(time, vout, f1) + amplitude(time, vout, f2))
-        im3 = max(amplitude(time, vout, 2 * f1 - f2), amplitude(time, vout, 2 * f2 - f1))
-        if fund <= 0 or im3 <= 0:
-            raise RecordError("a tone or an IM3 product is missing from the record")
-        fund_db.append(db(fund))
-        im3_db.append(db(im3))
-    slope = (im3_db[1] - im3_db[0]) / (pin_high - pin_low)
-    iip3 = pin_low + (fund_db[0] - im3_db[0]) / 2
+    levels = [tone_levels(time, vout, f1, f2) for time, vout in records]
+    if not all(math.isfinite(value) for level in levels for value in level):
+        raise RecordError("a tone or an IM3 product is missing from the record")
+    (fund_low, im3_low), (_, im3_high) = levels
+    slope = (im3_high - im3_low) / (pin_high - pin_low)
+    iip3 = pin_low + (fund_low - im3_low) / 2
     return iip3, slope
+
+
+def read_twotone(folder):
+    """Tone frequencies, the two levels and the windowed records of a two-tone run folder."""
+    f1, f2, pin_low, pin_high = read_numbers(os.path.join(folder, "tones.txt"), 4)
+    records = []
+    for name in ("twotone_low.txt", "twotone_high.txt"):
+        time, vout, _ = read_record(os.path.join(folder, name))
+        records.append(window(time, vout))
+    return f1, f2, pin_low, pin_high, [(time, vout) for time, (vout,) in records]
 
 
 def rejection(time, vout, vin, f0, fb):
@@ -121,12 +133,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         if argv[1] == "twotone":
-            f1, f2, pin_low, pin_high = read_numbers(os.path.join(folder, "tones.txt"), 4)
-            records = []
-            for name in ("twotone_low.txt", "twotone_high.txt"):
-                time, vout, _ = read_record(os.path.join(folder, name))
-                time, (vout,) = window(time, vout)
-                records.append((time, vout))
+            f1, f2, pin_low, pin_high, records = read_twotone(folder)
             iip3, slope = twotone(records, f1, f2, pin_low, pin_high)
             print(f"im3_slope = {slope:.3f}")
             if SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:

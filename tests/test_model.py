@@ -191,7 +191,7 @@ def test_fit_iip3_of_cubic_records():
         amp = model.tone_amplitude(pin)
         x = amp * (np.cos(2 * math.pi * f1 * time) + np.cos(2 * math.pi * f2 * time))
         grid, (y,) = spectrum.window(time, a1 * x - a3 * x ** 3)
-        levels.append((pin, *model.tone_levels(grid, y, f1, f2)))
+        levels.append((pin, *spectrum.tone_levels(grid, y, f1, f2)))
     iip3, slope = model.fit_iip3(*zip(*levels))
     assert iip3 == pytest.approx(-12.0, abs=0.1)
     assert slope == pytest.approx(3.0, abs=0.05)
@@ -212,7 +212,7 @@ def test_worse_im3_product_in_either_order():
     low = 1e-3 * np.cos(2 * math.pi * (2 * f1 - f2) * grid) + 2e-3 * np.cos(2 * math.pi * (2 * f2 - f1) * grid)
     high = 2e-3 * np.cos(2 * math.pi * (2 * f1 - f2) * grid) + 1e-3 * np.cos(2 * math.pi * (2 * f2 - f1) * grid)
     for spur in (low, high):
-        _, im3 = model.tone_levels(grid, base + spur, f1, f2)
+        _, im3 = spectrum.tone_levels(grid, base + spur, f1, f2)
         assert im3 == pytest.approx(20 * math.log10(2e-3), abs=0.05)
 
 

@@ -119,15 +119,8 @@ def q_against_code(spec, out):
 def intermodulation(spec, out):
     data = np.loadtxt(os.path.join(spec, "model", "tt", "model_twotone.txt"))
     pin, fund, im3 = data[:, 0], data[:, 1], data[:, 2]
-    folder = os.path.join(spec, "twotone", "tt")
-    f1, f2, pin_low, pin_high = spectrum.read_numbers(os.path.join(folder, "tones.txt"), 4)
-    points = []
-    for level, name in ((pin_low, "twotone_low.txt"), (pin_high, "twotone_high.txt")):
-        time, vout, _ = spectrum.read_record(os.path.join(folder, name))
-        time, (vout,) = spectrum.window(time, vout)
-        tone = 0.5 * (spectrum.amplitude(time, vout, f1) + spectrum.amplitude(time, vout, f2))
-        product = max(spectrum.amplitude(time, vout, 2 * f1 - f2), spectrum.amplitude(time, vout, 2 * f2 - f1))
-        points.append((level, spectrum.db(tone), spectrum.db(product)))
+    f1, f2, pin_low, pin_high, records = spectrum.read_twotone(os.path.join(spec, "twotone", "tt"))
+    points = [(level, *spectrum.tone_levels(time, vout, f1, f2)) for level, (time, vout) in zip((pin_low, pin_high), records)]
     fig, ax = plt.subplots(figsize=(6, 3.6))
     ax.plot(pin, fund, color="C0", label="fundamental, model")
     ax.plot(pin, im3, color="C1", label="IM3, model")
