@@ -57,17 +57,10 @@ else
   let osc_ghz = 0
 end
 
-let vce_max = 0
-foreach pair $vce_pairs
-  let vce_one = vecmax($pair)
-  if vce_one > vce_max
-    let vce_max = vce_one
-  end
-end
 echo "swing_pp_v = $&swing"
 echo "swing_before_pp_v = $&swing_before"
 echo "oscillates = $&oscillates"
 echo "osc_ghz = $&osc_ghz"
-echo "vce_max_v = $&vce_max"
 .endc
+.include $ROOT/benches/vce_max.sp
 .end

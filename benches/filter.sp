@@ -30,14 +30,6 @@ save outp outn sig vdd vddd i(vdd) i(vddd) $vce_nodes
 tran 12.5p 260n 0 12.5p
 let energy = integ(-(v(vdd)*i(vdd) + v(vddd)*i(vddd)))
 let power_mw = energy[length(energy) - 1]/260e-9*1e3
-let vce_max = 0
-foreach pair $vce_pairs
-  let vce_one = vecmax($pair)
-  if vce_one > vce_max
-    let vce_max = vce_one
-  end
-end
-echo "vce_max_v = $&vce_max"
 echo "power_mw = $&power_mw"
 echo "code = $&code40"
 
@@ -45,4 +37,5 @@ let vout = v(outp) - v(outn)
 let vin = v(sig)
 wrdata filter.txt vout vin
 .endc
+.include $ROOT/benches/vce_max.sp
 .end

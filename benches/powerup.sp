@@ -36,18 +36,10 @@ vtarget5 target5 0 dc 0
 save outp outn vddd rst_n refused flops_high qa0 qa1 qa2 qa3 qa4 qa5 q0 q1 q2 q3 q4 q5 $vce_nodes
 tran 20p 400n 0 20p
 
-let vce_max = 0
-foreach pair $vce_pairs
-  let vce_one = vecmax($pair)
-  if vce_one > vce_max
-    let vce_max = vce_one
-  end
-end
-echo "vce_max_v = $&vce_max"
-
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt vout vddd rst_n refused flops_high qa0 qa1 qa2 qa3 qa4 qa5 q0 q1 q2 q3 q4 q5
 .endc
+.include $ROOT/benches/vce_max.sp
 .end

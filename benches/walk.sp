@@ -77,14 +77,6 @@ reset
 save outp outn vddd rst_n refused qa0 qa1 qa2 qa3 qa4 qa5 q0 q1 q2 q3 q4 q5 $vce_nodes
 tran 20p $&t_end 0 20p
 
-let vce_max = 0
-foreach pair $vce_pairs
-  let vce_one = vecmax($pair)
-  if vce_one > vce_max
-    let vce_max = vce_one
-  end
-end
-echo "vce_max_v = $&vce_max"
 echo "code = $&code40"
 
 let vout = v(outp) - v(outn)
@@ -93,4 +85,5 @@ set wr_vecnames
 wrdata walk.txt vout vddd rst_n refused qa0 qa1 qa2 qa3 qa4 qa5 q0 q1 q2 q3 q4 q5
 echo "$&ftone $&t_top $&t_bottom $&code40" > walk_settings.txt
 .endc
+.include $ROOT/benches/vce_max.sp
 .end

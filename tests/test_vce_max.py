@@ -1,0 +1,34 @@
+import pytest
+
+from decks import case_text, run_deck
+
+
+def run_case(tmp_path, replace=()):
+    text = case_text("vce_max_pairs.sp", "vce_max.sp")
+    for old, new in replace:
+        assert old in text
+        text = text.replace(old, new)
+    return run_deck(tmp_path, text)
+
+
+def test_largest_of_the_pairs(tmp_path):
+    _, fig = run_case(tmp_path)
+    assert fig["vce_max_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_pairs_in_the_other_order(tmp_path):
+    _, fig = run_case(tmp_path, replace=[("( v(ca)-v(e) v(cb)-v(e) )", "( v(cb)-v(e) v(ca)-v(e) )")])
+    assert fig["vce_max_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_sign_of_the_pair(tmp_path):
+    # emitter above collector: the larger of the two pairs is the one whose peak comes first
+    _, fig = run_case(tmp_path, replace=[("ve e 0 0.1", "ve e 0 -0.4")])
+    assert fig["vce_max_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_missing_probe_fails(tmp_path):
+    result, fig = run_case(tmp_path, replace=[("v(cb)-v(e) )", "v(nowhere)-v(e) )")])
+    assert "vce_max_v" not in fig
+    assert "vce_max: error" in result.stdout
+    assert result.returncode != 0
