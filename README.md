@@ -31,55 +31,55 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 
 ## Results
 
-The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision, with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. The schematic rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0 --schematic` on the same sources, with every block as a schematic. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The schematic rows of the walk, powerup and model benches were run on this revision, the others on the revision that drew qcore, whose circuits are the same.
+The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision, with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. The schematic rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0 --schematic`, with every block as a schematic, at the revision that the run column names (this revision where it names none). Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The schematic rows of the walk, powerup and model benches were run on this revision, the others at revision 099c1cf, which drew qcore and has the same circuits.
 
-| figure | bench | netlist | tt | slow_cold | fast_hot | limit |
-|---|---|---|---|---|---|---|
-| centre frequency f0 (GHz) | ac | extracted | 2.440 | 2.331 | 2.563 | 2.30 to 2.60 |
-| centre frequency f0 (GHz) | ac | schematic | 2.467 | 2.354 | 2.597 | 2.30 to 2.60 |
-| Q at the Q = 40 code | ac | extracted | 39.1 | 39.7 | 38.8 | 36 to 44 |
-| Q at the Q = 40 code | ac | schematic | 42.2 | 38.8 | 41.7 | 36 to 44 |
-| Q = 40 code | ac | extracted | 28 | 33 | 24 |  |
-| Q = 40 code | ac | schematic | 30 | 34 | 26 |  |
-| Q at code 0 | ac | extracted | 7.20 | 6.98 | 7.45 | at most 8 |
-| Q at code 0 | ac | schematic | 7.30 | 7.07 | 7.56 | at most 8 |
-| highest stable code | ac | extracted | 36 | 42 | 31 | Q of 60 reachable |
-| highest stable code | ac | schematic | 37 | 43 | 32 | Q of 60 reachable |
-| Q of the typical code 28 | ac | extracted | 39.1 | 26.0 | 79.1 |  |
-| Q of the typical code 28 | ac | schematic | 33.4 | 23.3 | 58.6 |  |
-| transducer gain (dB) | ac | extracted | 9.8 | 9.2 | 10.4 | at least 4 |
-| transducer gain (dB) | ac | schematic | 10.6 | 9.1 | 11.3 | at least 4 |
-| tank voltage gain | ac | extracted | 2.05 | 1.98 | 2.15 | about 1 to 3.8 |
-| tank voltage gain | ac | schematic | 2.25 | 1.96 | 2.36 | about 1 to 3.8 |
-| noise figure (dB) | noise | extracted | 20.3 | 20.2 | 20.5 | at most 24 |
-| noise figure (dB) | noise | schematic | 20.4 | 20.2 | 20.6 | at most 24 |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | -9.86 |  |  | at least -15 (stretch -8) |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | -8.82 |  |  | at least -15 (stretch -8) |
-| IM3 slope, -34 to -28 dBm | twotone | extracted | 2.83 |  |  | 2.7 to 3.3 |
-| IM3 slope, -34 to -28 dBm | twotone | schematic | 2.91 |  |  | 2.7 to 3.3 |
-| step decay ratio, Q = 40 code | step | extracted | 0.062 | 0.086 | 0.052 | at most 0.5 |
-| step decay ratio, Q = 40 code | step | schematic | 0.073 | 0.078 | 0.059 | at most 0.5 |
-| step decay ratio, code 28 | step | extracted | 0.062 | 0.053 | 0.217 | at most 0.5 |
-| step decay ratio, code 28 | step | schematic | 0.046 | 0.050 | 0.125 | at most 0.5 |
-| largest Vce, power-up and step (V) | step | extracted | 0.96 | 1.00 | 0.90 | at most 1.5 |
-| largest Vce, power-up and step (V) | step | schematic | 0.96 | 1.00 | 0.90 | at most 1.5 |
-| largest Vce, tone and blocker (V) | filter | extracted | 1.01 | 1.06 | 0.95 | at most 1.5 |
-| largest Vce, tone and blocker (V) | filter | schematic | 1.02 | 1.06 | 0.96 | at most 1.5 |
-| blocker rejection at 1.1 f0 (dB) | filter | extracted | 17.0 | 16.9 | 16.9 | at least 15 |
-| blocker rejection at 1.1 f0 (dB) | filter | schematic | 17.8 | 16.8 | 17.8 | at least 15 |
-| power (mW) | filter | extracted | 31.2 | 25.5 | 38.6 | at most 40 at tt |
-| power (mW) | filter | schematic | 31.6 | 25.6 | 39.1 | at most 40 at tt |
-| step decay ratio after the code walk up | walk | extracted | 0.042 | 0.070 | 0.063 | at most 0.5 |
-| step decay ratio after the code walk up | walk | schematic | 0.091 | 0.038 | 0.065 | at most 0.5 |
-| step decay ratio after the code walk down | walk | extracted | 0.203 | 0.223 | 0.201 | at most 0.5 |
-| step decay ratio after the code walk down | walk | schematic | 0.196 | 0.238 | 0.206 | at most 0.5 |
-| largest Vce, power-up from preset flops (V) | powerup | extracted | 0.87 | 0.91 | 0.83 | at most 1.5 |
-| largest Vce, power-up from preset flops (V) | powerup | schematic | 0.87 | 0.91 | 0.83 | at most 1.5 |
-| largest code on the q pins in reset | powerup | both | 0 | 0 | 0 | 0 |
-| model gain less transistor gain (dB) | model | extracted | 0.04 | 0.02 | 0.05 | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | extracted | 0.88 |  |  | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | schematic | 1.29 |  |  | at most 1 at tt |
-| SFDR over the 3 dB band, model (dB) | model | extracted | 48.8 | 48.4 | 49.0 | stretch: at least 40 at tt |
+| figure | bench | netlist | run | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|---|---|
+| centre frequency f0 (GHz) | ac | extracted | sign-off run | 2.440 | 2.331 | 2.563 | 2.30 to 2.60 |
+| centre frequency f0 (GHz) | ac | schematic | signoff sim --schematic at 099c1cf | 2.467 | 2.354 | 2.597 | 2.30 to 2.60 |
+| Q at the Q = 40 code | ac | extracted | sign-off run | 39.1 | 39.7 | 38.8 | 36 to 44 |
+| Q at the Q = 40 code | ac | schematic | signoff sim --schematic at 099c1cf | 42.2 | 38.8 | 41.7 | 36 to 44 |
+| Q = 40 code | ac | extracted | sign-off run | 28 | 33 | 24 |  |
+| Q = 40 code | ac | schematic | signoff sim --schematic at 099c1cf | 30 | 34 | 26 |  |
+| Q at code 0 | ac | extracted | sign-off run | 7.20 | 6.98 | 7.45 | at most 8 |
+| Q at code 0 | ac | schematic | signoff sim --schematic at 099c1cf | 7.30 | 7.07 | 7.56 | at most 8 |
+| highest stable code | ac | extracted | sign-off run | 36 | 42 | 31 | Q of 60 reachable |
+| highest stable code | ac | schematic | signoff sim --schematic at 099c1cf | 37 | 43 | 32 | Q of 60 reachable |
+| Q of the typical code 28 | ac | extracted | sign-off run | 39.1 | 26.0 | 79.1 |  |
+| Q of the typical code 28 | ac | schematic | signoff sim --schematic at 099c1cf | 33.4 | 23.3 | 58.6 |  |
+| transducer gain (dB) | ac | extracted | sign-off run | 9.8 | 9.2 | 10.4 | at least 4 |
+| transducer gain (dB) | ac | schematic | signoff sim --schematic at 099c1cf | 10.6 | 9.1 | 11.3 | at least 4 |
+| tank voltage gain | ac | extracted | sign-off run | 2.05 | 1.98 | 2.15 | about 1 to 3.8 |
+| tank voltage gain | ac | schematic | signoff sim --schematic at 099c1cf | 2.25 | 1.96 | 2.36 | about 1 to 3.8 |
+| noise figure (dB) | noise | extracted | sign-off run | 20.3 | 20.2 | 20.5 | at most 24 |
+| noise figure (dB) | noise | schematic | signoff sim --schematic at 099c1cf | 20.4 | 20.2 | 20.6 | at most 24 |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | sign-off run | -9.86 |  |  | at least -15 (stretch -8) |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | signoff sim --schematic at 099c1cf | -8.82 |  |  | at least -15 (stretch -8) |
+| IM3 slope, -34 to -28 dBm | twotone | extracted | sign-off run | 2.83 |  |  | 2.7 to 3.3 |
+| IM3 slope, -34 to -28 dBm | twotone | schematic | signoff sim --schematic at 099c1cf | 2.91 |  |  | 2.7 to 3.3 |
+| step decay ratio, Q = 40 code | step | extracted | sign-off run | 0.062 | 0.086 | 0.052 | at most 0.5 |
+| step decay ratio, Q = 40 code | step | schematic | signoff sim --schematic at 099c1cf | 0.073 | 0.078 | 0.059 | at most 0.5 |
+| step decay ratio, code 28 | step | extracted | sign-off run | 0.062 | 0.053 | 0.217 | at most 0.5 |
+| step decay ratio, code 28 | step | schematic | signoff sim --schematic at 099c1cf | 0.046 | 0.050 | 0.125 | at most 0.5 |
+| largest Vce, power-up and step (V) | step | extracted | sign-off run | 0.96 | 1.00 | 0.90 | at most 1.5 |
+| largest Vce, power-up and step (V) | step | schematic | signoff sim --schematic at 099c1cf | 0.96 | 1.00 | 0.90 | at most 1.5 |
+| largest Vce, tone and blocker (V) | filter | extracted | sign-off run | 1.01 | 1.06 | 0.95 | at most 1.5 |
+| largest Vce, tone and blocker (V) | filter | schematic | signoff sim --schematic at 099c1cf | 1.02 | 1.06 | 0.96 | at most 1.5 |
+| blocker rejection at 1.1 f0 (dB) | filter | extracted | sign-off run | 17.0 | 16.9 | 16.9 | at least 15 |
+| blocker rejection at 1.1 f0 (dB) | filter | schematic | signoff sim --schematic at 099c1cf | 17.8 | 16.8 | 17.8 | at least 15 |
+| power (mW) | filter | extracted | sign-off run | 31.2 | 25.5 | 38.6 | at most 40 at tt |
+| power (mW) | filter | schematic | signoff sim --schematic at 099c1cf | 31.6 | 25.6 | 39.1 | at most 40 at tt |
+| step decay ratio after the code walk up | walk | extracted | sign-off run | 0.042 | 0.070 | 0.063 | at most 0.5 |
+| step decay ratio after the code walk up | walk | schematic | signoff sim --schematic | 0.091 | 0.038 | 0.065 | at most 0.5 |
+| step decay ratio after the code walk down | walk | extracted | sign-off run | 0.203 | 0.223 | 0.201 | at most 0.5 |
+| step decay ratio after the code walk down | walk | schematic | signoff sim --schematic | 0.196 | 0.238 | 0.206 | at most 0.5 |
+| largest Vce, power-up from preset flops (V) | powerup | extracted | sign-off run | 0.87 | 0.91 | 0.83 | at most 1.5 |
+| largest Vce, power-up from preset flops (V) | powerup | schematic | signoff sim --schematic | 0.87 | 0.91 | 0.83 | at most 1.5 |
+| largest code on the q pins in reset | powerup | both | sign-off run; signoff sim --schematic | 0 | 0 | 0 | 0 |
+| model gain less transistor gain (dB) | model | extracted | sign-off run | 0.04 | 0.02 | 0.05 | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | extracted | sign-off run | 0.88 |  |  | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 1.29 |  |  | at most 1 at tt |
+| SFDR over the 3 dB band, model (dB) | model | extracted | sign-off run | 48.8 | 48.4 | 49.0 | stretch: at least 40 at tt |
 
 On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.8 to 42.1 and IIP3 within -10.5 to -9.6 dBm. IIP3 misses the stretch goal of -8 dBm at tt on the extracted core; about 1.4 dB of the shortfall comes from the tank's common mode, which the doublet turns into third-order current (design note on the model's common-mode miss). The model meets the SFDR stretch row with 48.8 dB at tt. qctl's reset test and bench, the flow rows (no violation, 0.379 and 0.099 ns of slack) and the four planted faults all pass in the sign-off run.
 
