@@ -768,14 +768,14 @@ Drawn core
 
 .. figure:: plots/qcore_layout.png
 
-   The drawn qcore, 36,659 um2. The doublet array with its guard ring is
+   The drawn qcore, 37,660 um2. The doublet array with its guard ring is
    at the top centre, the divider MIMs on either side and the tail DAC with
    its code drivers below.
 
 qcore is drawn by a klayout.db script from the kit's PCells, one at a time,
 and passes the kit's DRC deck with no error and LVS against its schematic
 (``signoff run signoff/qcore.toml``, SIGNOFF PASS). Antenna rules are not
-run. Its extraction adds 2,037 fF of wiring capacitance.
+run. Its extraction adds 1,875 fF of wiring capacitance.
 
 * The 20 doublet units (Nx = 4) stand in one row of columns, each
   transistor above its own series diode, with the four-unit sides of both
@@ -784,11 +784,15 @@ run. Its extraction adds 2,037 fF of wiring capacitance.
   resistance of every emitter, diode and tail strap from its squares, its
   via cuts and the kit's sheet resistances, and fails when the wiring in
   series with a doublet side exceeds 10 % of that side's emitter
-  resistance. The sums are 0.24 ohm on each four-unit side (limit
-  0.355 ohm) and 0.61 ohm on each one-unit side (limit 1.42 ohm).
+  resistance. The sums are 0.29 and 0.26 ohm on the four-unit sides of
+  pairs a and b (limit 0.355 ohm) and 0.65 ohm on each one-unit side
+  (limit 1.42 ohm).
 * The tail DAC's half-legs sit in four quadrants about one centre (tail a,
   tail b above, tail b, tail a below), each with its switch beside it. The
-  six code drivers sit in one row below the array.
+  six code drivers sit in one row below the array. The two tails are kept
+  apart (10.7 fF between them), because they swing in antiphase and their
+  coupling costs the doublet's linearity (design note on the drawn
+  doublet's parasitics).
 * Ca (4 units) and Cb (7 units) of each side are built from equal
   11.52 um MIMs, mirrored between the p and n sides. The divider ratio at
   the tank is 0.328 at tt (gq bench, extracted).

@@ -149,8 +149,10 @@ EBUS = {"ean": (YQ + B1.top - 0.8, YQ + B1.top + 0.1), "ebp": (YQ + B1.top + 0.5
 EBUS["eap"] = EBUS["ebn"] = (YQ + E2.top + 0.05, YQ + E2.top + 0.95)
 assert EBUS["ean"][0] > BUS_BASE["basep"][1] + 0.25
 PAD = (-2.8, 2.8)                         # Metal3/Metal4 pads over each diode's emitter
-TAILY = {"taila": (0.82, 12.0), "tailb": (-12.0, -0.82)}   # TopMetal1 tail buses
-M5PAD = {"taila": (-0.8, 4.5), "tailb": (-4.5, 0.8)}
+# TopMetal1 tail buses, 9 um apart: the tails swing in antiphase, so their coupling costs the
+# doublet's linearity about eight times what the same capacitance to ground does
+TAILY = {"taila": (4.5, 12.0), "tailb": (-12.0, -4.5)}
+M5PAD = {"taila": (-0.8, 7.5), "tailb": (-7.5, 0.8)}
 RING = 0.78                                # guard ring width
 RX = NCOL * PX / 2 + 0.6                   # ring inner half width
 RY0, RY1 = YD + UB.bottom - 0.6, YQ + UB.top + 0.6

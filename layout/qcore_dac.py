@@ -31,7 +31,9 @@ P = 6400                      # row pitch
 O1 = 1180                     # origin (diffusion bottom) of the first row; its rail centre is y = 0
 C = 2600                      # half-width of the gate channel; inner switches start at x = C
 TRK_L = (200, 1700)           # source strap (Metal2) over the devices
-TRK_U = (2200, 3800)          # drain strap over the legs, vss patch over the inner switch
+# drain strap over the legs, vss patch over the inner switch; 1 um wide, because the drain is a
+# tail and its coupling to the source strap loads it, and the rows' risers sit near mid-row
+TRK_U = (2500, 3500)
 RAIL = (-1570, -790)          # ptap rail (Activ) below each row
 VSSR = (C + 200, C + 8600)    # vss riser (Metal3) over the inner switches
 SLINK = (C + 9160, C + 10160) # Metal3 link between the two source straps of bit 5
@@ -201,7 +203,9 @@ XNB = (XEND + 700, XEND + 1500)          # nb riser (Metal3)
 RING_IN = XNB[1] + 500                   # inner edge of the ring's sides
 RX = RING_IN - 400                       # half-length of the row rails (Activ; pSD.b to the ring)
 RING_W = 1000
-TAILR = [(C + 10700 + 5300 * j, C + 12700 + 5300 * j) for j in range(8)]  # tail risers, right column
+# tail risers of the right column: one for the top quadrant, one for the bottom; the drains are
+# current-source nodes, so one riser each is enough, and fewer risers couple less to the other tail
+RISER = {'top': (C + 18600, C + 20600), 'bottom': (C + 32600, C + 34600)}
 
 
 def draw_dac(layout):
@@ -222,7 +226,7 @@ def draw_dac(layout):
     y_ring_top = top_row_o + stub_top + 320                 # ring segment above the array
     y_bus = y_ring_top                                      # tail buses over the ring
     bus_a = (y_bus, y_bus + 3000)
-    bus_b = (y_bus + 3300, y_bus + 6300)
+    bus_b = (y_bus + 7300, y_bus + 10300)                   # 4.3 um clear of bus_a
     band = [-(top_row_o + stub_top + 400 + 600 * k) for k in range(6)]   # Metal4 lines to the drivers
 
     for (sx, sy), qt in quads.items():
@@ -231,23 +235,21 @@ def draw_dac(layout):
             o = O1 + r * P
             rp = q.at(db.Trans(0, o))
             draw_row(rp, pieces, sx, rail=(sx > 0 and not (sy < 0 and r == 0)))
-        # the drains of this quadrant's rows go to its risers: even ones at the top, odd below
-        for j, (x1, x2) in enumerate(TAILR):
-            if j % 2 != (0 if sy > 0 else 1):
-                continue
-            for r in range(nrow):
-                o = O1 + r * P
-                q.vias('Via2', x1, o + TRK_U[0], x2, o + TRK_U[1])
+        # the drains of this quadrant's rows go to its riser
+        x1, x2 = RISER['top' if sy > 0 else 'bottom']
+        for r in range(nrow):
+            o = O1 + r * P
+            q.vias('Via2', x1, o + TRK_U[0], x2, o + TRK_U[1])
         # link of the two bit-5 source straps
         q.box('Metal3', SLINK[0], O1 + TRK_L[0], SLINK[1], O1 + P + TRK_L[1])
         q.vias('Via2', SLINK[0], O1 + TRK_L[0], SLINK[1], O1 + TRK_L[1])
         q.vias('Via2', SLINK[0], O1 + P + TRK_L[0], SLINK[1], O1 + P + TRK_L[1])
 
-    # tail risers: in each column the even ones serve the top quadrant, the odd ones the bottom
+    # tail risers up to the buses, the bottom quadrant's across the top quadrant
     for sx in (1, -1):
         col = pen.at(db.Trans(db.Trans.M90) if sx < 0 else db.Trans())
-        for j, (x1, x2) in enumerate(TAILR):
-            serves_top = (j % 2 == 0)
+        for where, (x1, x2) in RISER.items():
+            serves_top = where == 'top'
             tail = ('tailb' if sx > 0 else 'taila') if serves_top else ('taila' if sx > 0 else 'tailb')
             ylo = (O1 + TRK_U[0]) if serves_top else -(top_row_o + TRK_U[1])
             bus = bus_a if tail == 'taila' else bus_b
@@ -267,9 +269,10 @@ def draw_dac(layout):
         pen.box('Metal3', gx0, band[bit] - 150, gx1, top_row_o + stub_top)
 
     # tail buses (Metal4) at the top, fed at x = 0: tailb at the top edge, taila by a Metal5 strap
-    xb = TAILR[-1][1]
-    pen.box('Metal4', -xb, bus_a[0], xb, bus_a[1])
-    pen.box('Metal4', -xb, bus_b[0], xb, bus_b[1])
+    # each bus only as long as its two risers need: taila's risers are the top-left and
+    # bottom-right ones, tailb's the other two
+    pen.box('Metal4', -RISER['top'][1], bus_a[0], RISER['bottom'][1], bus_a[1])
+    pen.box('Metal4', -RISER['bottom'][1], bus_b[0], RISER['top'][1], bus_b[1])
     top = bus_b[1]
     pen.box('Metal5', -1500, bus_a[0], 1500, top)
     pen.vias('Via4', -1500, bus_a[0], 1500, bus_a[1])
