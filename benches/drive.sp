@@ -2,6 +2,10 @@
 
 xdut inp inn outp outn q0 q1 q2 q3 q4 q5 iref vdd vddd 0 qbpf
 
+* coupling between the inductor halves; signoff's parameters come after this
+* line, so --at tank_k=0.6 or a row's at overrides it
+.param tank_k=0
+
 * 50 ohm per side; the source resistors sit at 290 K so .noise gives the standard noise figure
 esp sp 0 sig 0 0.5
 esn sn 0 sig 0 -0.5

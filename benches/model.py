@@ -207,12 +207,14 @@ class Bench:
         self.netlist = netlist
         self.corner = corner
 
+    # the last .param of a name wins, so the defaults of the coupling go ahead
+    # of the header, which holds signoff's parameters
     def blocks(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        return f".param tank_k=0\n.include {self.header}\n.include {self.netlist}\n"
 
     def fixture(self):
-        return (self.blocks() + f".include {ROOT}/spice/qbpf.sp\n"
-                f".include {ROOT}/benches/drive.sp\n.include {ROOT}/benches/codes.sp\n")
+        return (f".include {ROOT}/benches/drive.sp\n" + self.blocks() + f".include {ROOT}/spice/qbpf.sp\n"
+                f".include {ROOT}/benches/codes.sp\n")
 
     def supplies(self):
         return ("vdd vdd 0 {vdd}\nvddd vddd 0 {vddd}\n"

@@ -19,7 +19,7 @@ cwg_vb vb vss 15f
 cwg_vcas vcas vss 15f
 cwg_nb nb vss 15f
 
-xtank tp tn vdd vss tank
+xtank tp tn vdd vss tank k={tank_k}
 * tank wire loads: tank to the core, 150 um each side
 cwt_tp tp vss 15f
 cwt_tn tn vss 15f
