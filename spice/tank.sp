@@ -12,9 +12,20 @@ ln vdd lnm {1.5n/(1 + k)}
 rln lnm tn 2.89
 kl lp ln {k}
 
-* tank capacitance, two mim anti-parallel so tp and tn see the same bottom plate
-xcp tp tn cap_cmim w=18.6u l=18.6u
-xcn tn tp cap_cmim w=18.6u l=18.6u
+* tank capacitance, two mim anti-parallel so tp and tn see the same bottom plate.
+* 0.146 pF each, which with the 0.75 pF that the common-mode mims put across the
+* tank centres f0 at 2.44 GHz on the extracted core
+xcp tp tn cap_cmim w=9.82u l=9.82u
+xcn tn tp cap_cmim w=9.82u l=9.82u
+
+* common-mode damping
+* x is a virtual ground for the differential mode, so there each node sees only
+* its mim, without loss or resistor noise. in the common mode the nodes move x
+* together through 1.5 pF each into 20 ohm to vdd, which holds the tank's common
+* mode near 40 ohm or less at 2 f0 for every coupling from 0 to 0.75 and costs no dc.
+xcxp tp x cap_cmim w=31.6u l=31.6u
+xcxn tn x cap_cmim w=31.6u l=31.6u
+xrx x vdd vss rppd w=10u l=0.5u
 
 * damping, 0.22 mS, holds Q at code 0 below 8 when the inductor Q rises with f0
 xrd tp tn vss rppd w=1u l=17u
