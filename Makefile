@@ -3,7 +3,7 @@ CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all demo test model probes gds extract layout-plot signoff blocks crossings plots rtl rtl-bench flow check clean
+.PHONY: all demo test model probes gds extract layout-plot signoff blocks crossings coupling plots rtl rtl-bench flow check clean
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
@@ -96,6 +96,10 @@ plots:
 # block benches at the crossings, outside CI; writes doc/crossings.rst
 crossings:
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+# twotone and cm benches at tt over the inductor coupling, outside CI; writes doc/coupling.rst
+coupling: extract
+	$(PYTHON) tools/coupling.py --jobs 2
 
 check: test extract blocks model rtl signoff
 	@echo "signoff/pending:"
