@@ -7,7 +7,7 @@ setplot const
 let q_target = 40
 * the Q = 40 code found at tt (ac bench, extracted core), kept fixed so that every corner
 * also reports the Q and the stability of the code a user would program
-let code_fixed = 28
+let code_fixed = 33
 let qv = vector(64)*0 - 1
 let fv = vector(64)*0
 let gv = vector(64)*0

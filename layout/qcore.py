@@ -10,7 +10,7 @@ import klayout.db as db
 # counts and sizes that may change
 NX = 4                      # emitters of every npn13G2 unit
 CA_UNITS = 4                # divider: Ca units per side (tp -> base)
-CB_UNITS = 7                # divider: Cb units per side (base -> vdd)
+CB_UNITS = 8                # divider: Cb units per side (base -> vdd)
 CAP_SIDE = 11.52            # um, the unit cap_cmim
 RB_W, RB_L = 1.0, 38.0      # um, base resistors rppd
 # the doublet, left to right: one (transistor over its diode) slot per entry; dummies at the ends

@@ -10,7 +10,7 @@ module qctl (
 );
 
     // the typical Q = 40 code, stable at every corner
-    localparam logic [5:0] CEILING_RESET = 6'd28;
+    localparam logic [5:0] CEILING_RESET = 6'd33;
 
     logic [5:0] goal;
     logic [5:0] code;

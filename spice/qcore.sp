@@ -4,8 +4,11 @@
 
 * divider
 * equal unit mims of 11.52 um (0.20 pF), so the ratio rests on the count: ca is 4 units
-* and cb 7 units per side, a = ca / (ca + cb + cin) = 0.34 with the doublet's own input
-* capacitance of about 0.17 pF. cb returns to vdd so that the bases follow vd while vdd ramps.
+* and cb 8 units per side, a = ca / (ca + cb + cin) = 0.30 at the tank on the extracted core.
+* the doublet makes most of the filter's third-order product, which falls with a squared,
+* while its noise rises only with the tail current, about 1 / a. with 7 units (a = 0.33)
+* IIP3 less NF at tt read 0.6 dB lower. cb returns to vdd so that the bases follow vd while
+* vdd ramps.
 xcap1 tp basep cap_cmim w=11.52u l=11.52u
 xcap2 tp basep cap_cmim w=11.52u l=11.52u
 xcap3 tp basep cap_cmim w=11.52u l=11.52u
@@ -17,6 +20,7 @@ xcbp4 basep vdd cap_cmim w=11.52u l=11.52u
 xcbp5 basep vdd cap_cmim w=11.52u l=11.52u
 xcbp6 basep vdd cap_cmim w=11.52u l=11.52u
 xcbp7 basep vdd cap_cmim w=11.52u l=11.52u
+xcbp8 basep vdd cap_cmim w=11.52u l=11.52u
 xcan1 tn basen cap_cmim w=11.52u l=11.52u
 xcan2 tn basen cap_cmim w=11.52u l=11.52u
 xcan3 tn basen cap_cmim w=11.52u l=11.52u
@@ -28,6 +32,7 @@ xcbn4 basen vdd cap_cmim w=11.52u l=11.52u
 xcbn5 basen vdd cap_cmim w=11.52u l=11.52u
 xcbn6 basen vdd cap_cmim w=11.52u l=11.52u
 xcbn7 basen vdd cap_cmim w=11.52u l=11.52u
+xcbn8 basen vdd cap_cmim w=11.52u l=11.52u
 
 * base bias, 10 kohm from vd
 xrbp vd basep vss rppd w=1u l=38u

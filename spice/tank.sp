@@ -13,10 +13,10 @@ rln lnm tn 2.89
 kl lp ln {k}
 
 * tank capacitance, two mim anti-parallel so tp and tn see the same bottom plate.
-* 0.146 pF each, which with the 0.75 pF that the common-mode mims put across the
+* 0.137 pF each, which with the 0.75 pF that the common-mode mims put across the
 * tank centres f0 at 2.44 GHz on the extracted core
-xcp tp tn cap_cmim w=9.82u l=9.82u
-xcn tn tp cap_cmim w=9.82u l=9.82u
+xcp tp tn cap_cmim w=9.51u l=9.51u
+xcn tn tp cap_cmim w=9.51u l=9.51u
 
 * common-mode damping
 * x is a virtual ground for the differential mode, so there each node sees only

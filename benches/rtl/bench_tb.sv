@@ -3,7 +3,7 @@
 module bench_tb;
 
     localparam real CLOCK_PERIOD = 10e-9;
-    localparam int CEILING_RESET = 28;
+    localparam int CEILING_RESET = 33;
     localparam real Q_TOLERANCE = 0.05;
     localparam real F0_TOLERANCE = 0.03;
     localparam real BURST_VOLTS = 1e-3;
