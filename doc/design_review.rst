@@ -6,7 +6,10 @@ reading and hand calculation from the kit's models. Each finding below is kept
 with its failing case, its severity, the fix now in the design and the bench or
 row that covers it in continuous integration. A second review of the plan
 added C1 and C2. C3 to C9 were found later, in the design and its
-verification.
+verification. A third review, of the plan beyond the specification (linearity
+on the drawn core, every block drawn, power-down and Q calibration), added R15
+to R19. R15, R16 and R18 are planned work, and no coverage is claimed for them
+until the parts exist.
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +197,11 @@ verification.
      - Gf's degeneration was lengthened so that the tank voltage gain falls
        from 2.41 to about 2.0, which gave -7.43 dBm on the schematic (one
        recorded attempt, in the design notes). On the extracted core the
-       doublet's cubic term is larger and IIP3 reads -9.86 dBm, so the
-       stretch goal stays unmet.
+       doublet's cubic term was larger and IIP3 read -9.86 dBm. Three more
+       attempts drew the doublet's tails apart, damped the tank's common
+       mode and lowered the divider ratio to 0.30, which brought IIP3 to
+       -7.00 dBm at tt on the extracted core (design note on the IIP3
+       stretch goal).
      - row iip3_stretch (printed, gates nothing)
    * - C4
      - serious
@@ -247,3 +253,76 @@ verification.
      - The planted fault ties Gf's cascode gates to vb in place of vcas
        (design note on the Gf fault).
      - the faults check of signoff/qbpf.toml (gain)
+   * - R15
+     - serious
+     - Q calibration as a fixed fraction of the oscillation-onset code. One
+       code lies inside Q 36 to 44 at each corner, and only fractions of
+       0.756 to 0.766 round onto it, so 0.75 of code 43 gives code 32
+       (Q about 35.7) at slow_cold. Near the onset the envelope grows with
+       a time constant of 50 to 250 ns, so a comparator at one code per
+       10 ns trips several codes late.
+     - Calibration is built only on a measured Q, from a fixed on-chip kick
+       and a timed ring-down at a candidate code. The onset search only
+       bounds the walk, with its own ceiling and a time-out. An accuracy
+       budget by hand comes first.
+     - planned: transistor runs of the calibration mode at every corner and
+       on the mismatch seeds, with iref moved by +-3 %. Not built yet.
+   * - R16
+     - serious
+     - Power-down by clamping nb lets the bench's PTAT reference (119 uA at
+       85 C) flow to ground. Opening the reference switch alone lets iref
+       and nb rise to vdd, so every unswitched sink turns fully on. Cutting
+       the tap string at its top leaves the doublet at about 2.5 V of Vce,
+       and cutting it at its bottom puts 2.625 V on the lv reference
+       switch's gate.
+     - An sg13_hv switch opens the iref pin through a level shifter with a
+       defined state while vddd is low, nb is clamped by an sg13_hv device,
+       the string is cut at its bottom, and the reference switch becomes
+       sg13_hv or gets a limited gate.
+     - planned: power-down rows at every corner (off current with the
+       reference connected, largest Vce, largest voltage on a 1.2 V device,
+       Q within 10 % 1 us after pd falls). Not built yet.
+   * - R17
+     - serious
+     - Each tank node carries about 0.7 pF to AC ground, so with one
+       uncoupled 1.5 nH half the common mode resonates near 4.9 GHz, at
+       2 f0 at every corner, and the measured 1.4 dB loss of IIP3 rests on
+       a coupling k = 0. Moving tank capacitance to vdd puts the resonance
+       at f0 for k = 0 but at 2 f0 for k = 0.6, so a fix judged at k = 0
+       alone can report a gain that silicon loses.
+     - The tank model gains the coupling k, with halves of
+       1.5 nH / (1 + k). The common-mode treatment must hold for k from 0
+       to 0.75, sign-off runs at the k with the lowest IIP3, and the
+       datasheet states the range.
+     - row cm_decay (cm bench: a common-mode current step into both tank
+       nodes) at every corner; ``make coupling`` runs the twotone and cm
+       benches at tt for k = 0, 0.4, 0.6 and 0.75 and writes the coupling
+       report. The tank carries a common-mode damping network, and sign-off
+       runs at k = 0, the coupling with the lowest IIP3 (design note on the
+       tank's common mode).
+   * - R18
+     - serious
+     - The locked rows first planned for the drawn gf, buffer and bias
+       could not fail for the reasons given. Gain has 5.8 dB of margin,
+       every bench re-finds its Q = 40 code, so a mirror at half current
+       still passes the gain row, and a differential step into a mirrored
+       buffer never excites the common mode.
+     - Locked rows: f0 for gf, gain for the buffer and q_high for the bias.
+       Project rows: NF with gf drawn, the common-mode kick decay with the
+       buffer drawn and power with the bias drawn.
+     - planned: the three configurations of kind analog and their project
+       rows. Not built yet.
+   * - R19
+     - moderate
+     - The first caps of the linearity plan left no room. NF was 20.5 dB
+       at fast_hot against a cap of 20.5 dB and the tank voltage gain 2.05
+       against a floor of 2.0, while a drawn gf and an isolating tail
+       device both add noise, and the one lever that had moved IIP3 (a
+       lower tank gain) was excluded.
+     - NF at most 21 dB at every corner and gain at least 8 dB. The tank
+       gain may move inside the specification's bounds, but IIP3 less NF at
+       tt must rise from -30.2 dB to at least -28 dB, so linearity has to
+       rise faster than noise.
+     - rows nf and gain at every corner, iip3_stretch at tt; IIP3 less NF at
+       tt beside the README's results (design note on the IIP3 stretch
+       goal, four recorded attempts)

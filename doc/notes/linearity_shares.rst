@@ -81,6 +81,52 @@ leftover from each alone run (the all-linear IM3 phasor subtracted) gives Gf
    * - IIP3 at tt, doublet alone (Gf and buffer linear), schematic core
      - -8.36 dBm (code 30, Q 42.2, IM3 slope 2.904)
      - same copy with qcore's schematic; k: Gf 10, doublet 1, buffer 10
+   * - g3 of the doublet at tt and code 31, schematic core with the extracted
+       capacitors of none (schematic core)
+     - 0.272 (g -2.451 mS, divider ratio 0.338) /V^2
+     - ``signoff sim CONFIG gq --corner tt --samples 0 --schematic``, CONFIG a
+       copy of signoff/qbpf.toml whose qcore schematic is spice/qcore.sp with
+       the group's capacitors from the extraction of revision 70443b1 appended
+   * - g3 of the doublet at tt and code 31, schematic core with the extracted
+       capacitors of the tail nets, taila and tailb (581 fF)
+     - 0.462 (g -2.639 mS, ratio 0.337) /V^2
+     - ``signoff sim CONFIG gq --corner tt --samples 0 --schematic``, CONFIG a
+       copy of signoff/qbpf.toml whose qcore schematic is spice/qcore.sp with
+       the group's capacitors from the extraction of revision 70443b1 appended
+   * - g3 of the doublet at tt and code 31, schematic core with the extracted
+       capacitors of the emitter nets, eap, ean, ebp and ebn (159 fF)
+     - 0.293 (g -2.470 mS, ratio 0.335) /V^2
+     - ``signoff sim CONFIG gq --corner tt --samples 0 --schematic``, CONFIG a
+       copy of signoff/qbpf.toml whose qcore schematic is spice/qcore.sp with
+       the group's capacitors from the extraction of revision 70443b1 appended
+   * - g3 of the doublet at tt and code 31, schematic core with the extracted
+       capacitors of the base nets, basep and basen (175 fF)
+     - 0.259 (g -2.391 mS, ratio 0.328) /V^2
+     - ``signoff sim CONFIG gq --corner tt --samples 0 --schematic``, CONFIG a
+       copy of signoff/qbpf.toml whose qcore schematic is spice/qcore.sp with
+       the group's capacitors from the extraction of revision 70443b1 appended
+   * - g3 of the doublet at tt and code 31, schematic core with the extracted
+       capacitors of the rest (1224 fF)
+     - 0.271 (g -2.451 mS, ratio 0.338) /V^2
+     - ``signoff sim CONFIG gq --corner tt --samples 0 --schematic``, CONFIG a
+       copy of signoff/qbpf.toml whose qcore schematic is spice/qcore.sp with
+       the group's capacitors from the extraction of revision 70443b1 appended
+   * - g3 of the doublet at tt and code 31, schematic core with the extracted
+       capacitors of all of them (2037 fF)
+     - 0.460 (g -2.611 mS, ratio 0.328) /V^2
+     - ``signoff sim CONFIG gq --corner tt --samples 0 --schematic``, CONFIG a
+       copy of signoff/qbpf.toml whose qcore schematic is spice/qcore.sp with
+       the group's capacitors from the extraction of revision 70443b1 appended
+   * - g3 of the doublet at tt and code 31, extracted core, revision 70443b1
+     - 0.441 /V^2 (g -2.587 mS, ratio 0.328)
+     - ``signoff sim signoff/qbpf.toml gq --corner tt --samples 0``
+
+A capacitor counts in a group when either of its ends lies on one of the
+group's nets, so the groups overlap where two of them meet. The tail nets
+carry the whole loss of the drawing. Capacitance between the two tails, which
+swing in antiphase at f0, costs about eight times as much per femtofarad as
+capacitance from a tail to ground. The finer split and the change that
+followed are in the design note on the drawn doublet's parasitics.
 
 Consistency. The blocks' IM3 amplitudes add, so where they are in phase the
 reciprocals of their IIP3 in mW add. Less the leftover, the doublet gives
