@@ -22,6 +22,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spectrum  # noqa: E402
+
 FIRST = (0.0, 5e-9)
 EARLY = (5e-9, 10e-9)
 LATE = (20e-9, 25e-9)
@@ -33,22 +36,12 @@ MIN_POINTS = 20
 MIN_RESPONSE_OHM = 1.0
 
 
-class RecordError(Exception):
-    pass
+RecordError = spectrum.RecordError
 
 
 def read_record(path):
     """Time and common-mode voltage of a wrdata file (t vcm)."""
-    if not os.path.isfile(path):
-        raise RecordError(f"missing record {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as err:
-        raise RecordError(f"unreadable record {path}: {err}") from err
-    if data.shape[1] < 2 or data.shape[0] < 2 * MIN_POINTS:
-        raise RecordError(f"record {path} has {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"record {path} holds a value that is not a number")
+    data = spectrum.load_table(path, 2, 2 * MIN_POINTS)
     time, signal = data[:, 0], data[:, 1]
     if np.any(np.diff(time) <= 0):
         raise RecordError(f"record {path}: time does not rise")
@@ -57,17 +50,10 @@ def read_record(path):
 
 def read_kick(path):
     """Time and current of the kick."""
-    if not os.path.isfile(path):
-        raise RecordError(f"missing kick settings {path}")
-    with open(path) as handle:
-        words = handle.read().split()
-    try:
-        values = [float(word) for word in words]
-    except ValueError as err:
-        raise RecordError(f"unreadable kick settings {path}: {err}") from err
-    if len(values) != 2 or not all(np.isfinite(values)) or values[1] == 0:
-        raise RecordError(f"kick settings {path} hold {words}, a time and a current expected")
-    return values[0], values[1]
+    t_kick, i_kick = spectrum.read_numbers(path, 2)
+    if not (np.isfinite(t_kick) and np.isfinite(i_kick)) or i_kick == 0:
+        raise RecordError(f"kick settings {path} hold {t_kick} and {i_kick}, a time and a current expected")
+    return t_kick, i_kick
 
 
 def ringing(time, signal, start, stop):

@@ -24,18 +24,24 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
-    """Return time, output and input columns of a wrdata file (t vout t vin)."""
+def load_table(path, columns, rows):
+    """A wrdata file as an array of numbers, with at least `columns` columns and `rows` rows."""
     if not os.path.isfile(path):
         raise RecordError(f"missing record {path}")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as err:
         raise RecordError(f"unreadable record {path}: {err}") from err
-    if data.shape[1] < 4 or data.shape[0] < 64:
+    if data.shape[1] < columns or data.shape[0] < rows:
         raise RecordError(f"record {path} has {data.shape[0]} rows of {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise RecordError(f"record {path} holds a value that is not a number")
+    return data
+
+
+def read_record(path):
+    """Return time, output and input columns of a wrdata file (t vout t vin)."""
+    data = load_table(path, 4, 64)
     return data[:, 0], data[:, 1], data[:, 3]
 
 

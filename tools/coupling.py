@@ -7,15 +7,12 @@ usage: coupling.py [--jobs N] [--reuse] [--config FILE] [--out FOLDER] [--doc FI
 import argparse
 import glob
 import os
-import re
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import list_table, number, paragraph, parse_log  # noqa: E402
+from crossings import judge_log, list_table, number, paragraph, run_signoff, summary_failure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/qbpf.toml"
@@ -43,18 +40,6 @@ def command(config, bench, k, out):
             "--at", f"tank_k={k}", "--out", os.path.join(out, f"{bench}.k{k}")]
 
 
-def summary_failure(stdout, bench):
-    """The reason on signoff's line for this run, or None when that line lists figures."""
-    for line in stdout.splitlines():
-        match = re.match(rf"{bench} {CORNER} tank_k=\S+: (.*)$", line)
-        if match:
-            rest = match.group(1).strip()
-            if re.fullmatch(r"(\w+=\S+)(, \w+=\S+)*", rest):
-                return None
-            return rest or "no figure"
-    return "signoff printed no line for this run"
-
-
 def read_run(run, folder, stdout):
     """Figures of one run from its run log and its post script's log, and why it failed, if it did."""
     logs = sorted(glob.glob(os.path.join(folder, "spec", run.bench, f"{CORNER}_tank_k_*", "run.log")))
@@ -65,15 +50,7 @@ def read_run(run, folder, stdout):
     post = os.path.join(os.path.dirname(logs[0]), "post.log")
     if os.path.isfile(post):
         text += "\n" + open(post, errors="replace").read()
-    run.figures, errors = parse_log(text)
-    reason = summary_failure(stdout, run.bench)
-    if errors:
-        run.failure = errors[0]
-    elif reason:
-        run.failure = reason
-    elif not run.figures:
-        run.failure = "no figure"
-    return run
+    return judge_log(run, text, summary_failure(stdout, rf"{run.bench} {CORNER} tank_k=\S+"))
 
 
 def value(run, name):
@@ -163,16 +140,11 @@ def simulate(config, bench, k, out, reuse):
     folder = os.path.join(ROOT, out, f"{bench}.k{k}")
     stdout_path = folder + ".out"
     run = Run(bench, k, args)
-    if not reuse:
-        started = time.monotonic()
-        result = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
-        with open(stdout_path, "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        print(f"{bench} at tank_k = {k}: exit {result.returncode} after {time.monotonic() - started:.0f} s", flush=True)
-    if not os.path.isfile(stdout_path):
+    stdout = run_signoff(args, stdout_path, f"{bench} at tank_k = {k}", reuse)
+    if stdout is None:
         run.failure = "no output from signoff"
         return run
-    return read_run(run, folder, open(stdout_path, errors="replace").read())
+    return read_run(run, folder, stdout)
 
 
 def main(argv=None):

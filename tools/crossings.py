@@ -155,25 +155,25 @@ def number(raw):
     return value if math.isfinite(value) else None
 
 
-def summary_failure(stdout, bench, corner):
-    """The reason that signoff gives on its line for this run, or None when that line lists figures."""
-    prefix = f"{bench} {corner}:"
+def summary_failure(stdout, label):
+    """The reason on signoff's line for a run, or None when that line lists figures.
+
+    label is a regular expression for the run's name on the line, such as "ac tt".
+    """
     for line in stdout.splitlines():
-        if line.startswith(prefix):
-            rest = line[len(prefix):].strip()
+        match = re.match(rf"{label}: (.*)$", line)
+        if match:
+            rest = match.group(1).strip()
             if re.fullmatch(r"(\w+=\S+)(, \w+=\S+)*", rest):
                 return None
             return rest or "no figure"
     return "signoff printed no line for this run"
 
 
-def read_run(run, log_path, stdout):
-    if not os.path.isfile(log_path):
-        run.failure = "no run log"
-        return run
-    with open(log_path, errors="replace") as handle:
-        run.figures, errors = parse_log(handle.read())
-    reason = summary_failure(stdout, run.bench, run.corner)
+def judge_log(run, text, reason):
+    """Figures of a run from the text of its logs, and why it failed: an error in the
+    text first, then the reason from signoff's summary line, then no figure at all."""
+    run.figures, errors = parse_log(text)
     if errors:
         run.failure = errors[0]
     elif reason:
@@ -181,6 +181,15 @@ def read_run(run, log_path, stdout):
     elif not run.figures:
         run.failure = "no figure"
     return run
+
+
+def read_run(run, log_path, stdout):
+    if not os.path.isfile(log_path):
+        run.failure = "no run log"
+        return run
+    with open(log_path, errors="replace") as handle:
+        text = handle.read()
+    return judge_log(run, text, summary_failure(stdout, f"{re.escape(run.bench)} {re.escape(run.corner)}"))
 
 
 # limits
@@ -371,6 +380,21 @@ def command(config_path, bench, corner, out):
             "--out", os.path.join(out, f"{bench}.{corner}")]
 
 
+def run_signoff(args, stdout_path, label, reuse):
+    """Runs one signoff sim, unless reuse, and keeps its output beside its folder.
+    Returns that output, or None when there is none."""
+    if not reuse:
+        started = time.monotonic()
+        result = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
+        with open(stdout_path, "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        print(f"{label}: exit {result.returncode} after {time.monotonic() - started:.0f} s", flush=True)
+    if not os.path.isfile(stdout_path):
+        return None
+    with open(stdout_path, errors="replace") as handle:
+        return handle.read()
+
+
 def simulate(config_path, bench, corner, out, reuse):
     """One signoff sim run in its own folder; its stdout is kept beside that folder."""
     args = command(config_path, bench, corner, out)
@@ -378,17 +402,10 @@ def simulate(config_path, bench, corner, out, reuse):
     stdout_path = folder + ".out"
     log_path = os.path.join(folder, "spec", bench, corner, "run.log")
     run = Run(bench, corner, args)
-    if not reuse:
-        started = time.monotonic()
-        result = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
-        with open(stdout_path, "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        print(f"{bench} at {corner}: exit {result.returncode} after {time.monotonic() - started:.0f} s", flush=True)
-    if not os.path.isfile(stdout_path):
+    stdout = run_signoff(args, stdout_path, f"{bench} at {corner}", reuse)
+    if stdout is None:
         run.failure = "no output from signoff"
         return run
-    with open(stdout_path, errors="replace") as handle:
-        stdout = handle.read()
     return read_run(run, log_path, stdout)
 
 
