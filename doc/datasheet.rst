@@ -10,6 +10,10 @@ The figures on this page come from ngspice. Those marked extracted simulate
 the drawn qcore (doublet, tail DAC, code drivers, divider and base
 resistors) from its layout, with Magic's capacitance extraction, together
 with the schematics of the other blocks and their estimated wire loads.
+Unless a figure names another run, it comes from ``signoff sim
+signoff/qbpf.toml BENCH --corner CORNER --samples 0`` on the sources of this
+revision (the bench runs), the same simulations that the sign-off run of
+``make check`` repeats.
 Those marked schematic simulate every block as a schematic. Those marked
 model come from the real-number model, whose parameters the model bench
 takes from block simulations at the same corner. The run that made each
@@ -20,7 +24,7 @@ Operation
 
 An input pair with resistive emitter degeneration (Gf, about 1.1 mS at
 2.45 GHz) drives a 3 nH differential tank whose inductor has a Q of 8 at
-2.45 GHz. A cap_cmim divider with a ratio of about 1/3 feeds a fraction of
+2.45 GHz. A cap_cmim divider with a ratio of 0.30 feeds a fraction of
 the tank swing to the doublet (two unbalanced pairs with emitter-area ratio
 4 and one series diode each), whose cross-coupled collectors present a
 negative conductance to the tank. The doublet's conductance is proportional
@@ -33,9 +37,20 @@ a synthesised controller on vddd that steps it by one LSB per clock, holds
 it at 0 during reset and refuses codes above a ceiling.
 
 The tank voltage gain at the Q = 40 code (tank voltage over the source's
-open-circuit voltage at the output peak) is 2.05 at tt,
-1.98 at slow_cold and 2.15 at
-fast_hot (ac bench, extracted). It trades gain and noise against linearity.
+open-circuit voltage at the output peak) is 2.13 at tt, 2.10 at slow_cold
+and 2.10 at fast_hot (ac bench, extracted). It trades gain and noise against
+linearity.
+
+The tank (inductor, tank capacitor, damping resistor and a common-mode
+damping network) sits outside the drawn blocks, where the integrator draws
+it. Each tank node has a 1.5 pF cap_cmim to a shared node, which returns to
+vdd through 20 ohm of rppd. In the differential mode that node stays at AC
+ground, so the network adds capacitance and no loss or noise, and the tank
+capacitor is sized with it. In the common mode it damps the resonance of
+the inductor halves with the capacitance on each node, which would
+otherwise lie near 2 f0 for an uncoupled inductor. There the doublet's
+even-order current would raise a common-mode voltage that its unbalanced
+pairs turn back into third-order current.
 
 Pins
 ----
@@ -101,9 +116,8 @@ Operating conditions
 Performance
 -----------
 
-From ``signoff run signoff/qbpf.toml`` as ``make check`` runs it on the
-sources of this revision (the sign-off run), each bench at its own Q = 40
-code, on the extracted qcore. The walk and powerup benches drive the q pins
+From the bench runs of this revision, each bench at its own Q = 40 code, on
+the extracted qcore. The walk and powerup benches drive the q pins
 from qctl, the others from the bench.
 
 .. list-table::
@@ -115,104 +129,109 @@ from qctl, the others from the bench.
      - fast_hot
      - Specification
    * - centre frequency f0 (GHz) (ac)
-     - 2.440
-     - 2.331
-     - 2.563
+     - 2.442
+     - 2.333
+     - 2.567
      - 2.30 to 2.60
    * - Q at the Q = 40 code (ac)
-     - 39.1
-     - 39.7
-     - 38.8
+     - 40.4
+     - 41.8
+     - 37.8
      - 36 to 44
    * - Q = 40 code (ac)
-     - 28
      - 33
-     - 24
+     - 39
+     - 28
      -
    * - Q at code 0 (ac)
      - 7.20
-     - 6.98
+     - 6.97
      - 7.45
      - at most 8
    * - highest stable code (ac)
-     - 36
      - 42
-     - 31
+     - 49
+     - 36
      - Q of 60 reachable
-   * - Q of the typical code 28 (ac)
-     - 39.1
-     - 26.0
-     - 79.1
+   * - Q of the typical code 33 (ac)
+     - 40.4
+     - 26.3
+     - 86.7
      -
    * - transducer gain (dB) (ac)
-     - 9.8
-     - 9.2
-     - 10.4
+     - 10.1
+     - 9.7
+     - 10.3
      - at least 4
    * - tank voltage gain (ac)
-     - 2.05
-     - 1.98
-     - 2.15
+     - 2.13
+     - 2.10
+     - 2.10
      - about 1 to 3.8
    * - noise figure (dB) (noise)
-     - 20.3
-     - 20.2
-     - 20.5
+     - 20.80
+     - 20.72
+     - 20.90
      - at most 24
    * - IIP3, tones at f0 +- 5 MHz (dBm) (twotone)
-     - -9.86
+     - -7.00
      -
      -
      - at least -15 (stretch -8)
    * - IM3 slope, -34 to -28 dBm (twotone)
-     - 2.83
+     - 2.94
      -
      -
      - 2.7 to 3.3
    * - step decay ratio, Q = 40 code (step)
-     - 0.062
-     - 0.086
-     - 0.052
+     - 0.066
+     - 0.094
+     - 0.049
      - at most 0.5
-   * - step decay ratio, code 28 (step)
-     - 0.062
-     - 0.053
-     - 0.217
+   * - step decay ratio, code 33 (step)
+     - 0.066
+     - 0.052
+     - 0.248
      - at most 0.5
    * - largest Vce, power-up and step (V) (step)
      - 0.96
      - 1.00
      - 0.90
      - at most 1.5
+   * - common-mode decay ratio after a kick (cm)
+     - 0.012
+     - 0.013
+     - 0.011
+     - at most 0.5 (project row)
    * - largest Vce, tone and blocker (V) (filter)
-     - 1.01
+     - 1.02
      - 1.06
-     - 0.95
+     - 0.96
      - at most 1.5
    * - blocker rejection at 1.1 f0 (dB) (filter)
+     - 17.4
+     - 17.2
      - 17.0
-     - 16.9
-     - 16.9
      - at least 15
    * - power (mW) (filter)
-     - 31.2
-     - 25.5
-     - 38.6
+     - 32.2
+     - 26.4
+     - 39.6
      - at most 40 at tt
    * - step decay ratio after the code walk to the Q = 40 code (walk)
-     - 0.042
-     - 0.070
-     - 0.063
+     - 0.050
+     - 0.099
+     - 0.082
      - at most 0.5
    * - step decay ratio after the code walk back to code 0 (walk)
-     - 0.203
-     - 0.223
-     - 0.201
+     - 0.218
+     - 0.229
+     - 0.216
      - at most 0.5
    * - largest Vce, code walk (V) (walk)
-     - 0.95
-     - 1.01
-     - 0.88
+     - 0.96
+     - 1.00
+     - 0.89
      - at most 1.5
    * - largest Vce, power-up with qctl's flops at one (V) (powerup)
      - 0.87
@@ -225,19 +244,19 @@ from qctl, the others from the bench.
      - 0
      - 0
    * - model gain less transistor gain, absolute (dB) (model)
-     - 0.04
      - 0.02
-     - 0.05
+     - 0.00
+     - 0.03
      - at most 1 at tt
    * - model IIP3 less transistor IIP3, absolute (dB) (model)
-     - 0.88
+     - 0.21
      -
      -
      - at most 1 at tt
    * - SFDR over the 3 dB band, model with .noise floor (dB) (model)
-     - 48.8
-     - 48.4
-     - 49.0
+     - 50.2
+     - 49.4
+     - 51.0
      - stretch: at least 40 at tt
 
 The operating point at the Q = 40 code, from the same ac runs (extracted):
@@ -270,18 +289,76 @@ The operating point at the Q = 40 code, from the same ac runs (extracted):
      - 0.560
      - 1.045
 
+Linearity
+---------
+
+IIP3 at tt is -7.00 dBm on the extracted core (code 33, Q 40.4, IM3 slope
+2.94) and -6.60 dBm on the schematic, with tones at f0 +- 5 MHz of -34 and
+-28 dBm. With the noise figure of 20.80 dB, IIP3 less NF is -27.80 dB at tt
+on the extracted core (twotone and noise benches). The doublet makes nearly
+all of the third-order product: 93 % on the first drawn core, against 4 %
+for the buffer and 3 % for Gf, with the others made linear one at a time
+(design note on the shares of IIP3). Three things set its share:
+
+* the divider ratio, whose square scales the doublet's cubic term at the
+  tank (0.30 at tt, Cb of 8 units per side),
+* the capacitance on the doublet's two tail nodes, which swing in
+  antiphase at f0 (10.7 fF between them in the drawn core),
+* the tank's common-mode impedance near 2 f0, which the damping network
+  holds at about 40 ohm or less.
+
+The inductor is specified by its differential inductance of 3 nH and its Q
+of 8 at 2.45 GHz. The coupling k between its halves moves only the common
+mode, and the filter supports k from 0 to 0.75. The rows of this page run
+at k = 0, which gives the lowest IIP3 in that range (``make coupling``,
+twotone and cm benches at tt, extracted, the coupling report):
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - common-mode inductance per node (nH)
+     - IIP3 (dBm)
+     - IM3 slope
+     - common-mode decay ratio
+   * - 0
+     - 1.500
+     - -7.00
+     - 2.94
+     - 0.012
+   * - 0.4
+     - 0.643
+     - -6.69
+     - 2.95
+     - 0.017
+   * - 0.6
+     - 0.375
+     - -6.66
+     - 2.95
+     - 0.022
+   * - 0.75
+     - 0.214
+     - -6.70
+     - 2.95
+     - 0.029
+
+The common-mode decay ratio comes from the cm bench, which steps 200 uA into
+both tank nodes together and compares the common-mode ringing 20 to 25 ns
+after the step with that 5 to 10 ns after it. The common mode has decayed
+into the simulator's noise within a few nanoseconds at every k, so the ratio
+reads far below its limit of 0.5.
+
 Schematic against extracted
 ---------------------------
 
 The schematic column comes from ``signoff sim signoff/qbpf.toml BENCH
---corner CORNER --samples 0 --schematic``. The walk, powerup and model
-benches were run so on this revision, the others on the revision that drew
-qcore, whose circuits are the same. The extracted column comes from the
-sign-off run above. The extraction adds about
-2.0 pF of wiring capacitance inside qcore, which lowers f0 by about 25 MHz
-and moves the Q = 40 code by one to two LSBs. The tank capacitor outside the
-core centres f0 on the extracted netlist, so the schematic's f0 at fast_hot
-sits close to the upper limit and is not the signed-off figure.
+--corner CORNER --samples 0 --schematic`` on this revision, the extracted
+column from the bench runs above. The extraction adds about 1.9 pF of
+wiring capacitance inside qcore, which lowers f0 by 25 to 36 MHz and moves
+the Q = 40 code by at most one LSB. The tank capacitor outside the core
+centres f0 on the extracted netlist, so the schematic's f0 at fast_hot,
+2.603 GHz, lies above the upper limit of 2.60 GHz. The specification holds
+f0 on the extracted netlist, where it is 2.567 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -295,108 +372,108 @@ sits close to the upper limit and is not the signed-off figure.
      - fast_hot extracted
      - Specification
    * - centre frequency f0 (GHz) (ac)
-     - 2.467
-     - 2.440
-     - 2.354
-     - 2.331
-     - 2.597
-     - 2.563
+     - 2.472
+     - 2.442
+     - 2.359
+     - 2.333
+     - 2.603
+     - 2.567
      - 2.30 to 2.60
    * - Q at the Q = 40 code (ac)
-     - 42.2
-     - 39.1
-     - 38.8
-     - 39.7
-     - 41.7
-     - 38.8
+     - 42.0
+     - 40.4
+     - 39.9
+     - 41.8
+     - 38.1
+     - 37.8
      - 36 to 44
    * - Q = 40 code (ac)
-     - 30
-     - 28
-     - 34
      - 33
-     - 26
-     - 24
+     - 33
+     - 38
+     - 39
+     - 28
+     - 28
      -
    * - Q at code 0 (ac)
      - 7.30
      - 7.20
-     - 7.07
-     - 6.98
-     - 7.56
+     - 7.06
+     - 6.97
+     - 7.55
      - 7.45
      - at most 8
    * - highest stable code (ac)
-     - 37
-     - 36
-     - 43
+     - 41
      - 42
-     - 32
-     - 31
+     - 48
+     - 49
+     - 36
+     - 36
      - Q of 60 reachable
-   * - Q of the typical code 28 (ac)
-     - 33.4
-     - 39.1
-     - 23.3
-     - 26.0
-     - 58.6
-     - 79.1
+   * - Q of the typical code 33 (ac)
+     - 42.0
+     - 40.4
+     - 26.6
+     - 26.3
+     - 98.8
+     - 86.7
      -
    * - transducer gain (dB) (ac)
      - 10.6
-     - 9.8
-     - 9.1
-     - 9.2
-     - 11.3
-     - 10.4
+     - 10.1
+     - 9.4
+     - 9.7
+     - 10.5
+     - 10.3
      - at least 4
    * - tank voltage gain (ac)
      - 2.25
-     - 2.05
-     - 1.96
-     - 1.98
-     - 2.36
-     - 2.15
+     - 2.13
+     - 2.03
+     - 2.10
+     - 2.16
+     - 2.10
      - about 1 to 3.8
    * - noise figure (dB) (noise)
-     - 20.4
-     - 20.3
-     - 20.2
-     - 20.2
-     - 20.6
-     - 20.5
+     - 20.72
+     - 20.80
+     - 20.57
+     - 20.72
+     - 20.82
+     - 20.90
      - at most 24
    * - IIP3, tones at f0 +- 5 MHz (dBm) (twotone)
-     - -8.82
-     - -9.86
+     - -6.60
+     - -7.00
      -
      -
      -
      -
      - at least -15 (stretch -8)
    * - IM3 slope, -34 to -28 dBm (twotone)
-     - 2.91
-     - 2.83
+     - 2.98
+     - 2.94
      -
      -
      -
      -
      - 2.7 to 3.3
    * - step decay ratio, Q = 40 code (step)
-     - 0.073
-     - 0.062
-     - 0.078
-     - 0.086
-     - 0.059
-     - 0.052
-     - at most 0.5
-   * - step decay ratio, code 28 (step)
+     - 0.072
+     - 0.066
+     - 0.082
+     - 0.094
      - 0.046
-     - 0.062
+     - 0.049
+     - at most 0.5
+   * - step decay ratio, code 33 (step)
+     - 0.072
+     - 0.066
      - 0.050
-     - 0.053
-     - 0.125
-     - 0.217
+     - 0.052
+     - 0.282
+     - 0.248
      - at most 0.5
    * - largest Vce, power-up and step (V) (step)
      - 0.96
@@ -406,53 +483,61 @@ sits close to the upper limit and is not the signed-off figure.
      - 0.90
      - 0.90
      - at most 1.5
+   * - common-mode decay ratio after a kick (cm)
+     - 0.012
+     - 0.012
+     - 0.013
+     - 0.013
+     - 0.011
+     - 0.011
+     - at most 0.5 (project row)
    * - largest Vce, tone and blocker (V) (filter)
      - 1.02
-     - 1.01
+     - 1.02
      - 1.06
      - 1.06
      - 0.96
-     - 0.95
+     - 0.96
      - at most 1.5
    * - blocker rejection at 1.1 f0 (dB) (filter)
      - 17.8
+     - 17.4
+     - 16.9
+     - 17.2
+     - 16.9
      - 17.0
-     - 16.8
-     - 16.9
-     - 17.8
-     - 16.9
      - at least 15
    * - power (mW) (filter)
-     - 31.6
-     - 31.2
-     - 25.6
-     - 25.5
-     - 39.1
-     - 38.6
+     - 32.2
+     - 32.2
+     - 26.2
+     - 26.4
+     - 39.6
+     - 39.6
      - at most 40 at tt
    * - step decay ratio after the walk up (walk)
-     - 0.091
-     - 0.042
-     - 0.038
-     - 0.070
-     - 0.065
-     - 0.063
+     - 0.047
+     - 0.050
+     - 0.062
+     - 0.099
+     - 0.077
+     - 0.082
      - at most 0.5
    * - step decay ratio after the walk down (walk)
-     - 0.196
-     - 0.203
-     - 0.238
-     - 0.223
-     - 0.206
-     - 0.201
+     - 0.213
+     - 0.218
+     - 0.240
+     - 0.229
+     - 0.210
+     - 0.216
      - at most 0.5
    * - largest Vce, code walk (V) (walk)
-     - 0.95
-     - 0.95
-     - 1.01
-     - 1.01
+     - 0.96
+     - 0.96
+     - 1.00
+     - 1.00
      - 0.89
-     - 0.88
+     - 0.89
      - at most 1.5
    * - largest Vce, power-up with qctl's flops at one (V) (powerup)
      - 0.87
@@ -472,35 +557,35 @@ sits close to the upper limit and is not the signed-off figure.
      - 0
    * - model gain less transistor gain, absolute (dB) (model)
      - 0.01
-     - 0.04
      - 0.02
      - 0.02
      - 0.00
-     - 0.05
+     - 0.00
+     - 0.03
      - at most 1 at tt
    * - model IIP3 less transistor IIP3, absolute (dB) (model)
-     - 1.29
-     - 0.88
-     - 
-     - 
-     - 
-     - 
+     - 0.05
+     - 0.21
+     -
+     -
+     -
+     -
      - at most 1 at tt
    * - model IIP3 / transistor IIP3 (dBm) (model)
-     - -7.53 / -8.82
-     - -8.98 / -9.86
-     - 
-     - 
-     - 
-     - 
+     - -6.65 / -6.60
+     - -6.79 / -7.00
+     -
+     -
+     -
+     -
      - 
    * - SFDR over the 3 dB band, model (dB) (model)
+     - 50.6
      - 50.2
-     - 48.8
-     - 49.6
-     - 48.4
-     - 50.7
-     - 49.0
+     - 49.7
+     - 49.4
+     - 51.8
+     - 51.0
      - stretch: at least 40 at tt
 
 Model against transistors
@@ -509,9 +594,10 @@ Model against transistors
 The real-number model (model/qbpf_model.sv, under Verilator) takes its tank,
 doublet, Gf and buffer parameters from block simulations that the model
 bench runs at the same corner on the extracted qcore, and is compared with
-the whole transistor filter at the transistors' Q = 40 code, which was also
-the model's own at every corner (model bench, sign-off run). The model
-reference gives its equations and parameters.
+the whole transistor filter at the transistors' Q = 40 code (model bench).
+The model's own Q = 40 code is the same at tt and slow_cold and one LSB
+higher at fast_hot, where the codes 28 and 29 lie about equally far from
+Q = 40. The model reference gives its equations and parameters.
 
 .. list-table::
    :header-rows: 1
@@ -521,53 +607,53 @@ reference gives its equations and parameters.
      - slow_cold
      - fast_hot
    * - f0 (GHz), model / transistors
-     - 2.4395 / 2.4398
-     - 2.3312 / 2.3315
-     - 2.5629 / 2.5632
+     - 2.4420 / 2.4423
+     - 2.3333 / 2.3335
+     - 2.5671 / 2.5674
    * - Q at the Q = 40 code, model / transistors
-     - 38.5 / 39.1
-     - 39.2 / 39.7
-     - 38.1 / 38.8
+     - 40.1 / 40.4
+     - 41.5 / 41.8
+     - 37.4 / 37.8
    * - transducer gain (dB), model / transistors
-     - 9.74 / 9.77
-     - 9.16 / 9.18
-     - 10.40 / 10.44
+     - 10.09 / 10.10
+     - 9.68 / 9.68
+     - 10.23 / 10.26
    * - IIP3 at -34 and -28 dBm (dBm), model / transistors
-     - -8.98 / -9.86
+     - -6.79 / -7.00
      -
      -
    * - IIP3 from a 3:1 fit over 21 levels, -50 to -30 dBm (dBm), model
-     - -9.04
-     - -9.98
-     - -8.41
+     - -6.83
+     - -8.60
+     - -4.72
    * - input noise over the 3 dB band (dBm), transistors' .noise
-     - -82.3
+     - -82.1
      - -82.7
-     - -81.9
+     - -81.2
    * - SFDR over the 3 dB band (dB), model
-     - 48.8
-     - 48.4
-     - 49.0
+     - 50.2
+     - 49.4
+     - 51.0
    * - doublet cubic term g3 at the tank (1/V^2)
-     - 0.582
-     - 0.729
-     - 0.474
+     - 0.280
+     - 0.408
+     - 0.192
 
-The model's IIP3 lies 0.88 dB above the transistors' at tt. Its doublet
+The model's IIP3 lies 0.21 dB above the transistors' at tt. Its doublet
 cubic term is taken in the whole filter with the tank's common mode free,
 because the doublet's even-order currents drive that common mode and the
 unbalanced pairs turn it back into third-order current. Taken from qcore
-alone, the term left the model's IIP3 1.49 dB high (design note on the
-model's common-mode miss). The model has no common-mode state of its own,
-so the agreement holds for the present tank only. On the schematic core
-the same comparison reads -7.53 dBm on the model against -8.82 dBm on the
-transistors, 1.29 dB apart and outside the 1 dB of row model_iip3, which is
-judged on the extracted core (model bench at tt, ``signoff sim
---schematic``).
+alone, the term once left the model's IIP3 1.49 dB high (design note on the
+model's common-mode miss). The model has no common-mode state of its own.
+With the tank's common-mode damping network that part of the product is
+small, and the agreement improved from 0.88 to 0.21 dB on the extracted
+core. On the schematic core the same comparison reads -6.65 dBm on the
+model against -6.60 dBm on the transistors, 0.05 dB apart (model bench at
+tt, ``signoff sim --schematic``).
 
-The model's two-level two-tone runs in 0.33 s at tt against 371 s for the
+The model's two-level two-tone runs in 0.35 s at tt against 384 s for the
 transistors' twotone deck with its code search, a ratio of about 1,100
-(model bench, sign-off run). Both are wall-clock times on a shared
+(model bench). Both are wall-clock times on a shared
 machine and vary from run to run.
 
 f0 and Q spread
@@ -575,7 +661,7 @@ f0 and Q spread
 
 Neither f0 nor Q is trimmed. Each corner has its own Q = 40 code, and the
 codes on either side of it set how finely Q can be placed (ac bench,
-extracted, sign-off run).
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -585,48 +671,49 @@ extracted, sign-off run).
      - slow_cold
      - fast_hot
    * - f0 at the Q = 40 code (GHz)
-     - 2.440
-     - 2.331
-     - 2.563
+     - 2.442
+     - 2.334
+     - 2.567
    * - Q = 40 code
-     - 28
      - 33
-     - 24
+     - 39
+     - 28
    * - Q of the code below
-     - 35.0
-     - 36.0
-     - 34.3
+     - 36.5
+     - 38.1
+     - 33.9
    * - Q at the Q = 40 code
-     - 39.1
-     - 39.7
-     - 38.8
+     - 40.4
+     - 41.8
+     - 37.8
    * - Q of the code above
-     - 44.2
-     - 44.2
-     - 44.5
-   * - Q of the typical code 28
-     - 39.1
-     - 26.0
-     - 79.1
-   * - step decay ratio of code 28 (step)
-     - 0.062
-     - 0.053
-     - 0.217
+     - 45.3
+     - 46.4
+     - 42.5
+   * - Q of the typical code 33
+     - 40.4
+     - 26.3
+     - 86.7
+   * - step decay ratio of code 33 (step)
+     - 0.066
+     - 0.052
+     - 0.248
 
-With mismatch (ten fixed seeds at tt, extracted, sign-off run) f0 lies
-within 2.438 to 2.445 GHz, the Q = 40 code moves between 27 and 30, the Q
-at that code lies within 37.8 to 42.1 and the gain within 9.45 to
-10.40 dB. The Q of the typical code 28 spreads from 34.2 to 42.8 over the
-same seeds. IIP3 lies within -10.5 to -9.6 dBm over five seeds.
+With mismatch (ten fixed seeds at tt, extracted, ``--samples 10``) f0 lies
+within 2.439 to 2.448 GHz, the Q = 40 code moves between 31 and 34, the Q
+at that code lies within 37.2 to 41.3 and the gain within 9.34 to
+10.37 dB. The Q of the typical code 33 spreads from 36.7 to 48.9 over the
+same seeds. IIP3 lies within -7.74 to -6.68 dBm over five seeds
+(``--samples 5``).
 
-f0 moves by -4.5 % and +5.0 % from tt to the extreme corners, because about
+f0 moves by -4.5 % and +5.1 % from tt to the extreme corners, because about
 98 % of the tank capacitance is MIM. The Q of a fixed code spreads much
-more, from 26.0 to 79.1 for code 28. The spread comes from the inductor
+more, from 26.3 to 86.7 for code 33. The spread comes from the inductor
 loss, which scales with the square of f0 while the doublet's conductance
 stays nearly constant: at Q = 40 the net conductance is about a fifth of the
 inductor loss, so a 10 % change of that loss moves Q by about half. A
 system that needs Q = 40 at every corner must choose the code per corner,
-as the benches do, or add the Q-tuning loop of later work. Code 28 is stable
+as the benches do, or add the Q-tuning loop of later work. Code 33 is stable
 at every corner, which is why qctl's ceiling resets to it.
 
 Code controller
@@ -681,16 +768,16 @@ about 100 ps of each other.
      - 0
      - code that q walks toward
    * - ceiling
-     - 28
+     - 33
      - highest code that load accepts
    * - code
      - 0
      - code driven on q (gated by rst_n)
 
-The ceiling resets to code 28, the typical Q = 40 code, whose step response
+The ceiling resets to code 33, the typical Q = 40 code, whose step response
 decays at every corner (step bench, stable_fixed). A target above the
 ceiling is refused and leaves q where it is. A system that programs the
-corner's own Q = 40 code above 28 (code 33 at slow_cold) raises the ceiling
+corner's own Q = 40 code above 33 (code 39 at slow_cold) raises the ceiling
 first. Lowering the ceiling below the goal also lowers the goal. The
 ceiling exists because codes above the Q = 60 point oscillate (see
 Out-of-range codes).
@@ -704,7 +791,7 @@ are gated by rst_n as well as reset asynchronously. In the powerup bench
 qctl starts with every flop at one, vdd rises in 100 ns, vddd follows 50 ns
 later, the first clock edge comes at 205 ns and rst_n rises at 250 ns. q
 stays at 0 throughout reset and the largest Vce is 0.87, 0.91 and 0.83 V at
-tt, slow_cold and fast_hot (powerup bench, extracted, sign-off run).
+tt, slow_cold and fast_hot (powerup bench, extracted).
 
 Timing
 ~~~~~~
@@ -712,9 +799,9 @@ Timing
 qctl is synthesised and routed by the kit's stock OpenROAD flow (``make
 flow``) for a 100 MHz clock, with the slow and fast corners of the
 standard cells, a 5 % derate, an 18 fF load and 2 ns of output delay on
-each q output. It uses 134 cells, routes with no violation, and the worst
-slack is 0.379 ns at the slow corner and 0.099 ns at the fast one, both of
-them hold slack (flow bench, sign-off run). Every q output is driven by an
+each q output. It uses 133 cells, routes with no violation, and the worst
+slack is 0.359 ns at the slow corner and 0.092 ns at the fast one, both of
+them hold slack (flow bench). Every q output is driven by an
 sg13g2_buf_1 placed at the port.
 
 Code walk
@@ -736,26 +823,27 @@ response is judged as the step bench does.
      - slow_cold
      - fast_hot
    * - decay ratio after the walk up
-     - 0.042
-     - 0.070
-     - 0.063
+     - 0.050
+     - 0.099
+     - 0.082
    * - decay ratio after the walk down
-     - 0.203
-     - 0.223
-     - 0.201
+     - 0.218
+     - 0.229
+     - 0.216
    * - largest Vce (V)
-     - 0.95
-     - 1.01
-     - 0.88
+     - 0.96
+     - 1.00
+     - 0.89
    * - time the code on the pins exceeds the Q = 40 code (ps)
+     - 18
+     - 29
      - 0
-     - 42
-     - 8
 
 qctl's own code never exceeds the target. After the port buffers the bits
-of a carry switch up to about 36 ps apart, so at slow_cold the step from 32
-to 31 shows code 63 on the pins for about 14 ps. That is short against the
-tank's time constant of about 5 ns and has no visible effect on the tone.
+of a carry switch up to about 36 ps apart, so at tt and slow_cold, whose
+walks pass the carry between 31 and 32, the pins show code 63 for a few
+picoseconds. That is short against the tank's time constant of about 5 ns
+and has no visible effect on the tone.
 The tone settles after each code step with a time constant of about 30 ns,
 slower than the tank, so the bench waits 125 ns at the top before its input
 step. The slow part is probably the mirror line, which a code step pulls
@@ -775,7 +863,7 @@ Drawn core
 qcore is drawn by a klayout.db script from the kit's PCells, one at a time,
 and passes the kit's DRC deck with no error and LVS against its schematic
 (``signoff run signoff/qcore.toml``, SIGNOFF PASS). Antenna rules are not
-run. Its extraction adds 1,875 fF of wiring capacitance.
+run. Its extraction adds 1,880 fF of wiring capacitance.
 
 * The 20 doublet units (Nx = 4) stand in one row of columns, each
   transistor above its own series diode, with the four-unit sides of both
@@ -793,25 +881,25 @@ run. Its extraction adds 1,875 fF of wiring capacitance.
   apart (10.7 fF between them), because they swing in antiphase and their
   coupling costs the doublet's linearity (design note on the drawn
   doublet's parasitics).
-* Ca (4 units) and Cb (7 units) of each side are built from equal
+* Ca (4 units) and Cb (8 units) of each side are built from equal
   11.52 um MIMs, mirrored between the p and n sides. The divider ratio at
-  the tank is 0.328 at tt (gq bench, extracted).
-* The code drivers give a skew of the six switch gates of at most
-  91 ps at slow_cold (drivers bench, extracted), so a carry never
-  holds an intermediate code for long.
+  the tank is 0.302 at tt (gq bench, extracted, ``make blocks``).
+* The code drivers give a skew of the six switch gates of at most 87 ps
+  at slow_cold (drivers bench, extracted, ``make blocks``), so a carry
+  never holds an intermediate code for long.
 
 Out-of-range codes
 ------------------
 
 Codes above the Q = 60 point are outside specified use. At code 63 the
-filter oscillates at every corner, with 1.97, 1.37 and 2.66 V peak-to-peak
-on the tank and a largest Vce of 1.46, 1.37 and 1.61 V at tt, slow_cold and
+filter oscillates at every corner, with 1.94, 1.27 and 2.70 V peak-to-peak
+on the tank and a largest Vce of 1.51, 1.38 and 1.66 V at tt, slow_cold and
 fast_hot (code63 bench in the crossing runs, extracted). The largest Vce
-then exceeds the 1.5 V limit of the npn13G2 at fast_hot. qctl refuses any
-target above its ceiling, which resets to code 28, stable at every corner,
-so such a code is reached only if the ceiling is raised past the highest
-stable code of the corner (36, 42 and 31 at tt, slow_cold and fast_hot, ac
-bench, extracted).
+then exceeds the 1.5 V limit of the npn13G2 at tt and fast_hot. qctl refuses
+any target above its ceiling, which resets to code 33, stable at every
+corner, so such a code is reached only if the ceiling is raised past the
+highest stable code of the corner (42, 49 and 36 at tt, slow_cold and
+fast_hot, ac bench, extracted).
 
 A full-scale code step pulls the mirror line nb from 0.88 to 0.71 V for
 about 40 ns at slow_cold, because the legs' gate charge comes from the
@@ -826,15 +914,15 @@ integration at slow process and -20 C at 2.625 V, at slow process hot and
 fast process cold at both supply ends, with the passives at the corner
 opposite to the MOS process, with vddd held at 0 V for 1 us after vdd, and
 at code 63. Every figure with a limit of the specification is met there on
-the extracted core. f0 stays within 2.329 to 2.565 GHz, and the largest Vce
+the extracted core. f0 stays within 2.331 to 2.570 GHz, and the largest Vce
 through power-up and the input step is 1.02 V. The crossing runs report
-lists every figure.
+lists every figure (``make crossings`` on this revision).
 
 Curves
 ------
 
-The plots are made by ``make plots`` (tools/plots.py) from the run folders of
-the sign-off run and of ``make blocks``, and the layout by
+The plots are made by tools/plots.py (``make plots``) from the run folders of
+the bench runs of this revision and of ``make blocks``, and the layout by
 ``make layout-plot``.
 
 .. figure:: plots/responses.png

@@ -54,7 +54,8 @@ until the parts exist.
        0.45 vdd.
      - the step bench ramps vddd 50 ns after vdd; row vce_step; the
        crossing run with vddd held at 0 V for 1 us (``make crossings``,
-       largest Vce 0.99 V at slow_cold on the extracted core)
+       largest Vce 0.99 V at slow_cold on the extracted core over the
+       whole run, 0.91 V while vddd is held at 0 V)
    * - R5
      - moderate
      - Buffer sinks of 3 mA fall to 2.5 mA at -20 C against 3 mA peak into
@@ -143,8 +144,8 @@ until the parts exist.
        the extracted core. It walks from code 0 to the corner's own Q = 40
        code and back with a -40 dBm tone at f0 and a 100 mV step at each
        end. The tone is fitted before each step and removed before the
-       step bench's decay ratio is read. The ratio is 0.042, 0.070 and
-       0.063 at the top and 0.20, 0.22 and 0.20 at the bottom at tt,
+       step bench's decay ratio is read. The ratio is 0.050, 0.099 and
+       0.082 at the top and 0.22, 0.23 and 0.22 at the bottom at tt,
        slow_cold and fast_hot (walk bench, extracted).
      - rows walk_top and walk_bottom at every corner
    * - R12
@@ -154,13 +155,14 @@ until the parts exist.
        63 long enough for an in-band signal to grow.
      - qcore has a two-inverter driver for each bit on vddd, sized to its
        switch gates. On the extracted core the drivers bench gives at most
-       18 fF on a code pin and a skew of the six gates of 91 ps (rising)
-       and 63 ps (falling) at slow_cold.
+       17 fF on a code pin and a skew of the six gates of 87 ps (rising)
+       and 60 ps (falling) at slow_cold.
        In the walk each q pin is driven by the kit's sg13g2_buf_1, the
        flow's port buffer. qctl's own code never exceeds the Q = 40 code.
-       The code on the pins exceeds it for 42 ps in all at slow_cold,
-       mostly on the step from 32 to 31, which passes through 63 for about
-       14 ps, and for 8 ps at fast_hot (walk bench, extracted).
+       The code on the pins exceeds it for 18 ps in all at tt and 29 ps
+       at slow_cold, whose walks pass the carry between 31 and 32 and show
+       code 63 there for a few picoseconds, and never at fast_hot (walk
+       bench, extracted).
      - drivers bench (``make check`` prints it at every corner); rows
        walk_top and walk_bottom; rows flow_slack_slow and flow_slack_fast,
        whose SDC loads each q output with 18 fF
@@ -176,8 +178,8 @@ until the parts exist.
        the crossings, with its amplitude and largest Vce in the crossings
        report.
      - row vce_powerup at every corner; ``make crossings`` (code 63 at
-       every corner: oscillation at every corner, largest Vce 1.46, 1.37
-       and 1.61 V at tt, slow_cold and fast_hot on the extracted core);
+       every corner: oscillation at every corner, largest Vce 1.51, 1.38
+       and 1.66 V at tt, slow_cold and fast_hot on the extracted core);
        rows rtl_reset, vce_powerup and reset_code
    * - R14
      - serious

@@ -233,10 +233,12 @@ transistor gain against frequency) into its run folder.
 Agreement with the transistors
 ------------------------------
 
-The model and the transistors are compared at the transistors' Q = 40 code,
-which was also the model's own at every corner. The figures come from the
-sign-off run (``signoff run signoff/qbpf.toml``), with qcore extracted and
-the other blocks as schematics.
+The model and the transistors are compared at the transistors' Q = 40 code.
+The model's own Q = 40 code is the same at tt and slow_cold and one LSB
+higher at fast_hot (29), where codes 28 and 29 lie about equally far from
+Q = 40. The figures come from the model bench on this revision (``signoff sim
+signoff/qbpf.toml model --corner CORNER --samples 0``), with qcore extracted
+and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -246,49 +248,50 @@ the other blocks as schematics.
      - slow_cold
      - fast_hot
    * - Q = 40 code
-     - 28
      - 33
-     - 24
+     - 39
+     - 28
    * - f0 (GHz), model / transistors
-     - 2.4395 / 2.4398
-     - 2.3312 / 2.3315
-     - 2.5629 / 2.5632
+     - 2.4420 / 2.4423
+     - 2.3333 / 2.3335
+     - 2.5671 / 2.5674
    * - Q, model / transistors
-     - 38.5 / 39.1
-     - 39.2 / 39.7
-     - 38.1 / 38.8
+     - 40.1 / 40.4
+     - 41.5 / 41.8
+     - 37.4 / 37.8
    * - gain error (dB)
-     - 0.04
      - 0.02
-     - 0.05
+     - 0.00
+     - 0.03
    * - IIP3 at -34 and -28 dBm (dBm), model / transistors
-     - -8.98 / -9.86
+     - -6.79 / -7.00
      -
      -
    * - IIP3 from the fitted lines (dBm), model
-     - -9.04
-     - -9.98
-     - -8.41
+     - -6.83
+     - -8.60
+     - -4.72
    * - g3_q (1/V^2)
-     - 0.582
-     - 0.729
-     - 0.474
+     - 0.280
+     - 0.408
+     - 0.192
    * - SFDR (dB), model with the transistors' noise
-     - 48.8
-     - 48.4
-     - 49.0
+     - 50.2
+     - 49.4
+     - 51.0
 
-At tt the model's IIP3 lies 0.88 dB above the transistors', inside the 1 dB
-of row model_iip3. With g3_q taken from qcore alone it lay 1.49 dB above
-(design note on the model's common-mode miss). The doublet dominates the
-model's third-order product: without its cubic term the model's IIP3 rises
-to +2.8 dBm. On the schematic core the comparison reads 1.29 dB (-7.53
-against -8.82 dBm, ``signoff sim ... model --corner tt --schematic``), so
-the agreement is close to the row's limit and holds on the extracted core
-only.
+At tt the model's IIP3 lies 0.21 dB above the transistors', inside the 1 dB
+of row model_iip3. With g3_q taken from qcore alone it once lay 1.49 dB
+above (design note on the model's common-mode miss). The tank now damps its
+common mode near 2 f0, which the model does not represent, and the
+agreement improved from 0.88 dB on the first drawn core to 0.21 dB. On the
+schematic core the comparison reads 0.05 dB (-6.65 against -6.60 dBm,
+``signoff sim ... model --corner tt --schematic``). On the first drawn core
+the doublet dominated the model's third-order product: without its cubic
+term the model's IIP3 rose to +2.8 dBm.
 
 Halving dt with the fast_hot parameter file moved the model's gain by
 0.00002 dB, its Q by 2 ppm and its IIP3 at -34 and -28 dBm by 0.005 dB, and
 it moves the ideal resonator's Q, gain and peak by less than 0.1 % (unit
-tests). The model's two-level two-tone took 0.33 s at tt against 371 s for
-the transistors' twotone deck, code search included (sign-off run).
+tests). The model's two-level two-tone took 0.35 s at tt against 384 s for
+the transistors' twotone deck, code search included (model bench).

@@ -128,8 +128,8 @@ The network sits in the tank subcircuit, outside the drawn core.
      - w = 10 um, l = 0.5 um
      - 20.0 ohm
    * - tank capacitor, two anti-parallel (cap_cmim)
-     - 9.82 um square, was 18.6 um
-     - 0.146 pF each, was 0.522 pF
+     - 9.51 um square, was 18.6 um
+     - 0.137 pF each, was 0.522 pF
 
 The network carries no DC current. The kit's MIM model has 55 mohm in series
 with each capacitor, and Cx now carries most of the differential capacitor
@@ -263,8 +263,17 @@ the value of k, and no k loses more than 0.04 dB against the untreated tank.
 The stretch goal of -8 dBm is still missed by 0.22 to 0.53 dB.
 
 The lowest IIP3 after the treatment is at k = 0, so the sign-off keeps
-tank_k = 0. IIP3 and the cm decay hold their limits for every k from 0 to
-0.75, the range over which the filter is specified. The other rows were run
+tank_k = 0. IIP3 (against the specification's -15 dBm) and the cm decay hold
+their limits for every k from 0 to 0.75, the range over which the filter is
+specified.
+
+The tables above were run when the tank capacitor was 9.82 um, on the layout
+before the doublet's tails were drawn apart. After that change and the lower
+divider ratio (design note on the IIP3 stretch goal) the tank capacitor was
+trimmed to 9.51 um, and ``make coupling`` on those sources gave -7.00, -6.69,
+-6.66 and -6.70 dBm for k = 0, 0.4, 0.6 and 0.75, with the cm decay ratio at
+0.029 or less and code 33 at every k (the coupling report). k = 0 still gives
+the lowest IIP3. The other rows were run
 at k = 0 only, because the coupling leaves the differential inductance, and
 so f0, Q and gain, unchanged.
 

@@ -1,6 +1,6 @@
 # qbpf
 
-qbpf is a Q-enhanced LC bandpass filter for the receive path of a 2.45 GHz radio on IHP SG13G2. It sits ahead of the mixer and rejects images and blockers. An rsil-degenerated npn pair (Gf) drives a 3 nH differential tank whose inductor has a Q of 8. A cap_cmim divider scales the tank swing by a = 1/3 into a series-diode multi-tanh doublet (Gq, K = 4, N = 2, unit npn13G2 of Nx = 4), whose cross-coupled collectors cancel most of the tank loss. A 6-bit tail DAC sets the loaded Q from the q[5:0] pins, and emitter followers drive a 100 ohm differential load. The linearization follows W. Gao and W. M. Snelgrove, "A Linear Integrated LC Bandpass Filter with Q-Enhancement", IEEE Transactions on Circuits and Systems II, 1998, sections II and III.
+qbpf is a Q-enhanced LC bandpass filter for the receive path of a 2.45 GHz radio on IHP SG13G2. It sits ahead of the mixer and rejects images and blockers. An rsil-degenerated npn pair (Gf) drives a 3 nH differential tank whose inductor has a Q of 8. A cap_cmim divider scales the tank swing by a = 0.30 into a series-diode multi-tanh doublet (Gq, K = 4, N = 2, unit npn13G2 of Nx = 4), whose cross-coupled collectors cancel most of the tank loss. A 6-bit tail DAC sets the loaded Q from the q[5:0] pins, and emitter followers drive a 100 ohm differential load. The linearization follows W. Gao and W. M. Snelgrove, "A Linear Integrated LC Bandpass Filter with Q-Enhancement", IEEE Transactions on Circuits and Systems II, 1998, sections II and III.
 
 The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks. qcore, the doublet with its tail DAC, code drivers, divider and base resistors, is also drawn, by a klayout.db script (`layout/qcore.py`, with the DAC in `layout/qcore_dac.py`) from the kit's PCells, and every filter bench simulates its extraction.
 
@@ -22,68 +22,71 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 
 | block | file | contents |
 |---|---|---|
-| tank | `spice/tank.sp` | inductor model (two 1.5 nH halves with 2.89 ohm each), two anti-parallel 18.6 um cap_cmim, 4.4 kohm rppd damping |
+| tank | `spice/tank.sp` | inductor model (two halves of 1.5 nH / (1 + k) with 2.89 ohm each, coupled by k), two anti-parallel 9.51 um cap_cmim, 4.4 kohm rppd damping, and a common-mode damping network of 1.5 pF cap_cmim from each node to a shared node with 20 ohm of rppd to vdd |
 | gf | `spice/gf.sp` | npn13G2 pair (Nx = 2), about 950 ohm of rsil between the emitters, 0.5 mA sg13_hv tail sinks, sg13_hv cascodes, 1 pF input coupling |
-| qcore | `spice/qcore.sp`, `layout/qcore.py` | Ca 4 and Cb 7 unit MIMs of 0.2 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB with every leg in two halves, a two-inverter driver for each bit on vddd |
+| qcore | `spice/qcore.sp`, `layout/qcore.py` | Ca 4 and Cb 8 unit MIMs of 0.2 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB with every leg in two halves, a two-inverter driver for each bit on vddd |
 | buffer | `spice/buffer.sp` | npn13G2 emitter followers (Nx = 5) with 4 mA sg13_hv sinks |
 | bias | `spice/bias.sp` | sg13_hv mirror diode with an always-on sg13_lv switch, rppd string for vd, vcas, vb and the switch gate |
 | top | `spice/qbpf.sp` | the blocks and their estimated wire loads |
 
 ## Results
 
-The extracted rows come from `signoff run signoff/qbpf.toml` as `make check` runs it on the sources of this revision, with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. The schematic rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0 --schematic`, with every block as a schematic, at the revision that the run column names (this revision where it names none). Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The schematic rows of the walk, powerup and model benches were run on this revision, the others at revision 099c1cf, which drew qcore and has the same circuits.
+The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0`, run on the sources of this revision with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. These are the runs that the sign-off run of `make check` repeats. The schematic rows come from the same command with `--schematic`, with every block as a schematic, on this revision. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The tank runs with its inductor halves uncoupled (k = 0), which gives the lowest IIP3 of the couplings from 0 to 0.75 (coupling report).
 
 | figure | bench | netlist | run | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|---|---|
-| centre frequency f0 (GHz) | ac | extracted | sign-off run | 2.440 | 2.331 | 2.563 | 2.30 to 2.60 |
-| centre frequency f0 (GHz) | ac | schematic | signoff sim --schematic at 099c1cf | 2.467 | 2.354 | 2.597 | 2.30 to 2.60 |
-| Q at the Q = 40 code | ac | extracted | sign-off run | 39.1 | 39.7 | 38.8 | 36 to 44 |
-| Q at the Q = 40 code | ac | schematic | signoff sim --schematic at 099c1cf | 42.2 | 38.8 | 41.7 | 36 to 44 |
-| Q = 40 code | ac | extracted | sign-off run | 28 | 33 | 24 |  |
-| Q = 40 code | ac | schematic | signoff sim --schematic at 099c1cf | 30 | 34 | 26 |  |
-| Q at code 0 | ac | extracted | sign-off run | 7.20 | 6.98 | 7.45 | at most 8 |
-| Q at code 0 | ac | schematic | signoff sim --schematic at 099c1cf | 7.30 | 7.07 | 7.56 | at most 8 |
-| highest stable code | ac | extracted | sign-off run | 36 | 42 | 31 | Q of 60 reachable |
-| highest stable code | ac | schematic | signoff sim --schematic at 099c1cf | 37 | 43 | 32 | Q of 60 reachable |
-| Q of the typical code 28 | ac | extracted | sign-off run | 39.1 | 26.0 | 79.1 |  |
-| Q of the typical code 28 | ac | schematic | signoff sim --schematic at 099c1cf | 33.4 | 23.3 | 58.6 |  |
-| transducer gain (dB) | ac | extracted | sign-off run | 9.8 | 9.2 | 10.4 | at least 4 |
-| transducer gain (dB) | ac | schematic | signoff sim --schematic at 099c1cf | 10.6 | 9.1 | 11.3 | at least 4 |
-| tank voltage gain | ac | extracted | sign-off run | 2.05 | 1.98 | 2.15 | about 1 to 3.8 |
-| tank voltage gain | ac | schematic | signoff sim --schematic at 099c1cf | 2.25 | 1.96 | 2.36 | about 1 to 3.8 |
-| noise figure (dB) | noise | extracted | sign-off run | 20.3 | 20.2 | 20.5 | at most 24 |
-| noise figure (dB) | noise | schematic | signoff sim --schematic at 099c1cf | 20.4 | 20.2 | 20.6 | at most 24 |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | sign-off run | -9.86 |  |  | at least -15 (stretch -8) |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | signoff sim --schematic at 099c1cf | -8.82 |  |  | at least -15 (stretch -8) |
-| IM3 slope, -34 to -28 dBm | twotone | extracted | sign-off run | 2.83 |  |  | 2.7 to 3.3 |
-| IM3 slope, -34 to -28 dBm | twotone | schematic | signoff sim --schematic at 099c1cf | 2.91 |  |  | 2.7 to 3.3 |
-| step decay ratio, Q = 40 code | step | extracted | sign-off run | 0.062 | 0.086 | 0.052 | at most 0.5 |
-| step decay ratio, Q = 40 code | step | schematic | signoff sim --schematic at 099c1cf | 0.073 | 0.078 | 0.059 | at most 0.5 |
-| step decay ratio, code 28 | step | extracted | sign-off run | 0.062 | 0.053 | 0.217 | at most 0.5 |
-| step decay ratio, code 28 | step | schematic | signoff sim --schematic at 099c1cf | 0.046 | 0.050 | 0.125 | at most 0.5 |
-| largest Vce, power-up and step (V) | step | extracted | sign-off run | 0.96 | 1.00 | 0.90 | at most 1.5 |
-| largest Vce, power-up and step (V) | step | schematic | signoff sim --schematic at 099c1cf | 0.96 | 1.00 | 0.90 | at most 1.5 |
-| largest Vce, tone and blocker (V) | filter | extracted | sign-off run | 1.01 | 1.06 | 0.95 | at most 1.5 |
-| largest Vce, tone and blocker (V) | filter | schematic | signoff sim --schematic at 099c1cf | 1.02 | 1.06 | 0.96 | at most 1.5 |
-| blocker rejection at 1.1 f0 (dB) | filter | extracted | sign-off run | 17.0 | 16.9 | 16.9 | at least 15 |
-| blocker rejection at 1.1 f0 (dB) | filter | schematic | signoff sim --schematic at 099c1cf | 17.8 | 16.8 | 17.8 | at least 15 |
-| power (mW) | filter | extracted | sign-off run | 31.2 | 25.5 | 38.6 | at most 40 at tt |
-| power (mW) | filter | schematic | signoff sim --schematic at 099c1cf | 31.6 | 25.6 | 39.1 | at most 40 at tt |
-| step decay ratio after the code walk up | walk | extracted | sign-off run | 0.042 | 0.070 | 0.063 | at most 0.5 |
-| step decay ratio after the code walk up | walk | schematic | signoff sim --schematic | 0.091 | 0.038 | 0.065 | at most 0.5 |
-| step decay ratio after the code walk down | walk | extracted | sign-off run | 0.203 | 0.223 | 0.201 | at most 0.5 |
-| step decay ratio after the code walk down | walk | schematic | signoff sim --schematic | 0.196 | 0.238 | 0.206 | at most 0.5 |
-| largest Vce, power-up from preset flops (V) | powerup | extracted | sign-off run | 0.87 | 0.91 | 0.83 | at most 1.5 |
+| centre frequency f0 (GHz) | ac | extracted | signoff sim | 2.442 | 2.333 | 2.567 | 2.30 to 2.60 |
+| centre frequency f0 (GHz) | ac | schematic | signoff sim --schematic | 2.472 | 2.359 | 2.603 | 2.30 to 2.60 |
+| Q at the Q = 40 code | ac | extracted | signoff sim | 40.4 | 41.8 | 37.8 | 36 to 44 |
+| Q at the Q = 40 code | ac | schematic | signoff sim --schematic | 42.0 | 39.9 | 38.1 | 36 to 44 |
+| Q = 40 code | ac | extracted | signoff sim | 33 | 39 | 28 |  |
+| Q = 40 code | ac | schematic | signoff sim --schematic | 33 | 38 | 28 |  |
+| Q at code 0 | ac | extracted | signoff sim | 7.20 | 6.97 | 7.45 | at most 8 |
+| Q at code 0 | ac | schematic | signoff sim --schematic | 7.30 | 7.06 | 7.55 | at most 8 |
+| highest stable code | ac | extracted | signoff sim | 42 | 49 | 36 | Q of 60 reachable |
+| highest stable code | ac | schematic | signoff sim --schematic | 41 | 48 | 36 | Q of 60 reachable |
+| Q of the typical code 33 | ac | extracted | signoff sim | 40.4 | 26.3 | 86.7 |  |
+| Q of the typical code 33 | ac | schematic | signoff sim --schematic | 42.0 | 26.6 | 98.8 |  |
+| transducer gain (dB) | ac | extracted | signoff sim | 10.1 | 9.7 | 10.3 | at least 4 |
+| transducer gain (dB) | ac | schematic | signoff sim --schematic | 10.6 | 9.4 | 10.5 | at least 4 |
+| tank voltage gain | ac | extracted | signoff sim | 2.13 | 2.10 | 2.10 | about 1 to 3.8 |
+| tank voltage gain | ac | schematic | signoff sim --schematic | 2.25 | 2.03 | 2.16 | about 1 to 3.8 |
+| noise figure (dB) | noise | extracted | signoff sim | 20.80 | 20.72 | 20.90 | at most 24 |
+| noise figure (dB) | noise | schematic | signoff sim --schematic | 20.72 | 20.57 | 20.82 | at most 24 |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | signoff sim | -7.00 |  |  | at least -15 (stretch -8) |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | signoff sim --schematic | -6.60 |  |  | at least -15 (stretch -8) |
+| IM3 slope, -34 to -28 dBm | twotone | extracted | signoff sim | 2.94 |  |  | 2.7 to 3.3 |
+| IM3 slope, -34 to -28 dBm | twotone | schematic | signoff sim --schematic | 2.98 |  |  | 2.7 to 3.3 |
+| step decay ratio, Q = 40 code | step | extracted | signoff sim | 0.066 | 0.094 | 0.049 | at most 0.5 |
+| step decay ratio, Q = 40 code | step | schematic | signoff sim --schematic | 0.072 | 0.082 | 0.046 | at most 0.5 |
+| step decay ratio, code 33 | step | extracted | signoff sim | 0.066 | 0.052 | 0.248 | at most 0.5 |
+| step decay ratio, code 33 | step | schematic | signoff sim --schematic | 0.072 | 0.050 | 0.282 | at most 0.5 |
+| largest Vce, power-up and step (V) | step | extracted | signoff sim | 0.96 | 1.00 | 0.90 | at most 1.5 |
+| largest Vce, power-up and step (V) | step | schematic | signoff sim --schematic | 0.96 | 1.00 | 0.90 | at most 1.5 |
+| common-mode decay ratio after a kick | cm | extracted | signoff sim | 0.012 | 0.013 | 0.011 | at most 0.5 |
+| common-mode decay ratio after a kick | cm | schematic | signoff sim --schematic | 0.012 | 0.013 | 0.011 | at most 0.5 |
+| largest Vce, tone and blocker (V) | filter | extracted | signoff sim | 1.02 | 1.06 | 0.96 | at most 1.5 |
+| largest Vce, tone and blocker (V) | filter | schematic | signoff sim --schematic | 1.02 | 1.06 | 0.96 | at most 1.5 |
+| blocker rejection at 1.1 f0 (dB) | filter | extracted | signoff sim | 17.4 | 17.2 | 17.0 | at least 15 |
+| blocker rejection at 1.1 f0 (dB) | filter | schematic | signoff sim --schematic | 17.8 | 16.9 | 16.9 | at least 15 |
+| power (mW) | filter | extracted | signoff sim | 32.2 | 26.4 | 39.6 | at most 40 at tt |
+| power (mW) | filter | schematic | signoff sim --schematic | 32.2 | 26.2 | 39.6 | at most 40 at tt |
+| step decay ratio after the code walk up | walk | extracted | signoff sim | 0.050 | 0.099 | 0.082 | at most 0.5 |
+| step decay ratio after the code walk up | walk | schematic | signoff sim --schematic | 0.047 | 0.062 | 0.077 | at most 0.5 |
+| step decay ratio after the code walk down | walk | extracted | signoff sim | 0.218 | 0.229 | 0.216 | at most 0.5 |
+| step decay ratio after the code walk down | walk | schematic | signoff sim --schematic | 0.213 | 0.240 | 0.210 | at most 0.5 |
+| largest Vce, power-up from preset flops (V) | powerup | extracted | signoff sim | 0.87 | 0.91 | 0.83 | at most 1.5 |
 | largest Vce, power-up from preset flops (V) | powerup | schematic | signoff sim --schematic | 0.87 | 0.91 | 0.83 | at most 1.5 |
-| largest code on the q pins in reset | powerup | both | sign-off run; signoff sim --schematic | 0 | 0 | 0 | 0 |
-| model gain less transistor gain (dB) | model | extracted | sign-off run | 0.04 | 0.02 | 0.05 | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | extracted | sign-off run | 0.88 |  |  | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 1.29 |  |  | at most 1 at tt |
-| SFDR over the 3 dB band, model (dB) | model | extracted | sign-off run | 48.8 | 48.4 | 49.0 | stretch: at least 40 at tt |
+| largest code on the q pins in reset | powerup | both | signoff sim; signoff sim --schematic | 0 | 0 | 0 | 0 |
+| model gain less transistor gain (dB) | model | extracted | signoff sim | 0.02 | 0.00 | 0.03 | at most 1 at tt |
+| model gain less transistor gain (dB) | model | schematic | signoff sim --schematic | 0.01 | 0.02 | 0.00 | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.21 |  |  | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.05 |  |  | at most 1 at tt |
+| SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 50.2 | 49.4 | 51.0 | stretch: at least 40 at tt |
 
-On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.8 to 42.1 and IIP3 within -10.5 to -9.6 dBm. IIP3 misses the stretch goal of -8 dBm at tt on the extracted core; about 1.4 dB of the shortfall comes from the tank's common mode, which the doublet turns into third-order current (design note on the model's common-mode miss). The model meets the SFDR stretch row with 48.8 dB at tt. qctl's reset test and bench, the flow rows (no violation, 0.379 and 0.099 ns of slack) and the four planted faults all pass in the sign-off run.
+IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.80 dB on the extracted core (-7.00 dBm less 20.80 dB) and -27.32 dB on the schematic. The tank's common-mode damping holds IIP3 within -7.00 to -6.66 dBm for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.2 to 41.3 and IIP3 within -7.74 to -6.68 dBm (`--samples 10` and `--samples 5`). The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the core centres it there. The model meets the SFDR stretch row with 50.2 dB at tt.
 
-The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, and f0 of the whole filter around the extracted core: 2.440, 2.331 and 2.563 GHz). Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
+The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, and f0 of the whole filter around the extracted core, the same ac runs as above). Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
 ## Pins
 
@@ -97,7 +100,7 @@ The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, an
 | vddd | supply | 1.2 V +-10 % | logic supply of the code drivers |
 | vss | supply | 0 V | ground and substrate |
 
-The code is not trimmed. Codes above the Q = 60 point are outside specified use. Code 63 oscillates at every corner and, at fast_hot, drives the largest npn13G2 Vce over the 1.5 V limit. qctl holds the code at 0 while rst_n is low and refuses targets above its ceiling, which resets to code 28, so such a code is reached only if the ceiling is raised past the highest stable code.
+The code is not trimmed. Codes above the Q = 60 point are outside specified use. Code 63 oscillates at every corner and, at fast_hot, drives the largest npn13G2 Vce over the 1.5 V limit. qctl holds the code at 0 while rst_n is low and refuses targets above its ceiling, which resets to code 33, so such a code is reached only if the ceiling is raised past the highest stable code.
 
 ## Logic
 
@@ -115,7 +118,7 @@ qctl (`rtl/qctl.sv`, on vddd) sets the code on q[5:0]. A load registers the targ
 
 | register | reset value | description |
 |---|---|---|
-| ceiling | 28 | highest code a load may set; 28 is the typical Q = 40 code and is stable at every corner |
+| ceiling | 33 | highest code a load may set; 33 is the typical Q = 40 code and is stable at every corner |
 | goal | 0 | code that q walks to |
 | code | 0 | code on q, one LSB per clock toward goal |
 
@@ -123,7 +126,7 @@ The bench `rtl` (`make rtl-bench`) runs two tests. The reset test in Icarus (`be
 
 The bench `walk` runs qctl in Icarus under ngspice's d_cosim on the whole filter with the extracted core, through the kit's sg13g2_buf_1 on each q pin, walks from code 0 to the corner's own Q = 40 code and back with a -40 dBm tone at f0, and judges a 100 mV input step at each end as the step bench does, with the tone removed first. The bench `powerup` starts qctl with every flop at one and releases reset after the supply ramp.
 
-The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow into `build/flow` with the slow and fast Liberty corners, a 5 % derate, an 18 fF load on each q output and an output delay of 2 ns. It prints the routing violations and, at each corner, the worse of the setup and hold slack. In the sign-off run on this revision, qctl synthesised to 134 cells and routed with no violation. On the routed netlist with the flow's extracted parasitics, the worst slack was the hold slack at both corners, 0.379 ns at slow and 0.099 ns at fast, with setup slack of 4.58 and 5.34 ns. Every q output is driven by an sg13g2_buf_1 that the flow places at the port.
+The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow into `build/flow` with the slow and fast Liberty corners, a 5 % derate, an 18 fF load on each q output and an output delay of 2 ns. It prints the routing violations and, at each corner, the worse of the setup and hold slack. In the flow bench's run on this revision (`signoff sim signoff/qbpf.toml flow --corner tt`), qctl synthesised to 133 cells and routed with no violation. On the routed netlist with the flow's extracted parasitics, the worst slack was the hold slack at both corners, 0.359 ns at slow and 0.092 ns at fast, with setup slack of 4.71 and 5.40 ns. Every q output is driven by an sg13g2_buf_1 that the flow places at the port.
 
 ## Use
 
@@ -144,6 +147,7 @@ bash .ci/run     # installs what the tests use, then runs every test and the who
 | `make signoff` | `signoff run` on the drawn core (`signoff/qcore.toml`) and on the filter (`signoff/qbpf.toml`) |
 | `make check` | the unit tests, then all of the above; what continuous integration runs |
 | `make crossings` | the benches at the crossings that the three corners miss, outside continuous integration; writes the crossing runs report |
+| `make coupling` | the twotone and cm benches at tt for an inductor coupling k of 0, 0.4, 0.6 and 0.75, outside continuous integration; writes the coupling report |
 | `make plots`, `make layout-plot` | the datasheet's curves and the picture of the drawn core (need matplotlib) |
 | `make rtl-bench` | qctl's reset test in Icarus and its bench around the model under Verilator |
 | `make flow` | qctl through the kit's stock OpenROAD flow, with its violations, slack and q drivers |
@@ -153,4 +157,4 @@ The project needs `signoff`, the sign-off command of this workplace. It runs the
 
 ## Documents
 
-The qbpf datasheet gives the figures with their spread, the drawn core and the main curves. The model reference gives the real-number model's equations, ports and parameters, and how the model bench measures each of them. The design review keeps the findings with their coverage, the crossing runs report gives every figure at the crossings, and the design notes record each design failure met while building, with its cause and fix. All of them are under `doc/`.
+The qbpf datasheet gives the figures with their spread, the drawn core and the main curves. The model reference gives the real-number model's equations, ports and parameters, and how the model bench measures each of them. The design review keeps the findings with their coverage, the crossing runs report gives every figure at the crossings, the coupling report gives IIP3 and the common-mode decay over the inductor's coupling, and the design notes record each design failure met while building, with its cause and fix. All of them are under `doc/`.
