@@ -4,15 +4,14 @@
 usage: coupling.py [--jobs N] [--reuse] [--config FILE] [--out FOLDER] [--doc FILE]
 """
 
-import argparse
 import glob
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import judge_log, list_table, number, paragraph, run_signoff, summary_failure  # noqa: E402
+from crossings import (judge_log, list_table, number, paragraph, run_signoff, run_sweep,  # noqa: E402
+                       summary_failure, sweep_arguments)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/qbpf.toml"
@@ -148,20 +147,11 @@ def simulate(config, bench, k, out, reuse):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--jobs", type=int, default=2, help="runs side by side, one core each")
-    parser.add_argument("--reuse", action="store_true", help="read the runs left in --out, run nothing")
-    parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--out", default=OUT)
-    parser.add_argument("--doc", default=DOC)
-    args = parser.parse_args(argv)
+    args = sweep_arguments(argv, __doc__.splitlines()[0], CONFIG, OUT, DOC)
 
     # longest benches first, so that the queues end together
     keys = sorted(((bench, k) for bench in BENCHES for k in COUPLINGS), key=lambda key: -LENGTH[key[0]])
-    os.makedirs(os.path.join(ROOT, args.out), exist_ok=True)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = pool.map(lambda key: simulate(args.config, *key, args.out, args.reuse), keys)
-        runs = {(run.bench, run.k): run for run in done}
+    runs = {(run.bench, run.k): run for run in run_sweep(keys, simulate, args)}
 
     with open(os.path.join(ROOT, args.doc), "w") as handle:
         handle.write(render(runs, args.config) + "\n")

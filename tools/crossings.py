@@ -409,23 +409,32 @@ def simulate(config_path, bench, corner, out, reuse):
     return read_run(run, log_path, stdout)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def sweep_arguments(argv, description, config, out, doc):
+    """The options of a sweep over signoff sim runs that writes one report."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--jobs", type=int, default=2, help="runs side by side, one core each")
     parser.add_argument("--reuse", action="store_true", help="read the runs left in --out, run nothing")
-    parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--out", default=OUT)
-    parser.add_argument("--doc", default=DOC)
-    args = parser.parse_args(argv)
+    parser.add_argument("--config", default=config)
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--doc", default=doc)
+    return parser.parse_args(argv)
+
+
+def run_sweep(keys, simulate, args):
+    """simulate(config, *key, out, reuse) for every key, args.jobs at a time, in the order given."""
+    os.makedirs(os.path.join(ROOT, args.out), exist_ok=True)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        return list(pool.map(lambda key: simulate(args.config, *key, args.out, args.reuse), keys))
+
+
+def main(argv=None):
+    args = sweep_arguments(argv, __doc__.splitlines()[0], CONFIG, OUT, DOC)
 
     # longest benches first, so that the two queues end together
     keys = list(dict.fromkeys(key for crossing in CROSSINGS for key in crossing.runs()))
     keys.sort(key=lambda key: LENGTH.get(key[0], 0), reverse=True)
-    os.makedirs(os.path.join(ROOT, args.out), exist_ok=True)
     started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = pool.map(lambda key: simulate(args.config, *key, args.out, args.reuse), keys)
-        runs = {(run.bench, run.corner): run for run in done}
+    runs = {(run.bench, run.corner): run for run in run_sweep(keys, simulate, args)}
 
     with open(os.path.join(ROOT, args.doc), "w") as handle:
         handle.write(render(runs, args.config, load_corners(args.config)))
