@@ -14,7 +14,7 @@ demo: extract
 
 # collector-emitter probes of every npn13G2, read by the filter and step benches
 probes:
-	$(PYTHON) tools/vce_probes.py
+	$(PYTHON) tools/probes.py
 
 test: model
 	$(PYTHON) -m pytest -q tests

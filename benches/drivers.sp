@@ -4,12 +4,11 @@ drivers: code pin load and switch gate skew of qcore
 vsup vdd 0 {vdd}
 vdig vddd 0 {vddd}
 vbase vd 0 {0.94*vdd}
-vswitch gsw 0 {0.45*vdd}
 
 * mirror reference, ptat
 bref vdd nb i=100u*(temper+273.15)/300.15
 xref nb nb sref 0 sg13_hv_nmos w=40u l=1u ng=10
-xrefsw sref gsw 0 0 sg13_lv_nmos w=20u l=0.13u ng=2
+xrefsw sref vddd 0 0 sg13_lv_nmos w=20u l=0.13u ng=2
 
 * tank nodes held at vdd
 vtp tp 0 {vdd}

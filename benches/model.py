@@ -201,6 +201,8 @@ def write_parameters(path, values, g_code, c_code, comments):
 # simulations
 
 class Bench:
+    KIND = "model bench"
+
     def __init__(self, folder, header, netlist, corner):
         self.folder = folder
         self.header = header
@@ -219,13 +221,13 @@ class Bench:
     def supplies(self):
         return ("vdd vdd 0 {vdd}\nvddd vddd 0 {vddd}\n"
                 "bref vdd iref i=100u*(temper+273.15)/300.15*(1 - exp(-max(v(vdd,iref), 0)/50m))\n"
-                "xbias iref nb vd vcas vb vdd 0 bias\n")
+                "xbias iref nb vd vcas vb 0 vdd vddd 0 bias\n")
 
     def spice(self, name, body):
         deck = os.path.join(self.folder, f"{name}.sp")
         log = os.path.join(self.folder, f"{name}.log")
         with open(deck, "w") as handle:
-            handle.write(f"{name}: model bench at {self.corner}\n{body}\n.end\n")
+            handle.write(f"{name}: {self.KIND} at {self.corner}\n{body}\n.end\n")
         start = time.monotonic()
         # messages on stderr go to a file of their own, so that they cannot split a printed line
         with open(log, "w") as handle, open(log[:-4] + ".err", "w") as errors:

@@ -71,16 +71,20 @@ Pins
      - input
      - Q code at vddd logic levels, q[5] is the MSB; each pin presents at
        most 18 fF
+   * - pd
+     - input
+     - power-down at vddd logic levels, high stops every current from vdd
    * - iref
      - input
      - 100 uA at 27 C, proportional to absolute temperature, sunk into the
-       pin from vdd
+       pin from vdd; about 0.87 V at tt, and vdd in power-down
    * - vdd, vddd, vss
      - supply
      - 2.5 V +-5 %, 1.2 V +-10 %, ground
 
-The code drivers take vddd. While vddd is low the DAC is off and the filter
-sits at its code-0 Q, whatever the q pins carry.
+The code drivers, the pd input and the mirror's reference switch take vddd.
+While vddd is low the filter is powered down, whatever pd and the q pins
+carry (see Power-down).
 
 Operating conditions
 --------------------
@@ -850,6 +854,98 @@ step. The slow part is probably the mirror line, which a code step pulls
 down (see Out-of-range codes); it has not been run on its own. At code 0 the
 ringing has gone within 5 ns, and the ratio of about 0.2 comes from a slow
 non-ringing tail of the step response.
+
+Power-down
+----------
+
+A high level on pd stops every current that qbpf draws from vdd. The bias
+opens the iref pin with an sg13_hv switch, so the pin rises to vdd and a
+reference source with a compliance limit stops, clamps the mirror line nb
+to vss, which turns off every sink, and opens the tap string at its foot, so
+that vd, vcas and vb rise to vdd. The doublet's bases then sit at its
+collectors' level and no npn13G2 holds a collector-emitter voltage. pd is
+taken into vdd's domain by a level shifter whose state is power-down while
+vddd is low. The code on the q pins may stay as it is through power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - current from vdd with pd high (nA)
+     - 0.10
+     - 0.05
+     - 9.1
+     - at most 1000
+   * - current from vdd with vddd at 0 V (nA)
+     - 0.11
+     - 0.77
+     - 8.6
+     - at most 1000
+   * - supply current within 1 % after pd falls (ns)
+     - 238
+     - 273
+     - 217
+     -
+   * - Q at the Q = 40 code 1 us after pd falls, over its settled value
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.9 to 1.1
+   * - largest Vce in power-down and through both edges (V)
+     - 1.19
+     - 1.13
+     - 1.03
+     - at most 1.5
+   * - largest voltage across an sg13_lv device, same runs (V)
+     - 1.22
+     - 1.11
+     - 1.33
+     - at most 1.6
+   * - largest Vce, vddd lost in normal use and in power-down (V)
+     - 0.94
+     - 0.99
+     - 0.88
+     - at most 1.5
+   * - largest voltage across an sg13_lv device, same runs (V)
+     - 1.20
+     - 1.08
+     - 1.32
+     - at most 1.6
+
+The figures come from the pd bench at each corner on the extracted core
+(bench runs), with the bench's PTAT reference connected throughout and
+the code at the corner's own Q = 40 code. The off current is averaged from
+20 to 40 ns of a transient that starts from the operating point in
+power-down, and the one without vddd from 80 to 120 ns of a run that starts
+in power-down and takes vddd to 0 V at 5 ns. No device conducts then, and
+the hand estimate of the mirror sinks' leakage is about 10 nA at fast_hot
+(design note on power-down). The Q ratio compares the
+ring-down after a 100 mV input step 1 us after pd falls with the same step in
+a run that never powered down, each read as the step bench reads it.
+1.6 V is the largest voltage between any two terminals of an sg13_lv device
+that the kit's MOS model cards allow. At tt the largest Vce comes about
+65 ns after pd falls, on Gf's pair, whose collectors, charged towards vdd
+during power-down, still sit high while its emitters follow vb down.
+
+Timing. pd is a static input. The mirror line falls within about 20 ns of
+pd rising, and the filter's supply current is within 1 % of its final value
+about 0.25 us after pd falls, limited by the reference charging the 25 pF
+of mirror gates on nb. Allow 1 us after pd falls before the filter is used,
+which the pd_wake row covers.
+
+Power-up order. vdd and vddd may come up in either order. While vddd is
+below the threshold of the level shifter's sg13_hv pull-downs (0.41 to
+0.64 V over the corners in a run of the device alone), the filter stays
+powered down whatever pd carries, and it wakes when vddd rises if pd is
+low. Hold
+rst_n low until vddd is valid (see Code controller), and pd high until the
+code is loaded if the filter must not run at code 0 first. The step bench's
+power-up (vdd in 100 ns, vddd 50 ns later) gives a largest Vce of 0.96,
+0.99 and 0.90 V.
 
 Drawn core
 ----------

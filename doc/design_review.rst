@@ -8,7 +8,7 @@ row that covers it in continuous integration. A second review of the plan
 added C1 and C2. C3 to C9 were found later, in the design and its
 verification. A third review, of the plan beyond the specification (linearity
 on the drawn core, every block drawn, power-down and Q calibration), added R15
-to R19. R15, R16 and R18 are planned work, and no coverage is claimed for them
+to R19. R15 and R18 are planned work, and no coverage is claimed for them
 until the parts exist.
 
 .. list-table::
@@ -50,12 +50,14 @@ until the parts exist.
      - With vdd up and vddd at 0 V, a reference switch gated from vddd
        opens, iref pulls nb toward vdd and the unswitched sinks run at
        several times their current.
-     - The always-on reference switch takes its gate from an rppd tap at
-       0.45 vdd.
-     - the step bench ramps vddd 50 ns after vdd; row vce_step; the
-       crossing run with vddd held at 0 V for 1 us (``make crossings``,
-       largest Vce 0.99 V at slow_cold on the extracted core over the
-       whole run, 0.91 V while vddd is held at 0 V)
+     - The always-on reference switch first took its gate from an rppd tap
+       at 0.45 vdd. With power-down (R16) its gate comes from vddd again,
+       and the level shifter of pd holds the filter in power-down while
+       vddd is low, which opens the iref pin and clamps nb.
+     - the step bench ramps vddd 50 ns after vdd; rows vce_step,
+       pd_off_current_novddd, pd_vce_novddd and pd_lv_novddd (pd bench,
+       vddd taken to 0 V in power-down and in normal use) at every corner;
+       the crossing run with vddd held at 0 V for 1 us (``make crossings``)
    * - R5
      - moderate
      - Buffer sinks of 3 mA fall to 2.5 mA at -20 C against 3 mA peak into
@@ -277,13 +279,14 @@ until the parts exist.
        the tap string at its top leaves the doublet at about 2.5 V of Vce,
        and cutting it at its bottom puts 2.625 V on the lv reference
        switch's gate.
-     - An sg13_hv switch opens the iref pin through a level shifter with a
-       defined state while vddd is low, nb is clamped by an sg13_hv device,
-       the string is cut at its bottom, and the reference switch becomes
-       sg13_hv or gets a limited gate.
-     - planned: power-down rows at every corner (off current with the
-       reference connected, largest Vce, largest voltage on a 1.2 V device,
-       Q within 10 % 1 us after pd falls). Not built yet.
+     - An sg13_hv switch opens the iref pin through a level shifter whose
+       state is power-down while vddd is low, nb is clamped by an sg13_hv
+       device, the string is cut at its foot, and the reference switch
+       takes its gate from vddd, below its rating (design note on
+       power-down).
+     - rows pd_off_current, pd_wake, pd_vce and pd_lv at every corner (pd
+       bench, extracted core), with the planted fault string_cut_top
+       caught by pd_vce; the pd crossing runs (``make crossings``)
    * - R17
      - serious
      - Each tank node carries about 0.7 pF to AC ground, so with one

@@ -1,13 +1,14 @@
 * qbpf: Q-enhanced LC bandpass filter, top level
-.subckt qbpf inp inn outp outn q0 q1 q2 q3 q4 q5 iref vdd vddd vss
+.subckt qbpf inp inn outp outn q0 q1 q2 q3 q4 q5 pd iref vdd vddd vss
 
-xbias iref nb vd vcas vb vdd vss bias
+xbias iref nb vd vcas vb pd vdd vddd vss bias
 * bias wire loads, about 0.1 fF/um
 cwb_nb nb vss 5f
 cwb_vd vd vss 5f
 cwb_vcas vcas vss 5f
 cwb_vb vb vss 5f
 cwb_iref iref vss 10f
+cwb_pd pd vss 10f
 
 xgf inp inn tp tn vb vcas nb vdd vss gf
 * gf wire loads: pads to the pair 100 um, pair to the tank 50 um, bias 150 um

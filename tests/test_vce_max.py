@@ -30,5 +30,30 @@ def test_sign_of_the_pair(tmp_path):
 def test_missing_probe_fails(tmp_path):
     result, fig = run_case(tmp_path, replace=[("v(cb)-v(e) )", "v(nowhere)-v(e) )")])
     assert "vce_max_v" not in fig
-    assert "vce_max: error" in result.stdout
+    assert "vce_max_v: error" in result.stdout
+    assert result.returncode != 0
+
+
+def run_magnitudes(tmp_path, replace=()):
+    text = case_text("largest_magnitudes.sp", "largest.sp")
+    for old, new in replace:
+        assert old in text
+        text = text.replace(old, new)
+    return run_deck(tmp_path, text)
+
+
+def test_largest_magnitude_below_ground(tmp_path):
+    _, fig = run_magnitudes(tmp_path)
+    assert fig["lv_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_largest_magnitude_in_the_other_order(tmp_path):
+    _, fig = run_magnitudes(tmp_path, replace=[("( abs(v(a)-v(b)) abs(v(c)-0) )", "( abs(v(c)-0) abs(v(a)-v(b)) )"),
+                                               ("vc c 0 pwl(0 0 1n -1.3 2n 0)", "vc c 0 pwl(0 0 1n -0.2 2n 0)")])
+    assert fig["lv_max_v"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_largest_magnitude_missing_probe_fails(tmp_path):
+    result, fig = run_magnitudes(tmp_path, replace=[("abs(v(c)-0)", "abs(v(nowhere)-0)")])
+    assert "lv_max_v" not in fig
     assert result.returncode != 0

@@ -88,8 +88,8 @@ CROSSINGS = (
     Crossing(
         "Late vddd",
         "The vddd_late bench raises vdd in 100 ns while vddd stays at 0 V for a further 1 us, "
-        "then raises vddd in 100 ns and steps the input 400 ns later. The code drivers are "
-        "powered from vddd, so the tail DAC is off while vddd is held low.",
+        "then raises vddd in 100 ns and steps the input 400 ns later. While vddd is low the "
+        "level shifter of pd holds the filter in power-down.",
         ("tt", "slow_cold", "fast_hot"),
         (
             Figure("vddd_late", "vce_held_max_v", "largest Vce, vddd held at 0 V", **VCE),
@@ -113,6 +113,24 @@ CROSSINGS = (
         "2.375 V and -20 C, ff with wcs at 2.625 V and 85 C.",
         ("slow_fast_passives", "fast_slow_passives"),
         AC_AND_STEP,
+    ),
+    Crossing(
+        "Power-down",
+        "The pd bench starts in power-down and reads the off current, drops pd and compares Q "
+        "1 us later with a run that never powered down, raises pd from normal use, and takes "
+        "vddd to 0 V in power-down and in normal use, at the crossings of process, temperature "
+        "and supply and with the passives against the MOS process at fast and hot.",
+        ("slow_cold_high", "slow_hot_low", "slow_hot_high", "fast_cold_low", "fast_cold_high",
+         "fast_slow_passives"),
+        (
+            Figure("pd", "off_current_na", "off current", "nA", high=1000),
+            Figure("pd", "off_current_novddd_na", "off current, vddd at 0 V", "nA", high=1000),
+            Figure("pd", "wake_q_ratio", "Q 1 us after pd falls over settled Q", low=0.9, high=1.1),
+            Figure("pd", "vce_max_v", "largest Vce, power-down and both edges", **VCE),
+            Figure("pd", "lv_max_v", "largest voltage on an sg13_lv device", "V", high=1.6),
+            Figure("pd", "vce_max_novddd_v", "largest Vce, vddd lost", **VCE),
+            Figure("pd", "lv_max_novddd_v", "largest voltage on an sg13_lv device, vddd lost", "V", high=1.6),
+        ),
     ),
     Crossing(
         "Code 63",
@@ -241,7 +259,7 @@ def limit_text(figure):
     return text if figure.binding else f"{text} (reference)"
 
 
-LENGTH = {"code63": 4, "vddd_late": 3, "step": 2, "ac": 1}
+LENGTH = {"pd": 5, "code63": 4, "vddd_late": 3, "step": 2, "ac": 1}
 FAILING = {"fail", "run failed", "no figure", "garbled", "not run"}
 
 

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Power-down bench: the off current, both edges of pd, and the wake-up.
+
+The probes across the sg13_lv devices come from the netlist that signoff hands
+over, because the extracted core names its inner nets apart from the schematic.
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
+import model  # noqa: E402
+import probes  # noqa: E402
+
+ROOT = model.ROOT
+BenchError = model.BenchError
+
+
+class Bench(model.Bench):
+    KIND = "power-down bench"
+
+WAKE_S = 1e-6                    # from the fall of pd to the input step
+RING = ((5e-9, 10e-9), (20e-9, 25e-9))   # the step bench's windows after the step
+BASE_S = 5e-9                    # level before the step
+
+
+# runs: pd levels (pd_0 until pd_t1, pd_1 until pd_t2, then pd_2), vddd scaled by
+# vddd_0 until vddd_t1 and by vddd_1 after it, the window of the off current, the
+# step time and the stop time.
+# the operating point with vddd at 0 V can fail (every npn13G2 at zero current),
+# so the off current without vddd starts from power-down with vddd nominal and
+# takes vddd away at 5 ns
+RUNS = {
+    "settled": dict(pd=(0, 0, 0, 1e-6, 2e-6), step=30e-9, stop=60e-9),
+    "off": dict(pd=(1, 0, 0, 40e-9, 2e-6), off=(20e-9, 40e-9), step=40e-9 + WAKE_S, stop=70e-9 + WAKE_S),
+    "enter": dict(pd=(0, 1, 1, 10e-9, 2e-6), stop=400e-9),
+    "off_novddd": dict(pd=(1, 1, 1, 1e-6, 2e-6), vddd=(1, 0, 5e-9), off=(80e-9, 120e-9), stop=120e-9),
+    "lost_vddd": dict(pd=(0, 1, 0, 150e-9, 250e-9), vddd=(1, 0, 10e-9), stop=400e-9),
+}
+NOMINAL_VDDD = ("settled", "off", "enter")
+
+
+class Record:
+    """A wrdata table with one time column (wr_singlescale) and named columns."""
+
+    def __init__(self, path, names):
+        if not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except ValueError as err:
+            raise BenchError(f"unreadable {path}: {err}") from err
+        if data.shape[1] != 1 + len(names) or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+            raise BenchError(f"{path} does not hold {len(names)} columns of numbers")
+        self.time = data[:, 0]
+        if np.any(np.diff(self.time) <= 0):
+            raise BenchError(f"{path}: time does not rise")
+        self.columns = {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a waveform over [start, stop], trapezoidal."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3 or time[inside][-1] - time[inside][0] < 0.9 * (stop - start):
+        raise BenchError(f"too few points between {start:.3e} and {stop:.3e} s")
+    t, v = time[inside], values[inside]
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def settle_time(time, values, start, stop, tolerance=0.01):
+    """Time from start until a waveform stays within a fraction of its mean over the last 5 ns before stop."""
+    final = window_mean(time, values, stop - BASE_S, stop)
+    if final == 0:
+        raise BenchError("the waveform settles to zero, so no relative tolerance applies")
+    inside = (time >= start) & (time <= stop)
+    outside = inside & (np.abs(values - final) > tolerance * abs(final))
+    if not outside.any():
+        return 0.0
+    return float(time[outside][-1] - start)
+
+
+def ring_down(time, vout, step):
+    """Decay ratio and time constant of the ringing after an input step.
+
+    As in the step bench: the largest deviation from the level before the step,
+    5 to 10 ns and 20 to 25 ns after it; tau = 15 ns / ln(early / late).
+    """
+    base = window_mean(time, vout, step - BASE_S, step)
+    peaks = []
+    for start, stop in RING:
+        inside = (time >= step + start) & (time <= step + stop)
+        if inside.sum() < 50:
+            raise BenchError(f"too few points {start * 1e9:.0f} to {stop * 1e9:.0f} ns after the step")
+        peaks.append(float(np.max(np.abs(vout[inside] - base))))
+    early, late = peaks
+    if early <= 0 or late <= 0:
+        raise BenchError("no ringing after the step")
+    ratio = late / early
+    span = RING[1][0] - RING[0][0]
+    tau = span / math.log(early / late) if early != late else math.inf
+    return ratio, tau
+
+
+def sources():
+    """Supplies, the input step and the breakpoint train of the ring-down."""
+    return """vdd vdd 0 {vdd}
+.param vddd_0=1 vddd_1=1 vddd_t1=1u tstep=1 tring=1
+vddd vddd 0 pwl(0 {vddd*vddd_0} {vddd_t1} {vddd*vddd_0} {vddd_t1 + 10n} {vddd*vddd_1})
+
+* 100 mV differential step at the source, 50 ps edge, as in the step bench
+vsig sig 0 dc 0 ac 1 pwl(0 0 {tstep} 0 {tstep + 50p} 0.1)
+
+* edges every 10 ps from just before the step on, so that the ring-down is taken at the step
+* bench's resolution while the slow wake-up ahead of it runs at larger steps; it drives
+* only its own resistor
+vbreak ticks 0 pulse(0 1 {tring} 10p 10p 0 20p)
+rbreak ticks 0 1k
+"""
+
+
+def run_deck(bench, name, code, run):
+    pd_0, pd_1, pd_2, pd_t1, pd_t2 = run["pd"]
+    vddd_0, vddd_1, vddd_t1 = run.get("vddd", (1, 1, 1e-6))
+    step = run.get("step", 1.0)
+    columns = "vout ivdd iref_pin nb_line vd_tap"
+    lines = [bench.fixture(), sources(),
+             ".options method=trap",
+             f".include {ROOT}/benches/vce.sp",
+             f".include {bench.path('lv.sp')}",
+             ".control",
+             f"alterparam code = {code}",
+             f"alterparam pd_0 = {pd_0}", f"alterparam pd_1 = {pd_1}", f"alterparam pd_2 = {pd_2}",
+             f"alterparam pd_t1 = {pd_t1}", f"alterparam pd_t2 = {pd_t2}",
+             f"alterparam vddd_0 = {vddd_0}", f"alterparam vddd_1 = {vddd_1}",
+             f"alterparam vddd_t1 = {vddd_t1}",
+             f"alterparam tstep = {step}", f"alterparam tring = {step - BASE_S - 1e-9}",
+             "reset",
+             "save outp outn i(vdd) iref xdut.nb xdut.vd $vce_nodes $lv_nodes",
+             f"tran 20p {run['stop']} 0 50p",
+             "let vout = v(outp) - v(outn)",
+             "let ivdd = -i(vdd)",
+             "let iref_pin = v(iref)",
+             "let nb_line = v(xdut.nb)",
+             "let vd_tap = v(xdut.vd)",
+             "set wr_singlescale",
+             f"wrdata {name}.txt {columns}",
+             ".endc",
+             f".include {ROOT}/benches/vce_max.sp",
+             ".control",
+             "set largest_pairs = ( $lv_pairs )",
+             "set largest_name = lv_max_v",
+             ".endc",
+             f".include {ROOT}/benches/largest.sp"]
+    text, seconds = bench.spice(f"pd_{name}", "\n".join(lines))
+    found = {}
+    for key in ("vce_max", "lv_max"):
+        values = re.findall(rf"^{key}_v = (\S+)$", text, re.M)
+        if len(values) != 1:
+            raise BenchError(f"the {name} run printed no {key}")
+        found[key] = float(values[0])
+    record = Record(bench.path(f"{name}.txt"), columns.split())
+    # a failed operating point becomes a transient one, which may start the run unsettled
+    found["op_fallback"] = int("Transient op started" in open(bench.path(f"pd_{name}.err")).read())
+    return found, record, seconds
+
+
+def search(bench):
+    text, seconds = bench.spice("pd_search", bench.fixture() + sources() + f"""
+.include {ROOT}/benches/search.sp
+.control
+echo "pd_found $&code40"
+.endc""")
+    found = re.findall(r"^pd_found (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError("the search gave no Q = 40 code")
+    return int(round(float(found[0]))), seconds
+
+
+def measure(bench):
+    with open(bench.path("lv.sp"), "w") as handle:
+        handle.write(probes.lv_probes([bench.netlist, os.path.join(ROOT, "spice", "qbpf.sp")]))
+    code, seconds = search(bench)
+    figures = {"code": code}
+    times = {"search": seconds}
+    results = {}
+    for name, run in RUNS.items():
+        found, record, times[name] = run_deck(bench, name, code, run)
+        results[name] = (found, record)
+
+    for name, key in (("off", "off_current_na"), ("off_novddd", "off_current_novddd_na")):
+        record = results[name][1]
+        figures[key] = window_mean(record.time, record.columns["ivdd"], *RUNS[name]["off"]) * 1e9
+    off = results["off"][1]
+    inside = (off.time >= RUNS["off"]["off"][0]) & (off.time <= RUNS["off"]["off"][1])
+    figures["iref_off_v"] = float(np.mean(off.columns["iref_pin"][inside]))
+    figures["nb_off_v"] = float(np.mean(off.columns["nb_line"][inside]))
+    figures["vd_off_v"] = float(np.mean(off.columns["vd_tap"][inside]))
+
+    settled = results["settled"][1]
+    _, tau_settled = ring_down(settled.time, settled.columns["vout"], RUNS["settled"]["step"])
+    ratio_wake, tau_wake = ring_down(off.time, off.columns["vout"], RUNS["off"]["step"])
+    # the supply current stands for the tails, which take most of it
+    pd_fall = RUNS["off"]["pd"][3]
+    figures["wake_current_ns"] = settle_time(off.time, off.columns["ivdd"], pd_fall, RUNS["off"]["step"]) * 1e9
+    figures["settled_tau_ns"] = tau_settled * 1e9
+    figures["wake_tau_ns"] = tau_wake * 1e9
+    figures["wake_decay_ratio"] = ratio_wake
+    figures["wake_q_ratio"] = tau_wake / tau_settled
+
+    figures["vce_max_v"] = max(results[name][0]["vce_max"] for name in NOMINAL_VDDD)
+    figures["lv_max_v"] = max(results[name][0]["lv_max"] for name in NOMINAL_VDDD)
+    others = [name for name in RUNS if name not in NOMINAL_VDDD]
+    figures["vce_max_novddd_v"] = max(results[name][0]["vce_max"] for name in others)
+    figures["lv_max_novddd_v"] = max(results[name][0]["lv_max"] for name in others)
+    for name in RUNS:
+        figures[f"vce_{name}_v"] = results[name][0]["vce_max"]
+        figures[f"lv_{name}_v"] = results[name][0]["lv_max"]
+    figures["op_fallbacks"] = sum(results[name][0]["op_fallback"] for name in RUNS)
+    for name, value in times.items():
+        figures[f"seconds_{name}"] = value
+    return figures
+
+
+def main():
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as err:
+        print(f"pd: {err.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(Bench(folder, header, netlist, corner))
+    except (BenchError, SystemExit) as err:
+        print(f"pd: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+Power-down
+==========
+
+A high level on pd stops every current that qbpf draws from vdd. The design
+was worked out by hand against the four simple cuts that each break a limit
+(design review, third round, R16), before any simulation.
+
+Hand analysis
+-------------
+
+In normal use vdd feeds the reference current at the iref pin (100 uA at
+27 C), the tap string (0.35 mA), the mirror line's sinks in Gf, the buffer
+and the tail DAC, and the tank. Every sink takes its gate from nb, so with nb
+at vss and the reference stopped, only the string is left. The cuts are
+placed as follows.
+
+- The iref pin reaches the mirror diode through an sg13_hv switch. Opened,
+  it lets the pin rise to vdd, where the bench's PTAT source (and a real
+  reference with a compliance limit) stops. An sg13_hv device is needed,
+  because the open switch holds the whole supply from drain to source.
+- nb is clamped to vss by an sg13_hv device. The line carries about 25 pF of
+  mirror gates, which fall in about 15 ns through the clamp's 0.5 kohm.
+- The string is cut at its foot by an sg13_hv nmos with its source on vss,
+  so its gate sees the whole of vdd and it adds only about 0.1 kohm in
+  normal use, which the bottom segment gives up. With the foot open, vd,
+  vcas and vb rise to vdd. The doublet's bases follow vd, its collectors sit
+  at vdd through the inductor, and with no tail current its emitters float
+  up to within a diode's drop at nearly zero current of the bases, so its
+  Vce is a few hundred millivolts. Gf's bases and cascode gates rise the same
+  way, and the buffer's followers see tp and tn at vdd.
+- The old reference switch took its gate from a string tap at 0.45 vdd
+  (design review R4), which the cut at the foot would lift to vdd, over the
+  rating of an sg13_lv device. Its gate now comes from vddd, as the gates of
+  the DAC's leg switches do, which also matches the two better. The R4 case,
+  vddd at 0 V with vdd up, is covered by the level shifter instead: it holds
+  the filter in power-down while vddd is low, so the reference switch
+  opening with vddd cannot let iref pull nb up.
+
+The level shifter is a cross-coupled pair of 1 um sg13_hv pmos devices with
+10 um / 0.45 um sg13_hv pull-downs driven by pd and by its inverse from a
+vddd inverter. A device run of each (the kit's models, at the three corners)
+gave 0.26 mA from a pull-down with 1.08 V on its gate at slow_cold against
+45 uA from a pmos with the whole supply on its gate, so the pull-downs win
+by a factor of about six. With vddd at 0 V neither pull-down acts. A 0.3 um
+/ 5 um pmos whose gate is vddd then pulls the latch up, about 3 uA with vddd
+at 0 V, and a keeper grounds the other side, so the filter powers down. With
+vddd up the same pmos still conducts about 0.5 uA against the pull-down.
+This is the only current the power-down circuit adds in normal use. Two
+sg13_hv inverters on vdd drive the switches: on, high in normal use, to the
+pin switch and the foot switch, and off to the clamp.
+
+Off current. Nothing is left conducting but leakage. The same device run
+gave 1.4 nA of drain leakage from 1 mm of sg13_hv nmos at 2 V and 85 C at
+the ff corner, and the sinks on nb add up to about 5.7 mm, so the estimate
+is about 10 nA at fast_hot and far less at the other corners, against
+1 uA. The sg13_lv leakage (0.35 uA from 100 um at the same corner) flows
+only from vddd, or from nodes that only sg13_hv leakage feeds.
+
+Wake-up. When pd falls, the clamp opens and the reference charges nb's
+25 pF. It reaches the diode's gate voltage of about 0.83 V in about 0.2 us
+and then settles with C / gm of about 40 ns (0.67 mS from the diode at
+100 uA). Near the Q = 40 code a 1 % change of the doublet's conductance moves
+Q by about 4.5 %, so Q is within 10 % once the tails are within about 2 %,
+which is about 0.3 us after pd falls. The taps come back with the string's
+time constants, under 10 ns.
+
+Edges. Entering power-down, the tails stop while the bases are still at vd,
+so the emitters rise and Vce falls. Leaving it, the bases return to vd within
+about 20 ns while the tails are still small, so Vce rises back to its normal
+value of about 1.0 V without overshoot. The Gf collectors, charged towards
+vdd through the base-collector junctions while powered down, discharge only
+as the tail current returns, so Gf's Vce rises above its normal value for a
+while as its emitters follow vb down.
+
+Simulation
+----------
+
+The bench ``pd`` (benches/pd.py) runs the whole filter at the corner's own
+Q = 40 code. It starts one run in power-down from its operating point,
+reads the off current 20 to 40 ns in, drops pd at 40 ns and takes the
+ring-down after a 100 mV input step 1 us later. A run without power-down
+takes the same ring-down, and their time constants give the Q ratio.
+Further runs raise pd from normal use, drop vddd to 0 V from power-down for
+the off current without vddd, and drop vddd to 0 V in normal use with a pd
+pulse that then has no effect. Every run saves the collector-emitter voltage
+of every npn13G2 and the voltage between every pair of terminals of every
+sg13_lv device. The sg13_lv probes are built from the netlist that the run
+simulates, because the extracted core names the DAC's leg sources apart
+from the schematic.
+
+The operating point with vddd at 0 V failed at fast_hot (dynamic and true
+gmin stepping, then source stepping, then the transient operating point,
+each failed; the npn13G2 thermal nodes at zero current and a singular
+matrix at vd) and fell back to a transient operating point at slow_cold.
+The run without vddd therefore starts from power-down with vddd nominal,
+whose operating point converged at every corner, and takes vddd away at
+5 ns. The bench prints how many of its runs fell back to a transient
+operating point (op_fallbacks).

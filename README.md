@@ -18,6 +18,7 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
            │   doublet, collectors cross-coupled ───►┘
            │   tail DAC (6 bit, sg13_hv legs, sg13_lv switches, drivers) ◄── q[5:0]
  bias: iref (PTAT) ─► sg13_hv mirror line nb ; rppd string ─► vd, vcas, vb
+       pd ─► level shifter ─► iref switch, nb clamp, string foot switch
 ```
 
 | block | file | contents |
@@ -26,7 +27,7 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 | gf | `spice/gf.sp` | npn13G2 pair (Nx = 2), about 950 ohm of rsil between the emitters, 0.5 mA sg13_hv tail sinks, sg13_hv cascodes, 1 pF input coupling |
 | qcore | `spice/qcore.sp`, `layout/qcore.py` | Ca 4 and Cb 8 unit MIMs of 0.2 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB with every leg in two halves, a two-inverter driver for each bit on vddd |
 | buffer | `spice/buffer.sp` | npn13G2 emitter followers (Nx = 5) with 4 mA sg13_hv sinks |
-| bias | `spice/bias.sp` | sg13_hv mirror diode with an always-on sg13_lv switch, rppd string for vd, vcas, vb and the switch gate |
+| bias | `spice/bias.sp` | sg13_hv mirror diode behind an sg13_hv switch at the iref pin, an always-on sg13_lv switch gated from vddd, rppd string for vd, vcas and vb with an sg13_hv switch at its foot, an sg13_hv clamp on nb, and a level shifter from vddd to vdd for pd that holds power-down while vddd is low |
 | top | `spice/qbpf.sp` | the blocks and their estimated wire loads |
 
 ## Results
@@ -95,9 +96,10 @@ The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, an
 | inp, inn | input | AC coupled | RF input, driven from 50 ohm per side |
 | outp, outn | output | about vdd - 0.87 V | RF output into 100 ohm differential |
 | q[5:0] | input | vddd logic | Q code of the tail DAC, q[5] is the MSB |
-| iref | input | about 0.83 V | reference current, 100 uA at 27 C, proportional to absolute temperature, sunk into the pin from vdd |
+| pd | input | vddd logic | power-down: high stops every current from vdd; while vddd is low the filter is powered down whatever pd carries |
+| iref | input | about 0.87 V | reference current, 100 uA at 27 C, proportional to absolute temperature, sunk into the pin from vdd; the pin rises to vdd in power-down |
 | vdd | supply | 2.5 V +-5 % | analog supply |
-| vddd | supply | 1.2 V +-10 % | logic supply of the code drivers |
+| vddd | supply | 1.2 V +-10 % | logic supply of the code drivers, the pd input and the reference switch |
 | vss | supply | 0 V | ground and substrate |
 
 The code is not trimmed. Codes above the Q = 60 point are outside specified use. Code 63 oscillates at every corner and, at fast_hot, drives the largest npn13G2 Vce over the 1.5 V limit. qctl holds the code at 0 while rst_n is low and refuses targets above its ceiling, which resets to code 33, so such a code is reached only if the ceiling is raised past the highest stable code.
