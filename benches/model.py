@@ -468,18 +468,22 @@ def model_tones(folder, params, code, f1, f2, pin, name, keep=True):
     return grid, vout, seconds
 
 
-def main():
+def bench_from_environment(name, kind=Bench):
+    """The bench in signoff's run folder, from the variables that it sets for a command bench."""
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        values = [os.environ[key] for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")]
     except KeyError as err:
-        print(f"model: {err.args[0]} is not set", file=sys.stderr)
+        print(f"{name}: {err.args[0]} is not set", file=sys.stderr)
+        return None
+    return kind(*values)
+
+
+def main():
+    bench = bench_from_environment("model")
+    if bench is None:
         return 2
-    bench = Bench(folder, header, netlist, corner)
     try:
-        return measure(bench, corner, folder)
+        return measure(bench, bench.corner, bench.folder)
     except (BenchError, spectrum.RecordError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1

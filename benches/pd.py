@@ -17,6 +17,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 import model  # noqa: E402
 import probes  # noqa: E402
+import spectrum  # noqa: E402
 
 ROOT = model.ROOT
 BenchError = model.BenchError
@@ -50,14 +51,9 @@ class Record:
     """A wrdata table with one time column (wr_singlescale) and named columns."""
 
     def __init__(self, path, names):
-        if not os.path.isfile(path):
-            raise BenchError(f"missing {path}")
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except ValueError as err:
-            raise BenchError(f"unreadable {path}: {err}") from err
-        if data.shape[1] != 1 + len(names) or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-            raise BenchError(f"{path} does not hold {len(names)} columns of numbers")
+        data = spectrum.load_table(path, 1 + len(names), 10)
+        if data.shape[1] != 1 + len(names):
+            raise BenchError(f"{path} does not hold {len(names)} columns after its time")
         self.time = data[:, 0]
         if np.any(np.diff(self.time) <= 0):
             raise BenchError(f"{path}: time does not rise")
@@ -228,17 +224,12 @@ def measure(bench):
 
 
 def main():
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as err:
-        print(f"pd: {err.args[0]} is not set", file=sys.stderr)
+    bench = model.bench_from_environment("pd", Bench)
+    if bench is None:
         return 2
     try:
-        figures = measure(Bench(folder, header, netlist, corner))
-    except (BenchError, SystemExit) as err:
+        figures = measure(bench)
+    except (BenchError, spectrum.RecordError, SystemExit) as err:
         print(f"pd: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -101,21 +101,21 @@ def test_record_reads_named_columns(tmp_path):
 
 
 def test_record_missing_fails(tmp_path):
-    with pytest.raises(pd.BenchError):
+    with pytest.raises(pd.spectrum.RecordError):
         pd.Record(str(tmp_path / "none.txt"), ["vout"])
 
 
 def test_record_garbled_fails(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text("0 1\n1e-9 x\n" * 10)
-    with pytest.raises(pd.BenchError):
+    with pytest.raises(pd.spectrum.RecordError):
         pd.Record(str(path), ["vout"])
 
 
 def test_record_with_missing_columns_fails(tmp_path):
     path = tmp_path / "run.txt"
     write_table(path, [(k * 1e-9, k) for k in range(20)])
-    with pytest.raises(pd.BenchError):
+    with pytest.raises(pd.spectrum.RecordError):
         pd.Record(str(path), ["vout", "ivdd"])
 
 
@@ -124,3 +124,10 @@ def test_record_with_falling_time_fails(tmp_path):
     write_table(path, [((20 - k) * 1e-9, k) for k in range(20)])
     with pytest.raises(pd.BenchError):
         pd.Record(str(path), ["vout"])
+
+
+def test_record_with_extra_columns_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    write_table(path, [(k * 1e-9, k, k, k) for k in range(20)])
+    with pytest.raises(pd.BenchError):
+        pd.Record(str(path), ["vout", "ivdd"])
