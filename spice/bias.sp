@@ -47,6 +47,7 @@ xdecouple_vcas vcas vss cap_cmim w=58u l=58u
 xdecouple_vb vb vss cap_cmim w=58u l=58u
 
 * pd input, on vddd
+* smallest practical inverter; it drives only the gate of xshift_n2
 xpd_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpd_p pdb pd vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -66,6 +67,8 @@ xdefault latch vddd vdd vdd sg13_hv_pmos w=0.3u l=5u ng=1
 xkeeper latchb latch vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * switch gate drivers on vdd
+* small inverters: the three switch gates add up to under 0.1 pF, and the
+* wake-up is set by nb, not by these edges
 xon_n on latch vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xon_p on latch vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xoff_n off on vss vss sg13_hv_nmos w=1u l=0.45u ng=1
