@@ -29,6 +29,7 @@ class Bench(model.Bench):
 WAKE_S = 1e-6                    # from the fall of pd to the input step
 RING = ((5e-9, 10e-9), (20e-9, 25e-9))   # the step bench's windows after the step
 BASE_S = 5e-9                    # level before the step
+COLUMNS = ["vout", "ivdd", "iref_pin", "nb_line", "vd_tap"]
 
 
 # runs: pd levels (pd_0 until pd_t1, pd_1 until pd_t2, then pd_2), vddd scaled by
@@ -124,7 +125,6 @@ def run_deck(bench, name, code, run):
     pd_0, pd_1, pd_2, pd_t1, pd_t2 = run["pd"]
     vddd_0, vddd_1, vddd_t1 = run.get("vddd", (1, 1, 1e-6))
     step = run.get("step", 1.0)
-    columns = "vout ivdd iref_pin nb_line vd_tap"
     lines = [bench.fixture(), sources(),
              ".options method=trap",
              f".include {ROOT}/benches/vce.sp",
@@ -145,7 +145,7 @@ def run_deck(bench, name, code, run):
              "let nb_line = v(xdut.nb)",
              "let vd_tap = v(xdut.vd)",
              "set wr_singlescale",
-             f"wrdata {name}.txt {columns}",
+             f"wrdata {name}.txt {' '.join(COLUMNS)}",
              ".endc",
              f".include {ROOT}/benches/vce_max.sp",
              ".control",
@@ -160,7 +160,7 @@ def run_deck(bench, name, code, run):
         if len(values) != 1:
             raise BenchError(f"the {name} run printed no {key}")
         found[key] = float(values[0])
-    record = Record(bench.path(f"{name}.txt"), columns.split())
+    record = Record(bench.path(f"{name}.txt"), COLUMNS)
     # a failed operating point becomes a transient one, which may start the run unsettled
     found["op_fallback"] = int("Transient op started" in open(bench.path(f"pd_{name}.err")).read())
     return found, record, seconds

@@ -37,8 +37,8 @@ a synthesised controller on vddd that steps it by one LSB per clock, holds
 it at 0 during reset and refuses codes above a ceiling.
 
 The tank voltage gain at the Q = 40 code (tank voltage over the source's
-open-circuit voltage at the output peak) is 2.13 at tt, 2.10 at slow_cold
-and 2.10 at fast_hot (ac bench, extracted). It trades gain and noise against
+open-circuit voltage at the output peak) is 2.11 at tt, 2.09 at slow_cold
+and 2.33 at fast_hot (ac bench, extracted). It trades gain and noise against
 linearity.
 
 The tank (inductor, tank capacitor, damping resistor and a common-mode
@@ -134,18 +134,18 @@ from qctl, the others from the bench.
      - Specification
    * - centre frequency f0 (GHz) (ac)
      - 2.442
-     - 2.333
+     - 2.334
      - 2.567
      - 2.30 to 2.60
    * - Q at the Q = 40 code (ac)
-     - 40.4
-     - 41.8
-     - 37.8
+     - 40.0
+     - 41.7
+     - 42.0
      - 36 to 44
    * - Q = 40 code (ac)
      - 33
      - 39
-     - 28
+     - 29
      -
    * - Q at code 0 (ac)
      - 7.20
@@ -155,30 +155,30 @@ from qctl, the others from the bench.
    * - highest stable code (ac)
      - 42
      - 49
-     - 36
+     - 37
      - Q of 60 reachable
    * - Q of the typical code 33 (ac)
-     - 40.4
-     - 26.3
-     - 86.7
+     - 40.0
+     - 26.2
+     - 84.2
      -
    * - transducer gain (dB) (ac)
-     - 10.1
+     - 10.0
      - 9.7
-     - 10.3
+     - 11.2
      - at least 4
    * - tank voltage gain (ac)
-     - 2.13
-     - 2.10
-     - 2.10
+     - 2.11
+     - 2.09
+     - 2.33
      - about 1 to 3.8
    * - noise figure (dB) (noise)
-     - 20.80
-     - 20.72
-     - 20.90
+     - 20.79
+     - 20.71
+     - 20.99
      - at most 24
    * - IIP3, tones at f0 +- 5 MHz (dBm) (twotone)
-     - -7.00
+     - -6.89
      -
      -
      - at least -15 (stretch -8)
@@ -188,19 +188,19 @@ from qctl, the others from the bench.
      -
      - 2.7 to 3.3
    * - step decay ratio, Q = 40 code (step)
-     - 0.066
-     - 0.094
-     - 0.049
+     - 0.064
+     - 0.093
+     - 0.064
      - at most 0.5
    * - step decay ratio, code 33 (step)
-     - 0.066
+     - 0.064
      - 0.052
-     - 0.248
+     - 0.238
      - at most 0.5
    * - largest Vce, power-up and step (V) (step)
-     - 0.96
-     - 1.00
-     - 0.90
+     - 0.94
+     - 0.99
+     - 0.89
      - at most 1.5
    * - common-mode decay ratio after a kick (cm)
      - 0.012
@@ -213,24 +213,24 @@ from qctl, the others from the bench.
      - 0.96
      - at most 1.5
    * - blocker rejection at 1.1 f0 (dB) (filter)
-     - 17.4
+     - 17.3
      - 17.2
-     - 17.0
+     - 17.9
      - at least 15
    * - power (mW) (filter)
-     - 32.2
+     - 32.1
      - 26.4
-     - 39.6
+     - 39.7
      - at most 40 at tt
    * - step decay ratio after the code walk to the Q = 40 code (walk)
-     - 0.050
-     - 0.099
-     - 0.082
+     - 0.075
+     - 0.102
+     - 0.081
      - at most 0.5
    * - step decay ratio after the code walk back to code 0 (walk)
      - 0.218
      - 0.229
-     - 0.216
+     - 0.217
      - at most 0.5
    * - largest Vce, code walk (V) (walk)
      - 0.96
@@ -240,7 +240,7 @@ from qctl, the others from the bench.
    * - largest Vce, power-up with qctl's flops at one (V) (powerup)
      - 0.87
      - 0.91
-     - 0.83
+     - 0.82
      - at most 1.5
    * - largest code on the q pins while rst_n is low (powerup)
      - 0
@@ -248,19 +248,19 @@ from qctl, the others from the bench.
      - 0
      - 0
    * - model gain less transistor gain, absolute (dB) (model)
-     - 0.02
+     - 0.01
      - 0.00
      - 0.03
      - at most 1 at tt
    * - model IIP3 less transistor IIP3, absolute (dB) (model)
-     - 0.21
+     - 0.20
      -
      -
      - at most 1 at tt
    * - SFDR over the 3 dB band, model with .noise floor (dB) (model)
      - 50.2
      - 49.4
-     - 51.0
+     - 50.8
      - stretch: at least 40 at tt
 
 The operating point at the Q = 40 code, from the same ac runs (extracted):
@@ -273,32 +273,32 @@ The operating point at the Q = 40 code, from the same ac runs (extracted):
      - slow_cold
      - fast_hot
    * - vd
-     - 2.349
-     - 2.231
+     - 2.348
+     - 2.230
      - 2.466
    * - vcas
-     - 2.148
-     - 2.041
-     - 2.256
+     - 2.146
+     - 2.039
+     - 2.254
    * - vb
-     - 1.397
-     - 1.327
-     - 1.467
+     - 1.391
+     - 1.320
+     - 1.464
    * - nb
      - 0.834
      - 0.883
-     - 0.783
+     - 0.782
    * - doublet tails, mean
-     - 0.788
-     - 0.560
-     - 1.045
+     - 0.776
+     - 0.548
+     - 1.030
 
 Linearity
 ---------
 
-IIP3 at tt is -7.00 dBm on the extracted core (code 33, Q 40.4, IM3 slope
-2.94) and -6.60 dBm on the schematic, with tones at f0 +- 5 MHz of -34 and
--28 dBm. With the noise figure of 20.80 dB, IIP3 less NF is -27.80 dB at tt
+IIP3 at tt is -6.89 dBm on the extracted core (code 33, Q 40.0, IM3 slope
+2.94) and -6.47 dBm on the schematic, with tones at f0 +- 5 MHz of -34 and
+-28 dBm. With the noise figure of 20.79 dB, IIP3 less NF is -27.68 dB at tt
 on the extracted core (twotone and noise benches). The doublet makes nearly
 all of the third-order product: 93 % on the first drawn core, against 4 %
 for the buffer and 3 % for Gf, with the others made linear one at a time
@@ -379,17 +379,17 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 2.472
      - 2.442
      - 2.359
-     - 2.333
+     - 2.334
      - 2.603
      - 2.567
      - 2.30 to 2.60
    * - Q at the Q = 40 code (ac)
+     - 41.6
+     - 40.0
+     - 39.8
+     - 41.7
+     - 37.6
      - 42.0
-     - 40.4
-     - 39.9
-     - 41.8
-     - 38.1
-     - 37.8
      - 36 to 44
    * - Q = 40 code (ac)
      - 33
@@ -397,7 +397,7 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 38
      - 39
      - 28
-     - 28
+     - 29
      -
    * - Q at code 0 (ac)
      - 7.30
@@ -413,50 +413,50 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 48
      - 49
      - 36
-     - 36
+     - 37
      - Q of 60 reachable
    * - Q of the typical code 33 (ac)
-     - 42.0
-     - 40.4
+     - 41.6
+     - 40.0
      - 26.6
-     - 26.3
-     - 98.8
-     - 86.7
+     - 26.2
+     - 95.3
+     - 84.2
      -
    * - transducer gain (dB) (ac)
-     - 10.6
-     - 10.1
+     - 10.5
+     - 10.0
      - 9.4
      - 9.7
-     - 10.5
-     - 10.3
+     - 10.4
+     - 11.2
      - at least 4
    * - tank voltage gain (ac)
-     - 2.25
+     - 2.22
+     - 2.11
+     - 2.02
+     - 2.09
      - 2.13
-     - 2.03
-     - 2.10
-     - 2.16
-     - 2.10
+     - 2.33
      - about 1 to 3.8
    * - noise figure (dB) (noise)
-     - 20.72
-     - 20.80
-     - 20.57
-     - 20.72
-     - 20.82
-     - 20.90
+     - 20.71
+     - 20.79
+     - 20.56
+     - 20.71
+     - 20.81
+     - 20.99
      - at most 24
    * - IIP3, tones at f0 +- 5 MHz (dBm) (twotone)
-     - -6.60
-     - -7.00
+     - -6.47
+     - -6.89
      -
      -
      -
      -
      - at least -15 (stretch -8)
    * - IM3 slope, -34 to -28 dBm (twotone)
-     - 2.98
+     - 2.99
      - 2.94
      -
      -
@@ -464,35 +464,35 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      -
      - 2.7 to 3.3
    * - step decay ratio, Q = 40 code (step)
-     - 0.072
-     - 0.066
-     - 0.082
-     - 0.094
-     - 0.046
-     - 0.049
+     - 0.070
+     - 0.064
+     - 0.081
+     - 0.093
+     - 0.045
+     - 0.064
      - at most 0.5
    * - step decay ratio, code 33 (step)
-     - 0.072
-     - 0.066
+     - 0.070
+     - 0.064
      - 0.050
      - 0.052
-     - 0.282
-     - 0.248
+     - 0.270
+     - 0.238
      - at most 0.5
    * - largest Vce, power-up and step (V) (step)
-     - 0.96
-     - 0.96
-     - 1.00
-     - 1.00
-     - 0.90
-     - 0.90
+     - 0.94
+     - 0.94
+     - 0.99
+     - 0.99
+     - 0.89
+     - 0.89
      - at most 1.5
    * - common-mode decay ratio after a kick (cm)
      - 0.012
      - 0.012
      - 0.013
      - 0.013
-     - 0.011
+     - 0.010
      - 0.011
      - at most 0.5 (project row)
    * - largest Vce, tone and blocker (V) (filter)
@@ -504,36 +504,36 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 0.96
      - at most 1.5
    * - blocker rejection at 1.1 f0 (dB) (filter)
-     - 17.8
-     - 17.4
+     - 17.7
+     - 17.3
      - 16.9
      - 17.2
-     - 16.9
-     - 17.0
+     - 16.8
+     - 17.9
      - at least 15
    * - power (mW) (filter)
-     - 32.2
-     - 32.2
+     - 32.1
+     - 32.1
      - 26.2
      - 26.4
-     - 39.6
-     - 39.6
+     - 39.5
+     - 39.7
      - at most 40 at tt
    * - step decay ratio after the walk up (walk)
-     - 0.047
-     - 0.050
-     - 0.062
-     - 0.099
-     - 0.077
-     - 0.082
+     - 0.053
+     - 0.075
+     - 0.053
+     - 0.102
+     - 0.061
+     - 0.081
      - at most 0.5
    * - step decay ratio after the walk down (walk)
      - 0.213
      - 0.218
      - 0.240
      - 0.229
-     - 0.210
-     - 0.216
+     - 0.209
+     - 0.217
      - at most 0.5
    * - largest Vce, code walk (V) (walk)
      - 0.96
@@ -548,8 +548,8 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 0.87
      - 0.91
      - 0.91
-     - 0.83
-     - 0.83
+     - 0.82
+     - 0.82
      - at most 1.5
    * - largest code on the q pins while rst_n is low (powerup)
      - 0
@@ -561,23 +561,23 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 0
    * - model gain less transistor gain, absolute (dB) (model)
      - 0.01
-     - 0.02
-     - 0.02
+     - 0.01
+     - 0.03
      - 0.00
-     - 0.00
+     - 0.01
      - 0.03
      - at most 1 at tt
    * - model IIP3 less transistor IIP3, absolute (dB) (model)
-     - 0.05
-     - 0.21
+     - 0.06
+     - 0.20
      -
      -
      -
      -
      - at most 1 at tt
    * - model IIP3 / transistor IIP3 (dBm) (model)
-     - -6.65 / -6.60
-     - -6.79 / -7.00
+     - -6.53 / -6.47
+     - -6.69 / -6.89
      -
      -
      -
@@ -589,7 +589,7 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 49.7
      - 49.4
      - 51.8
-     - 51.0
+     - 50.8
      - stretch: at least 40 at tt
 
 Model against transistors
@@ -599,9 +599,7 @@ The real-number model (model/qbpf_model.sv, under Verilator) takes its tank,
 doublet, Gf and buffer parameters from block simulations that the model
 bench runs at the same corner on the extracted qcore, and is compared with
 the whole transistor filter at the transistors' Q = 40 code (model bench).
-The model's own Q = 40 code is the same at tt and slow_cold and one LSB
-higher at fast_hot, where the codes 28 and 29 lie about equally far from
-Q = 40. The model reference gives its equations and parameters.
+The model's own Q = 40 code is the transistors' at every corner. The model reference gives its equations and parameters.
 
 .. list-table::
    :header-rows: 1
@@ -611,52 +609,52 @@ Q = 40. The model reference gives its equations and parameters.
      - slow_cold
      - fast_hot
    * - f0 (GHz), model / transistors
-     - 2.4420 / 2.4423
+     - 2.4421 / 2.4423
      - 2.3333 / 2.3335
-     - 2.5671 / 2.5674
+     - 2.5670 / 2.5673
    * - Q at the Q = 40 code, model / transistors
-     - 40.1 / 40.4
-     - 41.5 / 41.8
-     - 37.4 / 37.8
+     - 39.6 / 40.0
+     - 41.4 / 41.7
+     - 41.5 / 42.0
    * - transducer gain (dB), model / transistors
-     - 10.09 / 10.10
-     - 9.68 / 9.68
-     - 10.23 / 10.26
+     - 9.99 / 10.01
+     - 9.66 / 9.65
+     - 11.14 / 11.17
    * - IIP3 at -34 and -28 dBm (dBm), model / transistors
-     - -6.79 / -7.00
+     - -6.69 / -6.89
      -
      -
    * - IIP3 from a 3:1 fit over 21 levels, -50 to -30 dBm (dBm), model
-     - -6.83
-     - -8.60
-     - -4.72
+     - -6.72
+     - -8.57
+     - -5.99
    * - input noise over the 3 dB band (dBm), transistors' .noise
-     - -82.1
+     - -82.0
      - -82.7
-     - -81.2
+     - -82.1
    * - SFDR over the 3 dB band (dB), model
      - 50.2
      - 49.4
-     - 51.0
+     - 50.8
    * - doublet cubic term g3 at the tank (1/V^2)
-     - 0.280
+     - 0.281
      - 0.408
-     - 0.192
+     - 0.193
 
-The model's IIP3 lies 0.21 dB above the transistors' at tt. Its doublet
+The model's IIP3 lies 0.20 dB above the transistors' at tt. Its doublet
 cubic term is taken in the whole filter with the tank's common mode free,
 because the doublet's even-order currents drive that common mode and the
 unbalanced pairs turn it back into third-order current. Taken from qcore
 alone, the term once left the model's IIP3 1.49 dB high (design note on the
 model's common-mode miss). The model has no common-mode state of its own.
 With the tank's common-mode damping network that part of the product is
-small, and the agreement improved from 0.88 to 0.21 dB on the extracted
-core. On the schematic core the same comparison reads -6.65 dBm on the
-model against -6.60 dBm on the transistors, 0.05 dB apart (model bench at
-tt, ``signoff sim --schematic``).
+small, and the network brought the agreement on the extracted core from
+0.88 to about 0.2 dB. On the schematic core the same comparison
+reads -6.53 dBm on the model against -6.47 dBm on the transistors, 0.06 dB
+apart (model bench at tt, ``signoff sim --schematic``).
 
-The model's two-level two-tone runs in 0.35 s at tt against 384 s for the
-transistors' twotone deck with its code search, a ratio of about 1,100
+The model's two-level two-tone runs in 0.34 s at tt against 445 s for the
+transistors' twotone deck with its code search, a ratio of about 1,300
 (model bench). Both are wall-clock times on a shared
 machine and vary from run to run.
 
@@ -699,20 +697,23 @@ extracted).
      - 26.3
      - 86.7
    * - step decay ratio of code 33 (step)
-     - 0.066
+     - 0.064
      - 0.052
-     - 0.248
+     - 0.238
 
 With mismatch (ten fixed seeds at tt, extracted, ``--samples 10``) f0 lies
-within 2.439 to 2.448 GHz, the Q = 40 code moves between 31 and 34, the Q
-at that code lies within 37.2 to 41.3 and the gain within 9.34 to
-10.37 dB. The Q of the typical code 33 spreads from 36.7 to 48.9 over the
-same seeds. IIP3 lies within -7.74 to -6.68 dBm over five seeds
-(``--samples 5``).
+within 2.438 to 2.446 GHz, the Q = 40 code moves between 31 and 35, the Q
+at that code lies within 37.9 to 41.8 and the gain within 9.37 to
+10.47 dB. The Q of the typical code 33 spreads from 32.6 to 52.3 over the
+same seeds. IIP3 lies within -8.27 to -6.15 dBm over five seeds
+(``--samples 5``), so one seed falls below the stretch row's -8 dBm, which
+the specification holds at typical without mismatch. Before power-down was
+added the same seeds gave 36.7 to 48.9 for code 33 and -7.74 to -6.68 dBm;
+the cause of the wider spread has not been run down.
 
-f0 moves by -4.5 % and +5.1 % from tt to the extreme corners, because about
+f0 moves by -4.4 % and +5.1 % from tt to the extreme corners, because about
 98 % of the tank capacitance is MIM. The Q of a fixed code spreads much
-more, from 26.3 to 86.7 for code 33. The spread comes from the inductor
+more, from 26.2 to 84.2 for code 33. The spread comes from the inductor
 loss, which scales with the square of f0 while the doublet's conductance
 stays nearly constant: at Q = 40 the net conductance is about a fifth of the
 inductor loss, so a 10 % change of that loss moves Q by about half. A
@@ -827,13 +828,13 @@ response is judged as the step bench does.
      - slow_cold
      - fast_hot
    * - decay ratio after the walk up
-     - 0.050
-     - 0.099
-     - 0.082
+     - 0.075
+     - 0.102
+     - 0.081
    * - decay ratio after the walk down
      - 0.218
      - 0.229
-     - 0.216
+     - 0.217
    * - largest Vce (V)
      - 0.96
      - 1.00
@@ -931,6 +932,11 @@ that the kit's MOS model cards allow. At tt the largest Vce comes about
 65 ns after pd falls, on Gf's pair, whose collectors, charged towards vdd
 during power-down, still sit high while its emitters follow vb down.
 
+.. figure:: plots/wake_up.png
+
+   Current from vdd after pd falls, at the corner's own Q = 40 code (pd
+   bench, extracted).
+
 Timing. pd is a static input. The mirror line falls within about 20 ns of
 pd rising, and the filter's supply current is within 1 % of its final value
 about 0.25 us after pd falls, limited by the reference charging the 25 pF
@@ -944,8 +950,8 @@ powered down whatever pd carries, and it wakes when vddd rises if pd is
 low. Hold
 rst_n low until vddd is valid (see Code controller), and pd high until the
 code is loaded if the filter must not run at code 0 first. The step bench's
-power-up (vdd in 100 ns, vddd 50 ns later) gives a largest Vce of 0.96,
-0.99 and 0.90 V.
+power-up (vdd in 100 ns, vddd 50 ns later) gives a largest Vce of 0.94,
+0.99 and 0.89 V at tt, slow_cold and fast_hot (step bench, extracted).
 
 Drawn core
 ----------
@@ -994,7 +1000,7 @@ fast_hot (code63 bench in the crossing runs, extracted). The largest Vce
 then exceeds the 1.5 V limit of the npn13G2 at tt and fast_hot. qctl refuses
 any target above its ceiling, which resets to code 33, stable at every
 corner, so such a code is reached only if the ceiling is raised past the
-highest stable code of the corner (42, 49 and 36 at tt, slow_cold and
+highest stable code of the corner (42, 49 and 37 at tt, slow_cold and
 fast_hot, ac bench, extracted).
 
 A full-scale code step pulls the mirror line nb from 0.88 to 0.71 V for

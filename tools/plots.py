@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import pd  # noqa: E402
 import spectrum  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -139,6 +140,17 @@ def noise(spec, out):
            "noise figure at the Q = 40 code (noise bench, extracted core)", legend=True)
 
 
+def wake_up(spec, out):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    fall = pd.RUNS["off"]["pd"][3]
+    for corner in CORNERS:
+        record = pd.Record(os.path.join(spec, "pd", corner, "off.txt"), pd.COLUMNS)
+        ax.plot((record.time - fall) * 1e9, record.columns["ivdd"] * 1e3, label=corner)
+    ax.set_xlim(-20, 600)
+    finish(fig, ax, out, "wake_up.png", "time after pd falls (ns)", "current from vdd (mA)",
+           "wake-up at the Q = 40 code (pd bench, extracted)", legend=True)
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
@@ -153,6 +165,7 @@ def main(argv):
     q_against_code(spec, out)
     intermodulation(spec, out)
     noise(spec, out)
+    wake_up(spec, out)
     return 0
 
 

@@ -42,9 +42,10 @@ vddd inverter. A device run of each (the kit's models, at the three corners)
 gave 0.26 mA from a pull-down with 1.08 V on its gate at slow_cold against
 45 uA from a pmos with the whole supply on its gate, so the pull-downs win
 by a factor of about six. With vddd at 0 V neither pull-down acts. A 0.3 um
-/ 5 um pmos whose gate is vddd then pulls the latch up, about 3 uA with vddd
-at 0 V, and a keeper grounds the other side, so the filter powers down. With
-vddd up the same pmos still conducts about 0.5 uA against the pull-down.
+/ 5 um pmos whose gate is vddd then pulls the latch up, 2.9 to 3.3 uA with
+vddd at 0 V over the corners, and a keeper grounds the other side, so the
+filter powers down. With vddd up the same pmos still conducts 0.37 to
+0.48 uA against the pull-down (a device run of the pmos alone).
 This is the only current the power-down circuit adds in normal use. Two
 sg13_hv inverters on vdd drive the switches: on, high in normal use, to the
 pin switch and the foot switch, and off to the clamp.
@@ -96,3 +97,22 @@ The run without vddd therefore starts from power-down with vddd nominal,
 whose operating point converged at every corner, and takes vddd away at
 5 ns. The bench prints how many of its runs fell back to a transient
 operating point (op_fallbacks).
+
+Results
+-------
+
+On the extracted core (pd bench at each corner, ``signoff sim``) the off
+current is 0.10, 0.05 and 9.1 nA at tt, slow_cold and fast_hot, close to
+the hand estimate at fast_hot. The supply current is within 1 % of its final
+value 238, 273 and 217 ns after pd falls, and Q 1 us after pd falls equals
+its settled value within 0.1 %. The largest Vce is 1.19, 1.13 and 1.03 V,
+each on the wake-up edge, against 0.94, 0.99 and 0.88 V in normal use; at
+tt it sits on Gf's pair about 65 ns after pd falls, whose collectors,
+charged towards vdd through the base-collector junctions, discharge only as
+its tail current returns while its emitters follow vb down. The largest
+voltage across an sg13_lv device is vddd itself on the code drivers and
+the pd inverter, with up to about 20 mV of overshoot on the pd edges.
+
+With the planted fault of the string cut at its top (tests/faults), the
+same bench at tt reads a largest Vce of 2.50 V in power-down, and 2.50 V
+with vddd at 0 V, so row pd_vce fails.

@@ -1,8 +1,8 @@
 # qbpf
 
-qbpf is a Q-enhanced LC bandpass filter for the receive path of a 2.45 GHz radio on IHP SG13G2. It sits ahead of the mixer and rejects images and blockers. An rsil-degenerated npn pair (Gf) drives a 3 nH differential tank whose inductor has a Q of 8. A cap_cmim divider scales the tank swing by a = 0.30 into a series-diode multi-tanh doublet (Gq, K = 4, N = 2, unit npn13G2 of Nx = 4), whose cross-coupled collectors cancel most of the tank loss. A 6-bit tail DAC sets the loaded Q from the q[5:0] pins, and emitter followers drive a 100 ohm differential load. The linearization follows W. Gao and W. M. Snelgrove, "A Linear Integrated LC Bandpass Filter with Q-Enhancement", IEEE Transactions on Circuits and Systems II, 1998, sections II and III.
+qbpf is a Q-enhanced LC bandpass filter for the receive path of a 2.45 GHz radio on IHP SG13G2. It sits ahead of the mixer and rejects images and blockers. An rsil-degenerated npn pair (Gf) drives a 3 nH differential tank whose inductor has a Q of 8. A cap_cmim divider scales the tank swing by a = 0.30 into a series-diode multi-tanh doublet (Gq, K = 4, N = 2, unit npn13G2 of Nx = 4), whose cross-coupled collectors cancel most of the tank loss. A 6-bit tail DAC sets the loaded Q from the q[5:0] pins, and emitter followers drive a 100 ohm differential load. A high level on pd stops every current from vdd. The linearization follows W. Gao and W. M. Snelgrove, "A Linear Integrated LC Bandpass Filter with Q-Enhancement", IEEE Transactions on Circuits and Systems II, 1998, sections II and III.
 
-The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks. qcore, the doublet with its tail DAC, code drivers, divider and base resistors, is also drawn, by a klayout.db script (`layout/qcore.py`, with the DAC in `layout/qcore_dac.py`) from the kit's PCells, and every filter bench simulates its extraction.
+The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks, apart from the model and power-down benches, which are Python commands that write and run their decks. qcore, the doublet with its tail DAC, code drivers, divider and base resistors, is also drawn, by a klayout.db script (`layout/qcore.py`, with the DAC in `layout/qcore_dac.py`) from the kit's PCells, and every filter bench simulates its extraction.
 
 ## Block diagram
 
@@ -36,56 +36,72 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 
 | figure | bench | netlist | run | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|---|---|
-| centre frequency f0 (GHz) | ac | extracted | signoff sim | 2.442 | 2.333 | 2.567 | 2.30 to 2.60 |
+| centre frequency f0 (GHz) | ac | extracted | signoff sim | 2.442 | 2.334 | 2.567 | 2.30 to 2.60 |
 | centre frequency f0 (GHz) | ac | schematic | signoff sim --schematic | 2.472 | 2.359 | 2.603 | 2.30 to 2.60 |
-| Q at the Q = 40 code | ac | extracted | signoff sim | 40.4 | 41.8 | 37.8 | 36 to 44 |
-| Q at the Q = 40 code | ac | schematic | signoff sim --schematic | 42.0 | 39.9 | 38.1 | 36 to 44 |
-| Q = 40 code | ac | extracted | signoff sim | 33 | 39 | 28 |  |
+| Q at the Q = 40 code | ac | extracted | signoff sim | 40.0 | 41.7 | 42.0 | 36 to 44 |
+| Q at the Q = 40 code | ac | schematic | signoff sim --schematic | 41.6 | 39.8 | 37.6 | 36 to 44 |
+| Q = 40 code | ac | extracted | signoff sim | 33 | 39 | 29 |  |
 | Q = 40 code | ac | schematic | signoff sim --schematic | 33 | 38 | 28 |  |
 | Q at code 0 | ac | extracted | signoff sim | 7.20 | 6.97 | 7.45 | at most 8 |
 | Q at code 0 | ac | schematic | signoff sim --schematic | 7.30 | 7.06 | 7.55 | at most 8 |
-| highest stable code | ac | extracted | signoff sim | 42 | 49 | 36 | Q of 60 reachable |
+| highest stable code | ac | extracted | signoff sim | 42 | 49 | 37 | Q of 60 reachable |
 | highest stable code | ac | schematic | signoff sim --schematic | 41 | 48 | 36 | Q of 60 reachable |
-| Q of the typical code 33 | ac | extracted | signoff sim | 40.4 | 26.3 | 86.7 |  |
-| Q of the typical code 33 | ac | schematic | signoff sim --schematic | 42.0 | 26.6 | 98.8 |  |
-| transducer gain (dB) | ac | extracted | signoff sim | 10.1 | 9.7 | 10.3 | at least 4 |
-| transducer gain (dB) | ac | schematic | signoff sim --schematic | 10.6 | 9.4 | 10.5 | at least 4 |
-| tank voltage gain | ac | extracted | signoff sim | 2.13 | 2.10 | 2.10 | about 1 to 3.8 |
-| tank voltage gain | ac | schematic | signoff sim --schematic | 2.25 | 2.03 | 2.16 | about 1 to 3.8 |
-| noise figure (dB) | noise | extracted | signoff sim | 20.80 | 20.72 | 20.90 | at most 24 |
-| noise figure (dB) | noise | schematic | signoff sim --schematic | 20.72 | 20.57 | 20.82 | at most 24 |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | signoff sim | -7.00 |  |  | at least -15 (stretch -8) |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | signoff sim --schematic | -6.60 |  |  | at least -15 (stretch -8) |
+| Q of the typical code 33 | ac | extracted | signoff sim | 40.0 | 26.2 | 84.2 |  |
+| Q of the typical code 33 | ac | schematic | signoff sim --schematic | 41.6 | 26.6 | 95.3 |  |
+| transducer gain (dB) | ac | extracted | signoff sim | 10.0 | 9.7 | 11.2 | at least 4 |
+| transducer gain (dB) | ac | schematic | signoff sim --schematic | 10.5 | 9.4 | 10.4 | at least 4 |
+| tank voltage gain | ac | extracted | signoff sim | 2.11 | 2.09 | 2.33 | about 1 to 3.8 |
+| tank voltage gain | ac | schematic | signoff sim --schematic | 2.22 | 2.02 | 2.13 | about 1 to 3.8 |
+| noise figure (dB) | noise | extracted | signoff sim | 20.79 | 20.71 | 20.99 | at most 24 |
+| noise figure (dB) | noise | schematic | signoff sim --schematic | 20.71 | 20.56 | 20.81 | at most 24 |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | signoff sim | -6.89 |  |  | at least -15 (stretch -8) |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | signoff sim --schematic | -6.47 |  |  | at least -15 (stretch -8) |
 | IM3 slope, -34 to -28 dBm | twotone | extracted | signoff sim | 2.94 |  |  | 2.7 to 3.3 |
-| IM3 slope, -34 to -28 dBm | twotone | schematic | signoff sim --schematic | 2.98 |  |  | 2.7 to 3.3 |
-| step decay ratio, Q = 40 code | step | extracted | signoff sim | 0.066 | 0.094 | 0.049 | at most 0.5 |
-| step decay ratio, Q = 40 code | step | schematic | signoff sim --schematic | 0.072 | 0.082 | 0.046 | at most 0.5 |
-| step decay ratio, code 33 | step | extracted | signoff sim | 0.066 | 0.052 | 0.248 | at most 0.5 |
-| step decay ratio, code 33 | step | schematic | signoff sim --schematic | 0.072 | 0.050 | 0.282 | at most 0.5 |
-| largest Vce, power-up and step (V) | step | extracted | signoff sim | 0.96 | 1.00 | 0.90 | at most 1.5 |
-| largest Vce, power-up and step (V) | step | schematic | signoff sim --schematic | 0.96 | 1.00 | 0.90 | at most 1.5 |
+| IM3 slope, -34 to -28 dBm | twotone | schematic | signoff sim --schematic | 2.99 |  |  | 2.7 to 3.3 |
+| step decay ratio, Q = 40 code | step | extracted | signoff sim | 0.064 | 0.093 | 0.064 | at most 0.5 |
+| step decay ratio, Q = 40 code | step | schematic | signoff sim --schematic | 0.070 | 0.081 | 0.045 | at most 0.5 |
+| step decay ratio, code 33 | step | extracted | signoff sim | 0.064 | 0.052 | 0.238 | at most 0.5 |
+| step decay ratio, code 33 | step | schematic | signoff sim --schematic | 0.070 | 0.050 | 0.270 | at most 0.5 |
+| largest Vce, power-up and step (V) | step | extracted | signoff sim | 0.94 | 0.99 | 0.89 | at most 1.5 |
+| largest Vce, power-up and step (V) | step | schematic | signoff sim --schematic | 0.94 | 0.99 | 0.89 | at most 1.5 |
 | common-mode decay ratio after a kick | cm | extracted | signoff sim | 0.012 | 0.013 | 0.011 | at most 0.5 |
-| common-mode decay ratio after a kick | cm | schematic | signoff sim --schematic | 0.012 | 0.013 | 0.011 | at most 0.5 |
+| common-mode decay ratio after a kick | cm | schematic | signoff sim --schematic | 0.012 | 0.013 | 0.010 | at most 0.5 |
 | largest Vce, tone and blocker (V) | filter | extracted | signoff sim | 1.02 | 1.06 | 0.96 | at most 1.5 |
 | largest Vce, tone and blocker (V) | filter | schematic | signoff sim --schematic | 1.02 | 1.06 | 0.96 | at most 1.5 |
-| blocker rejection at 1.1 f0 (dB) | filter | extracted | signoff sim | 17.4 | 17.2 | 17.0 | at least 15 |
-| blocker rejection at 1.1 f0 (dB) | filter | schematic | signoff sim --schematic | 17.8 | 16.9 | 16.9 | at least 15 |
-| power (mW) | filter | extracted | signoff sim | 32.2 | 26.4 | 39.6 | at most 40 at tt |
-| power (mW) | filter | schematic | signoff sim --schematic | 32.2 | 26.2 | 39.6 | at most 40 at tt |
-| step decay ratio after the code walk up | walk | extracted | signoff sim | 0.050 | 0.099 | 0.082 | at most 0.5 |
-| step decay ratio after the code walk up | walk | schematic | signoff sim --schematic | 0.047 | 0.062 | 0.077 | at most 0.5 |
-| step decay ratio after the code walk down | walk | extracted | signoff sim | 0.218 | 0.229 | 0.216 | at most 0.5 |
-| step decay ratio after the code walk down | walk | schematic | signoff sim --schematic | 0.213 | 0.240 | 0.210 | at most 0.5 |
-| largest Vce, power-up from preset flops (V) | powerup | extracted | signoff sim | 0.87 | 0.91 | 0.83 | at most 1.5 |
-| largest Vce, power-up from preset flops (V) | powerup | schematic | signoff sim --schematic | 0.87 | 0.91 | 0.83 | at most 1.5 |
+| blocker rejection at 1.1 f0 (dB) | filter | extracted | signoff sim | 17.3 | 17.2 | 17.9 | at least 15 |
+| blocker rejection at 1.1 f0 (dB) | filter | schematic | signoff sim --schematic | 17.7 | 16.9 | 16.8 | at least 15 |
+| power (mW) | filter | extracted | signoff sim | 32.1 | 26.4 | 39.7 | at most 40 at tt |
+| power (mW) | filter | schematic | signoff sim --schematic | 32.1 | 26.2 | 39.5 | at most 40 at tt |
+| step decay ratio after the code walk up | walk | extracted | signoff sim | 0.075 | 0.102 | 0.081 | at most 0.5 |
+| step decay ratio after the code walk up | walk | schematic | signoff sim --schematic | 0.053 | 0.053 | 0.061 | at most 0.5 |
+| step decay ratio after the code walk down | walk | extracted | signoff sim | 0.218 | 0.229 | 0.217 | at most 0.5 |
+| step decay ratio after the code walk down | walk | schematic | signoff sim --schematic | 0.213 | 0.240 | 0.209 | at most 0.5 |
+| largest Vce, power-up from preset flops (V) | powerup | extracted | signoff sim | 0.87 | 0.91 | 0.82 | at most 1.5 |
+| largest Vce, power-up from preset flops (V) | powerup | schematic | signoff sim --schematic | 0.87 | 0.91 | 0.82 | at most 1.5 |
 | largest code on the q pins in reset | powerup | both | signoff sim; signoff sim --schematic | 0 | 0 | 0 | 0 |
-| model gain less transistor gain (dB) | model | extracted | signoff sim | 0.02 | 0.00 | 0.03 | at most 1 at tt |
-| model gain less transistor gain (dB) | model | schematic | signoff sim --schematic | 0.01 | 0.02 | 0.00 | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.21 |  |  | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.05 |  |  | at most 1 at tt |
-| SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 50.2 | 49.4 | 51.0 | stretch: at least 40 at tt |
+| model gain less transistor gain (dB) | model | extracted | signoff sim | 0.01 | 0.00 | 0.03 | at most 1 at tt |
+| model gain less transistor gain (dB) | model | schematic | signoff sim --schematic | 0.01 | 0.03 | 0.01 | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.20 |  |  | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.06 |  |  | at most 1 at tt |
+| SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 50.2 | 49.4 | 50.8 | stretch: at least 40 at tt |
+| current from vdd with pd high (nA) | pd | extracted | signoff sim | 0.10 | 0.05 | 9.08 | at most 1000 |
+| current from vdd with pd high (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.05 | 9.08 | at most 1000 |
+| current from vdd with vddd at 0 V (nA) | pd | extracted | signoff sim | 0.11 | 0.77 | 8.64 | at most 1000 |
+| current from vdd with vddd at 0 V (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.04 | 8.87 | at most 1000 |
+| Q 1 us after pd falls over settled Q | pd | extracted | signoff sim | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+| Q 1 us after pd falls over settled Q | pd | schematic | signoff sim --schematic | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+| largest Vce, power-down and both edges of pd (V) | pd | extracted | signoff sim | 1.19 | 1.13 | 1.03 | at most 1.5 |
+| largest Vce, power-down and both edges of pd (V) | pd | schematic | signoff sim --schematic | 1.19 | 1.13 | 1.02 | at most 1.5 |
+| largest voltage across an sg13_lv device, power-down and both edges (V) | pd | extracted | signoff sim | 1.22 | 1.11 | 1.33 | at most 1.6 |
+| largest voltage across an sg13_lv device, power-down and both edges (V) | pd | schematic | signoff sim --schematic | 1.22 | 1.11 | 1.33 | at most 1.6 |
+| largest Vce, vddd lost with vdd up (V) | pd | extracted | signoff sim | 0.94 | 0.99 | 0.88 | at most 1.5 |
+| largest Vce, vddd lost with vdd up (V) | pd | schematic | signoff sim --schematic | 0.94 | 0.99 | 0.88 | at most 1.5 |
+| largest voltage across an sg13_lv device, vddd lost (V) | pd | extracted | signoff sim | 1.20 | 1.08 | 1.32 | at most 1.6 |
+| largest voltage across an sg13_lv device, vddd lost (V) | pd | schematic | signoff sim --schematic | 1.20 | 1.08 | 1.32 | at most 1.6 |
 
-IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.80 dB on the extracted core (-7.00 dBm less 20.80 dB) and -27.32 dB on the schematic. The tank's common-mode damping holds IIP3 within -7.00 to -6.66 dBm for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.2 to 41.3 and IIP3 within -7.74 to -6.68 dBm (`--samples 10` and `--samples 5`). The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the core centres it there. The model meets the SFDR stretch row with 50.2 dB at tt.
+IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.68 dB on the extracted core (-6.89 dBm less 20.79 dB) and -27.18 dB on the schematic. The tank's common-mode damping holds IIP3 within COUPLING for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.9 to 41.8 and IIP3 within -8.27 to -6.15 dBm (`--samples 10` and `--samples 5`); one IIP3 seed lies below the stretch row's -8 dBm, which the specification holds without mismatch. The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the core centres it there. The model meets the SFDR stretch row with 50.2 dB at tt.
+
+With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 8.9 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 217 to 273 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.19 V and no sg13_lv device 1.33 V in power-down, on either edge of pd, or when vddd is lost (pd bench; design note on power-down).
 
 The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, and f0 of the whole filter around the extracted core, the same ac runs as above). Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
