@@ -22,10 +22,6 @@ import spectrum  # noqa: E402
 ROOT = model.ROOT
 BenchError = model.BenchError
 
-
-class Bench(model.Bench):
-    KIND = "power-down bench"
-
 WAKE_S = 1e-6                    # from the fall of pd to the input step
 RING = ((5e-9, 10e-9), (20e-9, 25e-9))   # the step bench's windows after the step
 BASE_S = 5e-9                    # level before the step
@@ -46,6 +42,10 @@ RUNS = {
     "lost_vddd": dict(pd=(0, 1, 0, 150e-9, 250e-9), vddd=(1, 0, 10e-9), stop=400e-9),
 }
 NOMINAL_VDDD = ("settled", "off", "enter")
+
+
+class Bench(model.Bench):
+    KIND = "power-down bench"
 
 
 class Record:

@@ -327,22 +327,22 @@ twotone and cm benches at tt, extracted, the coupling report):
      - common-mode decay ratio
    * - 0
      - 1.500
-     - -7.00
+     - -6.89
      - 2.94
      - 0.012
    * - 0.4
      - 0.643
-     - -6.69
+     - -6.58
      - 2.95
      - 0.017
    * - 0.6
      - 0.375
-     - -6.66
+     - -6.55
      - 2.95
      - 0.022
    * - 0.75
      - 0.214
-     - -6.70
+     - -6.59
      - 2.95
      - 0.029
 
