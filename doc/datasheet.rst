@@ -795,8 +795,9 @@ value, and codes above the highest stable code oscillate, so q and refused
 are gated by rst_n as well as reset asynchronously. In the powerup bench
 qctl starts with every flop at one, vdd rises in 100 ns, vddd follows 50 ns
 later, the first clock edge comes at 205 ns and rst_n rises at 250 ns. q
-stays at 0 throughout reset and the largest Vce is 0.87, 0.91 and 0.83 V at
-tt, slow_cold and fast_hot (powerup bench, extracted).
+stays at 0 throughout reset and the largest Vce is 0.87, 0.91 and 0.82 V at
+tt, slow_cold and fast_hot (powerup bench, extracted). Until vddd rises the
+filter is also held in power-down (see Power-down).
 
 Timing
 ~~~~~~
@@ -994,8 +995,8 @@ Out-of-range codes
 ------------------
 
 Codes above the Q = 60 point are outside specified use. At code 63 the
-filter oscillates at every corner, with 1.94, 1.27 and 2.70 V peak-to-peak
-on the tank and a largest Vce of 1.51, 1.38 and 1.66 V at tt, slow_cold and
+filter oscillates at every corner, with 1.93, 1.26 and 2.69 V peak-to-peak
+on the tank and a largest Vce of 1.51, 1.37 and 1.65 V at tt, slow_cold and
 fast_hot (code63 bench in the crossing runs, extracted). The largest Vce
 then exceeds the 1.5 V limit of the npn13G2 at tt and fast_hot. qctl refuses
 any target above its ceiling, which resets to code 33, stable at every
@@ -1015,10 +1016,15 @@ Crossings
 integration at slow process and -20 C at 2.625 V, at slow process hot and
 fast process cold at both supply ends, with the passives at the corner
 opposite to the MOS process, with vddd held at 0 V for 1 us after vdd, and
-at code 63. Every figure with a limit of the specification is met there on
-the extracted core. f0 stays within 2.331 to 2.570 GHz, and the largest Vce
-through power-up and the input step is 1.02 V. The crossing runs report
-lists every figure (``make crossings`` on this revision).
+at code 63, and the pd bench at the same crossings of process, temperature
+and supply and at fast process with slow passives. Every figure with a limit
+of the specification or of the power-down rows is met there on the
+extracted core. f0 stays within 2.331 to 2.570 GHz, the largest Vce through
+power-up and the input step is 1.01 V, the off current at most 9.1 nA and
+the largest Vce through power-down and its edges 1.21 V. At fast process,
+-20 C and 2.375 V, Q 1 us after pd falls reads 1.038 times its settled
+value, the largest deviation of any run. The crossing runs report lists
+every figure (``make crossings`` on this revision).
 
 Curves
 ------

@@ -43,7 +43,7 @@ until the parts exist.
        1.43 V.
      - Cb and the vd decoupling return to vdd, so the bases follow vd.
      - row vce_step at every corner (step bench); the crossing run at slow
-       process, -20 C and 2.625 V (``make crossings``, largest Vce 1.02 V on
+       process, -20 C and 2.625 V (``make crossings``, largest Vce 1.01 V on
        the extracted core)
    * - R4
      - moderate
@@ -175,13 +175,13 @@ until the parts exist.
      - qctl holds q at 0 while rst_n is low. The powerup bench starts
        qctl with every flop at one, ramps the supplies with rst_n low and
        no clock edge until 205 ns, and releases reset at 250 ns. q stays
-       at 0 and the largest Vce is 0.87, 0.91 and 0.83 V at tt, slow_cold
+       at 0 and the largest Vce is 0.87, 0.91 and 0.82 V at tt, slow_cold
        and fast_hot (powerup bench, extracted). The code-63 run is part of
        the crossings, with its amplitude and largest Vce in the crossings
        report.
      - row vce_powerup at every corner; ``make crossings`` (code 63 at
-       every corner: oscillation at every corner, largest Vce 1.51, 1.38
-       and 1.66 V at tt, slow_cold and fast_hot on the extracted core);
+       every corner: oscillation at every corner, largest Vce 1.51, 1.37
+       and 1.65 V at tt, slow_cold and fast_hot on the extracted core);
        rows rtl_reset, vce_powerup and reset_code
    * - R14
      - serious

@@ -234,9 +234,7 @@ Agreement with the transistors
 ------------------------------
 
 The model and the transistors are compared at the transistors' Q = 40 code.
-The model's own Q = 40 code is the same at tt and slow_cold and one LSB
-higher at fast_hot (29), where codes 28 and 29 lie about equally far from
-Q = 40. The figures come from the model bench on this revision (``signoff sim
+The model's own Q = 40 code is the transistors' at every corner. The figures come from the model bench on this revision (``signoff sim
 signoff/qbpf.toml model --corner CORNER --samples 0``), with qcore extracted
 and the other blocks as schematics.
 
@@ -250,42 +248,42 @@ and the other blocks as schematics.
    * - Q = 40 code
      - 33
      - 39
-     - 28
+     - 29
    * - f0 (GHz), model / transistors
-     - 2.4420 / 2.4423
+     - 2.4421 / 2.4423
      - 2.3333 / 2.3335
-     - 2.5671 / 2.5674
+     - 2.5670 / 2.5673
    * - Q, model / transistors
-     - 40.1 / 40.4
-     - 41.5 / 41.8
-     - 37.4 / 37.8
+     - 39.6 / 40.0
+     - 41.4 / 41.7
+     - 41.5 / 42.0
    * - gain error (dB)
-     - 0.02
+     - 0.01
      - 0.00
      - 0.03
    * - IIP3 at -34 and -28 dBm (dBm), model / transistors
-     - -6.79 / -7.00
+     - -6.69 / -6.89
      -
      -
    * - IIP3 from the fitted lines (dBm), model
-     - -6.83
-     - -8.60
-     - -4.72
+     - -6.72
+     - -8.57
+     - -5.99
    * - g3_q (1/V^2)
-     - 0.280
+     - 0.281
      - 0.408
-     - 0.192
+     - 0.193
    * - SFDR (dB), model with the transistors' noise
      - 50.2
      - 49.4
-     - 51.0
+     - 50.8
 
-At tt the model's IIP3 lies 0.21 dB above the transistors', inside the 1 dB
+At tt the model's IIP3 lies 0.20 dB above the transistors', inside the 1 dB
 of row model_iip3. With g3_q taken from qcore alone it once lay 1.49 dB
 above (design note on the model's common-mode miss). The tank now damps its
 common mode near 2 f0, which the model does not represent, and the
-agreement improved from 0.88 dB on the first drawn core to 0.21 dB. On the
-schematic core the comparison reads 0.05 dB (-6.65 against -6.60 dBm,
+agreement improved from 0.88 dB on the first drawn core to about 0.2 dB. On
+the schematic core the comparison reads 0.06 dB (-6.53 against -6.47 dBm,
 ``signoff sim ... model --corner tt --schematic``). On the first drawn core
 the doublet dominated the model's third-order product: without its cubic
 term the model's IIP3 rose to +2.8 dBm.
@@ -293,5 +291,5 @@ term the model's IIP3 rose to +2.8 dBm.
 Halving dt with the fast_hot parameter file moved the model's gain by
 0.00002 dB, its Q by 2 ppm and its IIP3 at -34 and -28 dBm by 0.005 dB, and
 it moves the ideal resonator's Q, gain and peak by less than 0.1 % (unit
-tests). The model's two-level two-tone took 0.35 s at tt against 384 s for
+tests). The model's two-level two-tone took 0.34 s at tt against 445 s for
 the transistors' twotone deck, code search included (model bench).

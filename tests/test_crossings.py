@@ -66,6 +66,23 @@ def test_missing_log_fails(tmp_path):
     assert crossings.judge(VCE, run) == ("", "run failed")
 
 
+def test_summary_cut_short_lists_figures():
+    line = "pd tt: code=33, off_current_na=0.1, vce_max_v=1.19 and 2 more\n"
+    assert crossings.summary_failure(line, "pd tt") is None
+    assert crossings.summary_failure("pd tt: the command exited with 1 and 2 more\n", "pd tt")
+
+
+def test_command_bench_log_is_read(tmp_path):
+    (tmp_path / "command.log").write_text("off_current_na = 9.1\n")
+    assert crossings.run_log(str(tmp_path)) == str(tmp_path / "command.log")
+    (tmp_path / "run.log").write_text("vce_max_v = 1.0\n")
+    assert crossings.run_log(str(tmp_path)) == str(tmp_path / "run.log")
+
+
+def test_folder_without_log_names_the_run_log(tmp_path):
+    assert crossings.run_log(str(tmp_path)) == str(tmp_path / "run.log")
+
+
 @pytest.mark.parametrize("line", ["vce_max_v = nan", "vce_max_v = ", "vce_max_v = 1.0.2", "vce_max_v = inf"])
 def test_garbled_value_fails(tmp_path, line):
     run = run_from(tmp_path, f"decay_ratio = 0.08\n{line}\n")

@@ -182,7 +182,8 @@ def summary_failure(stdout, label):
         match = re.match(rf"{label}: (.*)$", line)
         if match:
             rest = match.group(1).strip()
-            if re.fullmatch(r"(\w+=\S+)(, \w+=\S+)*", rest):
+            # signoff cuts a long list short with "and N more"
+            if re.fullmatch(r"(\w+=\S+)(, \w+=\S+)*( and \d+ more)?", rest):
                 return None
             return rest or "no figure"
     return "signoff printed no line for this run"
@@ -336,8 +337,9 @@ def render(runs, config_path, corners):
         f"Each is one run of ``signoff sim {config_path} BENCH --corner NAME -j 1 --samples 0`` on "
         f"{netlist_words(config_path)}, with one ngspice thread and without mismatch. The "
         "configuration includes the sign-off configuration, so the cells, options and benches are the "
-        "same and only corners and benches are added. The limits are the specification's. A run that "
-        "failed or printed no figure is listed as such and counts as a failure.")
+        "same and only corners and benches are added. The limits are the specification's, and those "
+        "of the project's power-down rows for the pd bench. A run that failed or printed no figure is "
+        "listed as such and counts as a failure.")
 
     summary = []
     failed = failures(runs)
@@ -413,18 +415,24 @@ def run_signoff(args, stdout_path, label, reuse):
         return handle.read()
 
 
+def run_log(folder):
+    """The log of a run folder: run.log for a deck, command.log for a command bench."""
+    deck = os.path.join(folder, "run.log")
+    command_log = os.path.join(folder, "command.log")
+    return command_log if not os.path.isfile(deck) and os.path.isfile(command_log) else deck
+
+
 def simulate(config_path, bench, corner, out, reuse):
     """One signoff sim run in its own folder; its stdout is kept beside that folder."""
     args = command(config_path, bench, corner, out)
     folder = os.path.join(ROOT, out, f"{bench}.{corner}")
     stdout_path = folder + ".out"
-    log_path = os.path.join(folder, "spec", bench, corner, "run.log")
     run = Run(bench, corner, args)
     stdout = run_signoff(args, stdout_path, f"{bench} at {corner}", reuse)
     if stdout is None:
         run.failure = "no output from signoff"
         return run
-    return read_run(run, log_path, stdout)
+    return read_run(run, run_log(os.path.join(folder, "spec", bench, corner)), stdout)
 
 
 def sweep_arguments(argv, description, config, out, doc):

@@ -116,3 +116,12 @@ the pd inverter, with up to about 20 mV of overshoot on the pd edges.
 With the planted fault of the string cut at its top (tests/faults), the
 same bench at tt reads a largest Vce of 2.50 V in power-down, and 2.50 V
 with vddd at 0 V, so row pd_vce fails.
+
+The crossing runs (``make crossings``, pd bench at six crossings on the
+extracted core) meet every power-down row. The off current is at most
+9.1 nA, highest with fast process at 85 C, and 1.4 nA at slow process and
+85 C. The largest Vce is 1.21 V, at slow process, -20 C and 2.625 V. Q 1 us
+after pd falls is 1.038 times its settled value at fast process, -20 C and
+2.375 V, against 1.000 elsewhere. The supply current has settled there as
+elsewhere, and the slower part has not been run down; the self-heating of
+the npn13G2 units, which cool in power-down, is a candidate.
