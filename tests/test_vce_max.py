@@ -3,8 +3,8 @@ import pytest
 from decks import case_text, run_deck
 
 
-def run_case(tmp_path, replace=()):
-    text = case_text("vce_max_pairs.sp", "vce_max.sp")
+def run_case(tmp_path, replace=(), case="vce_max_pairs.sp", include="vce_max.sp"):
+    text = case_text(case, include)
     for old, new in replace:
         assert old in text
         text = text.replace(old, new)
@@ -35,11 +35,7 @@ def test_missing_probe_fails(tmp_path):
 
 
 def run_magnitudes(tmp_path, replace=()):
-    text = case_text("largest_magnitudes.sp", "largest.sp")
-    for old, new in replace:
-        assert old in text
-        text = text.replace(old, new)
-    return run_deck(tmp_path, text)
+    return run_case(tmp_path, replace, "largest_magnitudes.sp", "largest.sp")
 
 
 def test_largest_magnitude_below_ground(tmp_path):
