@@ -2,8 +2,8 @@
 
 * reference pin switch
 * opens in power-down, so the pin rises to vdd and the source outside stops.
-* about 0.5 kohm on at slow_cold, 50 mV at the reference current, which the
-* current source at the pin does not notice.
+* on, it drops 31 to 35 mV at the reference current over the corners, which
+* the current source at the pin does not notice.
 xpin iref on mirror vss sg13_hv_nmos w=10u l=0.45u ng=1
 
 * mirror reference
@@ -26,7 +26,8 @@ xclamp nb off vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * tap string
 * 7.2 kohm in total. lengths include the 35 ohm of the two heads at w = 2 um,
-* and the bottom segment gives up the 0.12 kohm of the cut switch at tt.
+* and the bottom segment is shortened for the cut switch's on-resistance
+* (about 60 ohm at tt).
 * the cut sits at the foot, so in power-down every tap rises to vdd and the
 * doublet and gf see no collector-emitter voltage; a cut at the top would
 * leave the doublet bases at 0 V under collectors at vdd.
