@@ -28,9 +28,9 @@ xclamp nb off vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 * 7.2 kohm in total. lengths include the 35 ohm of the two heads at w = 2 um,
 * and the bottom segment is shortened for the cut switch's on-resistance
 * (about 60 ohm at tt).
-* the cut sits at the foot, so in power-down every tap rises to vdd and the
-* doublet and gf see no collector-emitter voltage; a cut at the top would
-* leave the doublet bases at 0 V under collectors at vdd.
+* the cut sits at the foot, so in power-down every tap rises to vdd and no
+* npn13G2 holds more than about 0.4 V from collector to emitter; a cut at the
+* top would leave the doublet bases at 0 V under collectors at vdd.
 xstring_vd vdd vd vss rppd w=2u l=3.07u b=0
 xstring_vcas vd vcas vss rppd w=2u l=4.19u b=0
 xstring_vb vcas vb vss rppd w=2u l=16.45u b=0
