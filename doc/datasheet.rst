@@ -865,7 +865,9 @@ opens the iref pin with an sg13_hv switch, so the pin rises to vdd and a
 reference source with a compliance limit stops, clamps the mirror line nb
 to vss, which turns off every sink, and opens the tap string at its foot, so
 that vd, vcas and vb rise to vdd. The doublet's bases then sit at its
-collectors' level and no npn13G2 holds a collector-emitter voltage. pd is
+collectors' level, and no npn13G2 holds more than 0.32, 0.41 and 0.33 V from
+collector to emitter at tt, slow_cold and fast_hot once powered down (pd
+bench, extracted, the run that takes vddd away in power-down). pd is
 taken into vdd's domain by a level shifter whose state is power-down while
 vddd is low. The code on the q pins may stay as it is through power-down.
 
