@@ -927,9 +927,11 @@ the code at the corner's own Q = 40 code. The off current is averaged from
 power-down, and the one without vddd from 80 to 120 ns of a run that starts
 in power-down and takes vddd to 0 V at 5 ns. No device conducts then, and
 the hand estimate of the mirror sinks' leakage is about 10 nA at fast_hot
-(design note on power-down). The Q ratio compares the
-ring-down after a 100 mV input step 1 us after pd falls with the same step in
-a run that never powered down, each read as the step bench reads it.
+(design note on power-down). The Q ratio compares the ring-down after a
+100 mV input step 1 us after pd falls with the same step in a run that
+never powered down, each read as the step bench reads it. At the crossings
+it reaches 1.038, at fast process, -20 C and 2.375 V (crossing runs
+report).
 1.6 V is the largest voltage between any two terminals of an sg13_lv device
 that the kit's MOS model cards allow. At tt the largest Vce comes about
 65 ns after pd falls, on Gf's pair, whose collectors, charged towards vdd
@@ -950,9 +952,8 @@ Power-up order. vdd and vddd may come up in either order. While vddd is
 below the threshold of the level shifter's sg13_hv pull-downs (0.41 to
 0.64 V over the corners in a run of the device alone), the filter stays
 powered down whatever pd carries, and it wakes when vddd rises if pd is
-low. Hold
-rst_n low until vddd is valid (see Code controller), and pd high until the
-code is loaded if the filter must not run at code 0 first. The step bench's
+low. Hold rst_n low until vddd is valid (see Code controller), and pd high
+until the code is loaded if the filter must not run at code 0 first. The step bench's
 power-up (vdd in 100 ns, vddd 50 ns later) gives a largest Vce of 0.94,
 0.99 and 0.89 V at tt, slow_cold and fast_hot (step bench, extracted).
 
