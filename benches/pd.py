@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Power-down bench: the off current, both edges of pd, and the wake-up.
+"""Power-down benches: pd for the off current and the voltages held in power-down,
+edges for both edges of pd, and wake for the Q after the filter wakes.
 
 The probes across the sg13_lv devices come from the netlist that signoff hands
 over, because the extracted core names its inner nets apart from the schematic.
@@ -34,14 +35,24 @@ COLUMNS = ["vout", "ivdd", "iref_pin", "nb_line", "vd_tap"]
 # the operating point with vddd at 0 V can fail (every npn13G2 at zero current),
 # so the off current without vddd starts from power-down with vddd nominal and
 # takes vddd away at 5 ns
-RUNS = {
-    "settled": dict(pd=(0, 0, 0, 1e-6, 2e-6), step=30e-9, stop=60e-9),
-    "off": dict(pd=(1, 0, 0, 40e-9, 2e-6), off=(20e-9, 40e-9), step=40e-9 + WAKE_S, stop=70e-9 + WAKE_S),
-    "enter": dict(pd=(0, 1, 1, 10e-9, 2e-6), stop=400e-9),
+STATIC = {
+    "off": dict(pd=(1, 1, 1, 1e-6, 2e-6), off=(20e-9, 60e-9), stop=60e-9),
     "off_novddd": dict(pd=(1, 1, 1, 1e-6, 2e-6), vddd=(1, 0, 5e-9), off=(80e-9, 120e-9), stop=120e-9),
-    "lost_vddd": dict(pd=(0, 1, 0, 150e-9, 250e-9), vddd=(1, 0, 10e-9), stop=400e-9),
 }
-NOMINAL_VDDD = ("settled", "off", "enter")
+EDGES = {
+    "enter": dict(pd=(0, 1, 1, 10e-9, 2e-6), stop=250e-9),
+    "leave": dict(pd=(1, 0, 0, 40e-9, 2e-6), stop=440e-9),
+    "lost_vddd": dict(pd=(0, 1, 0, 100e-9, 150e-9), vddd=(1, 0, 10e-9), stop=250e-9),
+}
+NOMINAL_VDDD = ("off", "enter", "leave")
+WAKE = {
+    "settled": dict(pd=(0, 0, 0, 1e-6, 2e-6), step=30e-9, stop=60e-9),
+    "wake": dict(pd=(1, 0, 0, 40e-9, 2e-6), step=40e-9 + WAKE_S, stop=70e-9 + WAKE_S),
+}
+# power-down and its edges run at the typical Q = 40 code, which qctl's ceiling
+# resets to, with no code search, so that the planted fault that reruns the pd
+# bench stays short; the wake bench searches the corner's own Q = 40 code
+EDGE_CODE = 33
 
 
 class Bench(model.Bench):
@@ -178,64 +189,103 @@ echo "pd_found $&code40"
     return int(round(float(found[0]))), seconds
 
 
-def measure(bench):
+def probe_file(bench):
     with open(bench.path("lv.sp"), "w") as handle:
         handle.write(probes.lv_probes([bench.netlist, os.path.join(ROOT, "spice", "qbpf.sp")]))
-    code, seconds = search(bench)
-    figures = {"code": code}
-    times = {"search": seconds}
-    results = {}
-    for name, run in RUNS.items():
+
+
+def run_all(bench, runs, code, figures):
+    """Every run at one code; the largest Vce and sg13_lv voltage of each go into figures."""
+    results, times = {}, {}
+    for name, run in runs.items():
         found, record, times[name] = run_deck(bench, name, code, run)
         results[name] = (found, record)
+        figures[f"vce_{name}_v"] = found["vce_max"]
+        figures[f"lv_{name}_v"] = found["lv_max"]
+    figures["op_fallbacks"] = sum(found["op_fallback"] for found, _ in results.values())
+    return results, times
 
+
+def largest(results, names, key):
+    return max(results[name][0][key] for name in names)
+
+
+def split_by_vddd(figures, results):
+    """The largest Vce and sg13_lv voltage of the runs with vddd nominal and of the others."""
+    nominal = [name for name in results if name in NOMINAL_VDDD]
+    others = [name for name in results if name not in NOMINAL_VDDD]
+    figures["vce_max_v"] = largest(results, nominal, "vce_max")
+    figures["lv_max_v"] = largest(results, nominal, "lv_max")
+    figures["vce_max_novddd_v"] = largest(results, others, "vce_max")
+    figures["lv_max_novddd_v"] = largest(results, others, "lv_max")
+
+
+def measure_static(bench):
+    probe_file(bench)
+    figures = {"code": EDGE_CODE}
+    results, times = run_all(bench, STATIC, EDGE_CODE, figures)
     for name, key in (("off", "off_current_na"), ("off_novddd", "off_current_novddd_na")):
         record = results[name][1]
-        figures[key] = window_mean(record.time, record.columns["ivdd"], *RUNS[name]["off"]) * 1e9
+        figures[key] = window_mean(record.time, record.columns["ivdd"], *STATIC[name]["off"]) * 1e9
     off = results["off"][1]
-    inside = (off.time >= RUNS["off"]["off"][0]) & (off.time <= RUNS["off"]["off"][1])
+    inside = (off.time >= STATIC["off"]["off"][0]) & (off.time <= STATIC["off"]["off"][1])
     figures["iref_off_v"] = float(np.mean(off.columns["iref_pin"][inside]))
     figures["nb_off_v"] = float(np.mean(off.columns["nb_line"][inside]))
     figures["vd_off_v"] = float(np.mean(off.columns["vd_tap"][inside]))
+    split_by_vddd(figures, results)
+    return figures, times
 
-    settled = results["settled"][1]
-    _, tau_settled = ring_down(settled.time, settled.columns["vout"], RUNS["settled"]["step"])
-    ratio_wake, tau_wake = ring_down(off.time, off.columns["vout"], RUNS["off"]["step"])
+
+def measure_edges(bench):
+    probe_file(bench)
+    figures = {"code": EDGE_CODE}
+    results, times = run_all(bench, EDGES, EDGE_CODE, figures)
+    split_by_vddd(figures, results)
+    return figures, times
+
+
+def measure_wake(bench):
+    probe_file(bench)
+    code, seconds = search(bench)
+    figures = {"code": code}
+    results, times = run_all(bench, WAKE, code, figures)
+    times["search"] = seconds
+    settled, wake = results["settled"][1], results["wake"][1]
+    _, tau_settled = ring_down(settled.time, settled.columns["vout"], WAKE["settled"]["step"])
+    ratio_wake, tau_wake = ring_down(wake.time, wake.columns["vout"], WAKE["wake"]["step"])
     # the supply current stands for the tails, which take most of it
-    pd_fall = RUNS["off"]["pd"][3]
-    figures["wake_current_ns"] = settle_time(off.time, off.columns["ivdd"], pd_fall, RUNS["off"]["step"]) * 1e9
+    pd_fall = WAKE["wake"]["pd"][3]
+    figures["wake_current_ns"] = settle_time(wake.time, wake.columns["ivdd"], pd_fall, WAKE["wake"]["step"]) * 1e9
     figures["settled_tau_ns"] = tau_settled * 1e9
     figures["wake_tau_ns"] = tau_wake * 1e9
     figures["wake_decay_ratio"] = ratio_wake
     figures["wake_q_ratio"] = tau_wake / tau_settled
-
-    figures["vce_max_v"] = max(results[name][0]["vce_max"] for name in NOMINAL_VDDD)
-    figures["lv_max_v"] = max(results[name][0]["lv_max"] for name in NOMINAL_VDDD)
-    others = [name for name in RUNS if name not in NOMINAL_VDDD]
-    figures["vce_max_novddd_v"] = max(results[name][0]["vce_max"] for name in others)
-    figures["lv_max_novddd_v"] = max(results[name][0]["lv_max"] for name in others)
-    for name in RUNS:
-        figures[f"vce_{name}_v"] = results[name][0]["vce_max"]
-        figures[f"lv_{name}_v"] = results[name][0]["lv_max"]
-    figures["op_fallbacks"] = sum(results[name][0]["op_fallback"] for name in RUNS)
-    for name, value in times.items():
-        figures[f"seconds_{name}"] = value
-    return figures
+    figures["vce_max_v"] = largest(results, WAKE, "vce_max")
+    figures["lv_max_v"] = largest(results, WAKE, "lv_max")
+    return figures, times
 
 
-def main():
-    bench = model.bench_from_environment("pd", Bench)
+BENCHES = {"pd": measure_static, "edges": measure_edges, "wake": measure_wake}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: pd.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = model.bench_from_environment(f"pd {argv[1]}", Bench)
     if bench is None:
         return 2
     try:
-        figures = measure(bench)
+        figures, times = BENCHES[argv[1]](bench)
     except (BenchError, spectrum.RecordError, SystemExit) as err:
-        print(f"pd: {err}", file=sys.stderr)
+        print(f"pd {argv[1]}: {err}", file=sys.stderr)
         return 1
+    for name, value in times.items():
+        figures[f"seconds_{name}"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

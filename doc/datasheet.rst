@@ -865,9 +865,8 @@ opens the iref pin with an sg13_hv switch, so the pin rises to vdd and a
 reference source with a compliance limit stops, clamps the mirror line nb
 to vss, which turns off every sink, and opens the tap string at its foot, so
 that vd, vcas and vb rise to vdd. The doublet's bases then sit at its
-collectors' level, and no npn13G2 holds more than 0.32, 0.41 and 0.33 V from
-collector to emitter at tt, slow_cold and fast_hot once powered down (pd
-bench, extracted, the run that takes vddd away in power-down). pd is
+collectors' level, and no npn13G2 holds more than about 0.4 V from
+collector to emitter once powered down (pd bench, extracted). pd is
 taken into vdd's domain by a level shifter whose state is power-down while
 vddd is low. The code on the q pins may stay as it is through power-down.
 
@@ -879,67 +878,75 @@ vddd is low. The code on the q pins may stay as it is through power-down.
      - slow_cold
      - fast_hot
      - Limit
-   * - current from vdd with pd high (nA)
+   * - current from vdd with pd high (nA) (pd)
      - 0.10
      - 0.05
      - 9.1
      - at most 1000
-   * - current from vdd with vddd at 0 V (nA)
+   * - current from vdd with vddd at 0 V (nA) (pd)
      - 0.11
-     - 0.77
-     - 8.6
+     - 0.29
+     - 8.2
      - at most 1000
-   * - supply current within 1 % after pd falls (ns)
+   * - largest Vce in power-down, vddd nominal or at 0 V (V) (pd)
+     - 0.32
+     - 0.41
+     - 0.33
+     - at most 1.5
+   * - supply current within 1 % after pd falls (ns) (wake)
      - 238
      - 273
      - 217
      -
-   * - Q at the Q = 40 code 1 us after pd falls, over its settled value
+   * - Q at the Q = 40 code 1 us after pd falls, over its settled value (wake)
      - 1.000
      - 1.000
      - 1.000
      - 0.9 to 1.1
-   * - largest Vce in power-down and through both edges (V)
+   * - largest Vce through both edges of pd (V) (edges, wake)
      - 1.19
      - 1.13
      - 1.03
      - at most 1.5
-   * - largest voltage across an sg13_lv device, same runs (V)
+   * - largest voltage across an sg13_lv device, power-down and both edges (V) (pd, edges, wake)
      - 1.22
      - 1.11
      - 1.33
      - at most 1.6
-   * - largest Vce, vddd lost in normal use and in power-down (V)
+   * - largest Vce, vddd lost in normal use (V) (edges)
      - 0.94
-     - 0.99
+     - 0.98
      - 0.88
      - at most 1.5
-   * - largest voltage across an sg13_lv device, same runs (V)
+   * - largest voltage across an sg13_lv device, vddd lost (V) (pd, edges)
      - 1.20
      - 1.08
      - 1.32
      - at most 1.6
 
-The figures come from the pd bench at each corner on the extracted core
-(bench runs), with the bench's PTAT reference connected throughout and
-the code at the corner's own Q = 40 code. The off current is averaged from
-20 to 40 ns of a transient that starts from the operating point in
-power-down, and the one without vddd from 80 to 120 ns of a run that starts
-in power-down and takes vddd to 0 V at 5 ns. No device conducts then, and
-the hand estimate of the mirror sinks' leakage is about 10 nA at fast_hot
-(design note on power-down). The Q ratio compares the ring-down after a
-100 mV input step 1 us after pd falls with the same step in a run that
-never powered down, each read as the step bench reads it. At the crossings
-it reaches 1.038, at fast process, -20 C and 2.375 V (crossing runs
-report).
-1.6 V is the largest voltage between any two terminals of an sg13_lv device
-that the kit's MOS model cards allow. At tt the largest Vce comes about
-65 ns after pd falls, on Gf's pair, whose collectors, charged towards vdd
-during power-down, still sit high while its emitters follow vb down.
+The pd bench starts from the operating point in power-down and averages the
+off current from 20 to 60 ns, and in a second run takes vddd to 0 V at 5 ns
+and averages from 80 to 120 ns. The edges bench raises pd from normal use,
+drops it after power-down and follows the wake-up for 400 ns, and takes
+vddd to 0 V in normal use. Both run at code 33, the typical Q = 40 code.
+The wake bench runs at the corner's own Q = 40 code and compares the
+ring-down after a 100 mV input step 1 us after pd falls with the same step
+in a run that never powered down, each read as the step bench reads it. Its
+largest Vce and sg13_lv voltage agree with the edges bench's within 1 mV.
+Every bench keeps the bench's PTAT reference connected throughout, and
+each figure comes from its run at each corner on the extracted core (bench
+runs). No device conducts in power-down, and the hand estimate of the
+mirror sinks' leakage is about 10 nA at fast_hot (design note on
+power-down). At the crossings the Q ratio reaches 1.038, at fast process,
+-20 C and 2.375 V (crossing runs report). 1.6 V is the largest voltage
+between any two terminals of an sg13_lv device that the kit's MOS model
+cards allow. At tt the largest Vce comes about 65 ns after pd falls, on
+Gf's pair, whose collectors, charged towards vdd during power-down, still
+sit high while its emitters follow vb down.
 
 .. figure:: plots/wake_up.png
 
-   Current from vdd after pd falls, at the corner's own Q = 40 code (pd
+   Current from vdd after pd falls, at the corner's own Q = 40 code (wake
    bench, extracted).
 
 Timing. pd is a static input. The mirror line falls within about 20 ns of
@@ -953,9 +960,10 @@ below the threshold of the level shifter's sg13_hv pull-downs (0.41 to
 0.64 V over the corners in a run of the device alone), the filter stays
 powered down whatever pd carries, and it wakes when vddd rises if pd is
 low. Hold rst_n low until vddd is valid (see Code controller), and pd high
-until the code is loaded if the filter must not run at code 0 first. The step bench's
-power-up (vdd in 100 ns, vddd 50 ns later) gives a largest Vce of 0.94,
-0.99 and 0.89 V at tt, slow_cold and fast_hot (step bench, extracted).
+until the code is loaded if the filter must not run at code 0 first. The
+step bench's power-up (vdd in 100 ns, vddd 50 ns later) gives a largest Vce
+of 0.94, 0.99 and 0.89 V at tt, slow_cold and fast_hot (step bench,
+extracted).
 
 Drawn core
 ----------

@@ -56,8 +56,10 @@ until the parts exist.
        vddd is low, which opens the iref pin and clamps nb.
      - the step bench ramps vddd 50 ns after vdd; rows vce_step,
        pd_off_current_novddd, pd_vce_novddd and pd_lv_novddd (pd bench,
-       vddd taken to 0 V in power-down and in normal use) at every corner;
-       the crossing run with vddd held at 0 V for 1 us (``make crossings``)
+       vddd taken to 0 V in power-down), edges_vce_novddd and
+       edges_lv_novddd (edges bench, vddd lost in normal use) at every
+       corner; the crossing run with vddd held at 0 V for 1 us (``make
+       crossings``)
    * - R5
      - moderate
      - Buffer sinks of 3 mA fall to 2.5 mA at -20 C against 3 mA peak into
@@ -284,9 +286,11 @@ until the parts exist.
        device, the string is cut at its foot, and the reference switch
        takes its gate from vddd, below its rating (design note on
        power-down).
-     - rows pd_off_current, pd_wake, pd_vce and pd_lv at every corner (pd
-       bench, extracted core), with the planted fault string_cut_top
-       caught by pd_vce; the pd crossing runs (``make crossings``)
+     - rows pd_off_current, pd_vce and pd_lv (pd bench), edges_vce and
+       edges_lv (edges bench), pd_wake, pd_wake_vce and pd_wake_lv (wake
+       bench) at every corner on the extracted core, with the planted
+       fault string_cut_top caught by pd_vce; the power-down crossing runs
+       (``make crossings``)
    * - R17
      - serious
      - Each tank node carries about 0.7 pF to AC ground, so with one

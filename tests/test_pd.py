@@ -131,3 +131,14 @@ def test_record_with_extra_columns_fails(tmp_path):
     write_table(path, [(k * 1e-9, k, k, k) for k in range(20)])
     with pytest.raises(pd.BenchError):
         pd.Record(str(path), ["vout", "ivdd"])
+
+
+def test_split_by_vddd_takes_the_largest_in_either_order():
+    for first, second in ((1.2, 0.9), (0.9, 1.2)):
+        results = {"off": ({"vce_max": first, "lv_max": 1.0}, None),
+                   "enter": ({"vce_max": second, "lv_max": 1.3}, None),
+                   "off_novddd": ({"vce_max": 0.4, "lv_max": 1.1}, None),
+                   "lost_vddd": ({"vce_max": 0.95, "lv_max": 0.2}, None)}
+        figures = {}
+        pd.split_by_vddd(figures, results)
+        assert figures == {"vce_max_v": 1.2, "lv_max_v": 1.3, "vce_max_novddd_v": 0.95, "lv_max_novddd_v": 1.1}

@@ -116,20 +116,28 @@ CROSSINGS = (
     ),
     Crossing(
         "Power-down",
-        "The pd bench starts in power-down and reads the off current, drops pd and compares Q "
-        "1 us later with a run that never powered down, raises pd from normal use, and takes "
-        "vddd to 0 V in power-down and in normal use, at the crossings of process, temperature "
-        "and supply and with the passives against the MOS process at fast and hot.",
+        "The pd bench starts in power-down, reads the off current and takes vddd to 0 V there. "
+        "The edges bench raises pd from normal use, drops it after power-down, and takes vddd to "
+        "0 V in normal use; both run at code 33. The wake bench drops pd at the corner's own "
+        "Q = 40 code and compares Q 1 us later with a run that never powered down. All three run "
+        "at the crossings of process, temperature and supply and with the passives against the "
+        "MOS process at fast and hot.",
         ("slow_cold_high", "slow_hot_low", "slow_hot_high", "fast_cold_low", "fast_cold_high",
          "fast_slow_passives"),
         (
             Figure("pd", "off_current_na", "off current", "nA", high=1000),
             Figure("pd", "off_current_novddd_na", "off current, vddd at 0 V", "nA", high=1000),
-            Figure("pd", "wake_q_ratio", "Q 1 us after pd falls over settled Q", low=0.9, high=1.1),
-            Figure("pd", "vce_max_v", "largest Vce, power-down and both edges", **VCE),
-            Figure("pd", "lv_max_v", "largest voltage on an sg13_lv device", "V", high=1.6),
-            Figure("pd", "vce_max_novddd_v", "largest Vce, vddd lost", **VCE),
-            Figure("pd", "lv_max_novddd_v", "largest voltage on an sg13_lv device, vddd lost", "V", high=1.6),
+            Figure("pd", "vce_max_v", "largest Vce in power-down", **VCE),
+            Figure("pd", "lv_max_v", "largest voltage on an sg13_lv device in power-down", "V", high=1.6),
+            Figure("pd", "vce_max_novddd_v", "largest Vce in power-down, vddd taken away", **VCE),
+            Figure("pd", "lv_max_novddd_v", "largest voltage on an sg13_lv device, same run", "V", high=1.6),
+            Figure("edges", "vce_max_v", "largest Vce, both edges of pd", **VCE),
+            Figure("edges", "lv_max_v", "largest voltage on an sg13_lv device, both edges", "V", high=1.6),
+            Figure("edges", "vce_max_novddd_v", "largest Vce, vddd lost in normal use", **VCE),
+            Figure("edges", "lv_max_novddd_v", "largest voltage on an sg13_lv device, vddd lost", "V", high=1.6),
+            Figure("wake", "wake_q_ratio", "Q 1 us after pd falls over settled Q", low=0.9, high=1.1),
+            Figure("wake", "vce_max_v", "largest Vce, wake-up at the Q = 40 code", **VCE),
+            Figure("wake", "lv_max_v", "largest voltage on an sg13_lv device, wake-up", "V", high=1.6),
         ),
     ),
     Crossing(
@@ -260,7 +268,7 @@ def limit_text(figure):
     return text if figure.binding else f"{text} (reference)"
 
 
-LENGTH = {"pd": 5, "code63": 4, "vddd_late": 3, "step": 2, "ac": 1}
+LENGTH = {"code63": 4, "vddd_late": 3, "wake": 3, "step": 2, "edges": 2, "ac": 1}
 FAILING = {"fail", "run failed", "no figure", "garbled", "not run"}
 
 

@@ -142,13 +142,13 @@ def noise(spec, out):
 
 def wake_up(spec, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
-    fall = pd.RUNS["off"]["pd"][3]
+    fall = pd.WAKE["wake"]["pd"][3]
     for corner in CORNERS:
-        record = pd.Record(os.path.join(spec, "pd", corner, "off.txt"), pd.COLUMNS)
+        record = pd.Record(os.path.join(spec, "wake", corner, "wake.txt"), pd.COLUMNS)
         ax.plot((record.time - fall) * 1e9, record.columns["ivdd"] * 1e3, label=corner)
     ax.set_xlim(-20, 600)
     finish(fig, ax, out, "wake_up.png", "time after pd falls (ns)", "current from vdd (mA)",
-           "wake-up at the Q = 40 code (pd bench, extracted)", legend=True)
+           "wake-up at the Q = 40 code (wake bench, extracted)", legend=True)
 
 
 def main(argv):

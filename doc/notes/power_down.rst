@@ -76,18 +76,27 @@ while as its emitters follow vb down.
 Simulation
 ----------
 
-The bench ``pd`` (benches/pd.py) runs the whole filter at the corner's own
-Q = 40 code. It starts one run in power-down from its operating point,
-reads the off current 20 to 40 ns in, drops pd at 40 ns and takes the
-ring-down after a 100 mV input step 1 us later. A run without power-down
-takes the same ring-down, and their time constants give the Q ratio.
-Further runs raise pd from normal use, drop vddd to 0 V from power-down for
-the off current without vddd, and drop vddd to 0 V in normal use with a pd
-pulse that then has no effect. Every run saves the collector-emitter voltage
-of every npn13G2 and the voltage between every pair of terminals of every
-sg13_lv device. The sg13_lv probes are built from the netlist that the run
-simulates, because the extracted core names the DAC's leg sources apart
-from the schematic.
+Three command benches in benches/pd.py run the whole filter. Every run saves
+the collector-emitter voltage of every npn13G2 and the voltage between every
+pair of terminals of every sg13_lv device. The sg13_lv probes are built from
+the netlist that the run simulates, because the extracted core names the
+DAC's leg sources apart from the schematic.
+
+- pd starts in power-down from its operating point and reads the off current
+  20 to 60 ns in, and in a second run takes vddd to 0 V at 5 ns and reads it
+  80 to 120 ns in.
+- edges raises pd from normal use, drops it after power-down and follows the
+  wake-up for 400 ns, and takes vddd to 0 V in normal use with a pd pulse
+  that then has no effect.
+- wake searches the corner's own Q = 40 code, drops pd at 40 ns from
+  power-down and takes the ring-down after a 100 mV input step 1 us later;
+  a run that never powers down takes the same ring-down, and their time
+  constants give the Q ratio.
+
+pd and edges run at code 33, the typical Q = 40 code, with no code search,
+so that the planted fault, which reruns the pd bench at every corner, stays
+short. The wake bench's runs, at the corner's own code, give the same
+largest Vce within 6 mV.
 
 The operating point with vddd at 0 V failed at fast_hot (dynamic and true
 gmin stepping, then source stepping, then the transient operating point,
@@ -95,27 +104,29 @@ each failed; the npn13G2 thermal nodes at zero current and a singular
 matrix at vd) and fell back to a transient operating point at slow_cold.
 The run without vddd therefore starts from power-down with vddd nominal,
 whose operating point converged at every corner, and takes vddd away at
-5 ns. The bench prints how many of its runs fell back to a transient
+5 ns. Each bench prints how many of its runs fell back to a transient
 operating point (op_fallbacks).
 
 Results
 -------
 
-On the extracted core (pd bench at each corner, ``signoff sim``) the off
-current is 0.10, 0.05 and 9.1 nA at tt, slow_cold and fast_hot, close to
-the hand estimate at fast_hot. The supply current is within 1 % of its final
-value 238, 273 and 217 ns after pd falls, and Q 1 us after pd falls equals
-its settled value within 0.1 %. The largest Vce is 1.19, 1.13 and 1.03 V,
-each on the wake-up edge, against 0.94, 0.99 and 0.88 V in normal use; at
-tt it sits on Gf's pair about 65 ns after pd falls, whose collectors,
-charged towards vdd through the base-collector junctions, discharge only as
-its tail current returns while its emitters follow vb down. The largest
-voltage across an sg13_lv device is vddd itself on the code drivers and
-the pd inverter, with up to about 20 mV of overshoot on the pd edges.
+On the extracted core (``signoff sim`` of each bench at each corner) the off
+current is 0.10, 0.05 and 9.1 nA at tt, slow_cold and fast_hot, close to the
+hand estimate at fast_hot, and 0.11, 0.29 and 8.2 nA once vddd is taken
+away. In power-down no npn13G2 holds more than 0.32, 0.40 and 0.33 V. The
+supply current is within 1 % of its final value 238, 273 and 217 ns after
+pd falls, and Q 1 us after pd falls equals its settled value within 0.1 %.
+The largest Vce is 1.19, 1.13 and 1.03 V, on the wake-up edge, against
+0.94, 0.99 and 0.88 V in normal use; at tt it sits on Gf's pair about 65 ns
+after pd falls, whose collectors, charged towards vdd through the
+base-collector junctions, discharge only as its tail current returns while
+its emitters follow vb down. The largest voltage across an sg13_lv device
+is vddd itself on the code drivers and the pd inverter, with up to about
+20 mV of overshoot on the pd edges.
 
-With the planted fault of the string cut at its top (tests/faults), the
-same bench at tt reads a largest Vce of 2.50 V in power-down, and 2.50 V
-with vddd at 0 V, so row pd_vce fails.
+With the planted fault of the string cut at its top (tests/faults), the pd
+bench at tt reads a largest Vce of 2.50 V in power-down, with vddd nominal
+and at 0 V, so row pd_vce fails.
 
 The crossing runs (``make crossings``, pd bench at six crossings on the
 extracted core) meet every power-down row. The off current is at most

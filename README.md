@@ -86,22 +86,26 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 | SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 50.2 | 49.4 | 50.8 | stretch: at least 40 at tt |
 | current from vdd with pd high (nA) | pd | extracted | signoff sim | 0.10 | 0.05 | 9.08 | at most 1000 |
 | current from vdd with pd high (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.05 | 9.08 | at most 1000 |
-| current from vdd with vddd at 0 V (nA) | pd | extracted | signoff sim | 0.11 | 0.77 | 8.64 | at most 1000 |
-| current from vdd with vddd at 0 V (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.04 | 8.87 | at most 1000 |
-| Q 1 us after pd falls over settled Q | pd | extracted | signoff sim | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
-| Q 1 us after pd falls over settled Q | pd | schematic | signoff sim --schematic | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
-| largest Vce, power-down and both edges of pd (V) | pd | extracted | signoff sim | 1.19 | 1.13 | 1.03 | at most 1.5 |
-| largest Vce, power-down and both edges of pd (V) | pd | schematic | signoff sim --schematic | 1.19 | 1.13 | 1.02 | at most 1.5 |
-| largest voltage across an sg13_lv device, power-down and both edges (V) | pd | extracted | signoff sim | 1.22 | 1.11 | 1.33 | at most 1.6 |
-| largest voltage across an sg13_lv device, power-down and both edges (V) | pd | schematic | signoff sim --schematic | 1.22 | 1.11 | 1.33 | at most 1.6 |
-| largest Vce, vddd lost with vdd up (V) | pd | extracted | signoff sim | 0.94 | 0.99 | 0.88 | at most 1.5 |
-| largest Vce, vddd lost with vdd up (V) | pd | schematic | signoff sim --schematic | 0.94 | 0.99 | 0.88 | at most 1.5 |
-| largest voltage across an sg13_lv device, vddd lost (V) | pd | extracted | signoff sim | 1.20 | 1.08 | 1.32 | at most 1.6 |
-| largest voltage across an sg13_lv device, vddd lost (V) | pd | schematic | signoff sim --schematic | 1.20 | 1.08 | 1.32 | at most 1.6 |
+| current from vdd with vddd at 0 V (nA) | pd | extracted | signoff sim | 0.11 | 0.29 | 8.23 | at most 1000 |
+| current from vdd with vddd at 0 V (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.04 | 8.88 | at most 1000 |
+| largest Vce in power-down (V) | pd | extracted | signoff sim | 0.32 | 0.41 | 0.33 | at most 1.5 |
+| largest Vce in power-down (V) | pd | schematic | signoff sim --schematic | 0.32 | 0.40 | 0.33 | at most 1.5 |
+| Q 1 us after pd falls over settled Q | wake | extracted | signoff sim | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+| Q 1 us after pd falls over settled Q | wake | schematic | signoff sim --schematic | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+| largest Vce through both edges of pd, code 33 (V) | edges | extracted | signoff sim | 1.19 | 1.13 | 1.03 | at most 1.5 |
+| largest Vce through both edges of pd, code 33 (V) | edges | schematic | signoff sim --schematic | 1.19 | 1.13 | 1.02 | at most 1.5 |
+| largest Vce, wake-up at the Q = 40 code (V) | wake | extracted | signoff sim | 1.19 | 1.13 | 1.03 | at most 1.5 |
+| largest Vce, wake-up at the Q = 40 code (V) | wake | schematic | signoff sim --schematic | 1.19 | 1.13 | 1.02 | at most 1.5 |
+| largest voltage across an sg13_lv device, power-down, edges and wake-up (V) | pd, edges, wake | extracted | signoff sim | 1.22 | 1.11 | 1.33 | at most 1.6 |
+| largest voltage across an sg13_lv device, power-down, edges and wake-up (V) | pd, edges, wake | schematic | signoff sim --schematic | 1.22 | 1.11 | 1.33 | at most 1.6 |
+| largest Vce, vddd lost in normal use (V) | edges | extracted | signoff sim | 0.94 | 0.98 | 0.88 | at most 1.5 |
+| largest Vce, vddd lost in normal use (V) | edges | schematic | signoff sim --schematic | 0.94 | 0.98 | 0.88 | at most 1.5 |
+| largest voltage across an sg13_lv device, vddd lost (V) | pd, edges | extracted | signoff sim | 1.20 | 1.08 | 1.32 | at most 1.6 |
+| largest voltage across an sg13_lv device, vddd lost (V) | pd, edges | schematic | signoff sim --schematic | 1.20 | 1.08 | 1.32 | at most 1.6 |
 
 IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.68 dB on the extracted core (-6.89 dBm less 20.79 dB) and -27.18 dB on the schematic. The tank's common-mode damping holds IIP3 within -6.89 to -6.55 dBm for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.9 to 41.8 and IIP3 within -8.27 to -6.15 dBm (`--samples 10` and `--samples 5`); one IIP3 seed lies below the stretch row's -8 dBm, which the specification holds without mismatch. The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the core centres it there. The model meets the SFDR stretch row with 50.2 dB at tt.
 
-With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 8.9 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 217 to 273 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.19 V and no sg13_lv device 1.33 V in power-down, on either edge of pd, or when vddd is lost (pd bench; design note on power-down).
+With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 8.9 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 217 to 273 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.19 V and no sg13_lv device 1.33 V in power-down, on either edge of pd, or when vddd is lost (pd, edges and wake benches; design note on power-down).
 
 The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, and f0 of the whole filter around the extracted core, the same ac runs as above). Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
