@@ -1027,8 +1027,8 @@ Crossings
 integration at slow process and -20 C at 2.625 V, at slow process hot and
 fast process cold at both supply ends, with the passives at the corner
 opposite to the MOS process, with vddd held at 0 V for 1 us after vdd, and
-at code 63, and the pd bench at the same crossings of process, temperature
-and supply and at fast process with slow passives. Every figure with a limit
+at code 63, and the pd, edges and wake benches at the same crossings of
+process, temperature and supply and at fast process with slow passives. Every figure with a limit
 of the specification or of the power-down rows is met there on the
 extracted core. f0 stays within 2.331 to 2.570 GHz, the largest Vce through
 power-up and the input step is 1.01 V, the off current at most 9.1 nA and

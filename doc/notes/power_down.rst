@@ -128,8 +128,8 @@ With the planted fault of the string cut at its top (tests/faults), the pd
 bench at tt reads a largest Vce of 2.50 V in power-down, with vddd nominal
 and at 0 V, so row pd_vce fails.
 
-The crossing runs (``make crossings``, pd bench at six crossings on the
-extracted core) meet every power-down row. The off current is at most
+The crossing runs (``make crossings``, the pd, edges and wake benches at six
+crossings on the extracted core) meet every power-down row. The off current is at most
 9.1 nA, highest with fast process at 85 C, and 1.4 nA at slow process and
 85 C. The largest Vce is 1.21 V, at slow process, -20 C and 2.625 V. Q 1 us
 after pd falls is 1.038 times its settled value at fast process, -20 C and
