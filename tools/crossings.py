@@ -346,8 +346,8 @@ def render(runs, config_path, corners):
         f"{netlist_words(config_path)}, with one ngspice thread and without mismatch. The "
         "configuration includes the sign-off configuration, so the cells, options and benches are the "
         "same and only corners and benches are added. The limits are the specification's, and those "
-        "of the project's power-down rows for the pd bench. A run that failed or printed no figure is "
-        "listed as such and counts as a failure.")
+        "of the project's power-down rows for the pd, edges and wake benches. A run that failed or "
+        "printed no figure is listed as such and counts as a failure.")
 
     summary = []
     failed = failures(runs)
