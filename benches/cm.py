@@ -58,12 +58,9 @@ def read_kick(path):
 
 def ringing(time, signal, start, stop):
     """Largest deviation from the time-weighted mean between start and stop."""
+    mean = spectrum.time_mean(time, signal, start, stop, MIN_POINTS)
     inside = (time >= start) & (time <= stop)
-    if time[0] > start or time[-1] < stop or np.count_nonzero(inside) < MIN_POINTS:
-        raise RecordError(f"record does not cover {start:.3e} to {stop:.3e} s")
-    window_time, window = time[inside], signal[inside]
-    mean = np.sum(0.5 * (window[1:] + window[:-1]) * np.diff(window_time)) / (window_time[-1] - window_time[0])
-    return float(np.max(np.abs(window - mean)))
+    return float(np.max(np.abs(signal[inside] - mean)))
 
 
 def decay(time, signal, t_kick, i_kick):

@@ -19,12 +19,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 import model  # noqa: E402
 import probes  # noqa: E402
 import spectrum  # noqa: E402
+import walk  # noqa: E402
 
 ROOT = model.ROOT
 BenchError = model.BenchError
 
 WAKE_S = 1e-6                    # from the fall of pd to the input step
-RING = ((5e-9, 10e-9), (20e-9, 25e-9))   # the step bench's windows after the step
 BASE_S = 5e-9                    # level before the step
 COLUMNS = ["vout", "ivdd", "iref_pin", "nb_line", "vd_tap"]
 
@@ -72,18 +72,9 @@ class Record:
         self.columns = {name: data[:, k + 1] for k, name in enumerate(names)}
 
 
-def window_mean(time, values, start, stop):
-    """Time average of a waveform over [start, stop], trapezoidal."""
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 3 or time[inside][-1] - time[inside][0] < 0.9 * (stop - start):
-        raise BenchError(f"too few points between {start:.3e} and {stop:.3e} s")
-    t, v = time[inside], values[inside]
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
-
-
 def settle_time(time, values, start, stop, tolerance=0.01):
     """Time from start until a waveform stays within a fraction of its mean over the last 5 ns before stop."""
-    final = window_mean(time, values, stop - BASE_S, stop)
+    final = spectrum.time_mean(time, values, stop - BASE_S, stop)
     if final == 0:
         raise BenchError("the waveform settles to zero, so no relative tolerance applies")
     inside = (time >= start) & (time <= stop)
@@ -94,25 +85,15 @@ def settle_time(time, values, start, stop, tolerance=0.01):
 
 
 def ring_down(time, vout, step):
-    """Decay ratio and time constant of the ringing after an input step.
-
-    As in the step bench: the largest deviation from the level before the step,
-    5 to 10 ns and 20 to 25 ns after it; tau = 15 ns / ln(early / late).
-    """
-    base = window_mean(time, vout, step - BASE_S, step)
-    peaks = []
-    for start, stop in RING:
-        inside = (time >= step + start) & (time <= step + stop)
-        if inside.sum() < 50:
-            raise BenchError(f"too few points {start * 1e9:.0f} to {stop * 1e9:.0f} ns after the step")
-        peaks.append(float(np.max(np.abs(vout[inside] - base))))
-    early, late = peaks
-    if early <= 0 or late <= 0:
-        raise BenchError("no ringing after the step")
-    ratio = late / early
-    span = RING[1][0] - RING[0][0]
+    """Decay ratio and time constant of the ringing after an input step, with the
+    step bench's windows (the walk bench's reading, without its tone); tau = 15 ns /
+    ln(early / late)."""
+    early, late = walk.step_peaks(time, vout, step)
+    if late <= 0:
+        raise BenchError("no ringing left 20 to 25 ns after the step")
+    span = walk.LATE_S[0] - walk.EARLY_S[0]
     tau = span / math.log(early / late) if early != late else math.inf
-    return ratio, tau
+    return late / early, tau
 
 
 def sources():
@@ -226,7 +207,7 @@ def measure_static(bench):
     results, times = run_all(bench, STATIC, EDGE_CODE, figures)
     for name, key in (("off", "off_current_na"), ("off_novddd", "off_current_novddd_na")):
         record = results[name][1]
-        figures[key] = window_mean(record.time, record.columns["ivdd"], *STATIC[name]["off"]) * 1e9
+        figures[key] = spectrum.time_mean(record.time, record.columns["ivdd"], *STATIC[name]["off"]) * 1e9
     off = results["off"][1]
     inside = (off.time >= STATIC["off"]["off"][0]) & (off.time <= STATIC["off"]["off"][1])
     figures["iref_off_v"] = float(np.mean(off.columns["iref_pin"][inside]))

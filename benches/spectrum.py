@@ -83,6 +83,15 @@ def window(time, *signals, length=1 / GRID_HZ):
     return grid, resampled
 
 
+def time_mean(time, signal, start, stop, min_points=3):
+    """Time-weighted mean of a signal over the points from start to stop, trapezoidal."""
+    inside = (time >= start) & (time <= stop)
+    if time[0] > start or time[-1] < stop or np.count_nonzero(inside) < max(min_points, 2):
+        raise RecordError(f"record does not cover {start:.3e} to {stop:.3e} s")
+    window_time, window = time[inside], signal[inside]
+    return float(np.sum(0.5 * (window[1:] + window[:-1]) * np.diff(window_time)) / (window_time[-1] - window_time[0]))
+
+
 def amplitude(time, signal, freq):
     """Peak amplitude of the component at freq over a window of whole cycles."""
     phasor = np.exp(-2j * math.pi * freq * time)

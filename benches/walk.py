@@ -83,17 +83,22 @@ def remove_tone(time, signal, freq, start, stop):
     return signal - basis @ coefficients
 
 
-def decay_ratio(time, vout, t_step, freq):
-    """Peak 20 to 25 ns after the step over the peak 5 to 10 ns after it, tone removed."""
+def step_peaks(time, signal, t_step):
+    """Largest deviation from the level just before a step, 5 to 10 ns and 20 to 25 ns after it."""
     if time[-1] < t_step + LATE_S[1]:
         raise RecordError(f"record ends at {time[-1]:.4g} s, before {t_step + LATE_S[1]:.4g} s")
-    residual = remove_tone(time, vout, freq, t_step - FIT_S, t_step)
-    base = np.mean(residual[between(time, t_step - BASE_S, t_step, left_open=True)])
-    deviation = np.abs(residual - base)
+    base = np.mean(signal[between(time, t_step - BASE_S, t_step, left_open=True)])
+    deviation = np.abs(signal - base)
     early = np.max(deviation[between(time, t_step + EARLY_S[0], t_step + EARLY_S[1])])
     late = np.max(deviation[between(time, t_step + LATE_S[0], t_step + LATE_S[1])])
     if early <= 0:
         raise RecordError(f"no ringing after the step at {t_step:.4g} s")
+    return early, late
+
+
+def decay_ratio(time, vout, t_step, freq):
+    """Peak 20 to 25 ns after the step over the peak 5 to 10 ns after it, tone removed."""
+    early, late = step_peaks(time, remove_tone(time, vout, freq, t_step - FIT_S, t_step), t_step)
     return late / early
 
 

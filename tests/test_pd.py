@@ -49,24 +49,24 @@ def test_ring_down_ignores_the_level_and_sign():
 
 def test_ring_down_without_ringing_fails():
     time = np.arange(0, 60e-9, 10e-12)
-    with pytest.raises(pd.BenchError):
+    with pytest.raises(pd.spectrum.RecordError):
         pd.ring_down(time, np.zeros_like(time), STEP)
 
 
 def test_ring_down_on_a_short_record_fails():
-    with pytest.raises(pd.BenchError):
+    with pytest.raises(pd.spectrum.RecordError):
         pd.ring_down(*ringing(5e-9, stop=45e-9), STEP)
 
 
-def test_window_mean_of_a_ramp_on_uneven_steps():
+def test_time_mean_of_a_ramp_on_uneven_steps():
     time = np.concatenate([np.linspace(0, 10e-9, 7), np.linspace(10.5e-9, 40e-9, 300)])
-    assert pd.window_mean(time, 2 * time / 1e-9, 20e-9, 40e-9) == pytest.approx(60, rel=0.01)
+    assert pd.spectrum.time_mean(time, 2 * time / 1e-9, 20e-9, 40e-9) == pytest.approx(60, rel=0.01)
 
 
-def test_window_mean_outside_the_record_fails():
+def test_time_mean_outside_the_record_fails():
     time = np.linspace(0, 30e-9, 100)
-    with pytest.raises(pd.BenchError):
-        pd.window_mean(time, time, 20e-9, 40e-9)
+    with pytest.raises(pd.spectrum.RecordError):
+        pd.spectrum.time_mean(time, time, 20e-9, 40e-9)
 
 
 def test_settle_time_of_an_exponential():
@@ -80,6 +80,12 @@ def test_settle_time_catches_a_late_excursion():
     current = np.full_like(time, 5e-3)
     current[(time > 700e-9) & (time < 710e-9)] = 6e-3
     assert pd.settle_time(time, current, 40e-9, 1e-6) == pytest.approx(670e-9, abs=1e-9)
+
+
+def test_time_mean_weights_by_time():
+    time = np.array([0, 1e-9, 2e-9, 10e-9])
+    values = np.array([0.0, 0.0, 1.0, 1.0])
+    assert pd.spectrum.time_mean(time, values, 0, 10e-9) == pytest.approx(0.85)
 
 
 def test_settle_time_to_zero_fails():
