@@ -28,18 +28,30 @@ build/model/model_tb: $(MODEL_SOURCES)
 	mkdir -p build/model
 	verilator --binary -j 1 -O3 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module model_tb -Mdir build/model -o model_tb $(MODEL_SOURCES)
 
-# the drawn qcore from the kit's PCells; prints the emitter and tail strap table
+# the drawn blocks from the kit's PCells, one after another: importing the kit's
+# PCell library writes and deletes a scratch file in /tmp, so the lock also keeps
+# the builds of other clones (and of the faults' patched copies) apart; each
+# script prints its strap table and fails where a strap is over its limit
+DRAWN := qcore gf buffer bias
+
 gds:
-	$(PYTHON) layout/qcore.py build/gds/qcore.gds
+	mkdir -p build/gds
+	for block in $(DRAWN); do \
+	  flock /tmp/qbpf_pcell.lock $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
+	done
 
-# magic's extraction of the drawn qcore, with its MOS fingers merged for simulation
+# magic's extraction of the drawn blocks, with their MOS fingers merged for simulation
 extract: gds
-	signoff extract layout/extract.toml qcore
-	$(PYTHON) tools/merge_fingers.py build/extracted/qcore.spice build/extracted/qcore.merged.spice
+	signoff extract layout/extract.toml $(DRAWN)
+	for block in $(DRAWN); do \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$block.spice build/extracted/$$block.merged.spice || exit 1; \
+	done
 
-# a picture of the drawn qcore for the datasheet
+# a picture of each drawn block for the datasheet
 layout-plot: gds
-	$(PYTHON) tools/layout_plot.py build/gds/qcore.gds doc/plots/qcore_layout.png
+	for block in $(DRAWN); do \
+	  $(PYTHON) tools/layout_plot.py build/gds/$$block.gds doc/plots/$${block}_layout.png || exit 1; \
+	done
 
 # block benches at every corner, design aids with no row: the Gq sweep and the
 # code drivers' pin load and gate skew
@@ -85,9 +97,21 @@ build/rtl/qctl_cosim_preset.vvp: $(RTL_COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -DPRESET_ONES -o $@ $(RTL_COSIM)
 
+# the four drawn blocks' configurations, two cores each, beside the filter's own;
+# each log is printed when all have finished, the filter's last
+ANALOG := qcore gf buffer bias
+
 signoff:
-	signoff run signoff/qcore.toml
-	signoff run $(CONFIG)
+	mkdir -p build/logs
+	status=0; pids=; \
+	for config in $(ANALOG); do \
+	  signoff run signoff/$$config.toml -j 2 > build/logs/signoff.$$config.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) > build/logs/signoff.qbpf.log 2>&1 || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(ANALOG) qbpf; do cat build/logs/signoff.$$config.log; done; \
+	exit $$status
 
 # datasheet plots from the last sign-off run and make blocks; needs matplotlib
 plots:

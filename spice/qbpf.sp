@@ -1,12 +1,11 @@
 * qbpf: Q-enhanced LC bandpass filter, top level
+* qcore, gf, the buffer and the bias are drawn, and the wiring inside each comes
+* from its extraction. The capacitors below are the estimated wires between the
+* blocks, the tank and the pads, about 0.1 fF/um.
 .subckt qbpf inp inn outp outn q0 q1 q2 q3 q4 q5 pd iref vdd vddd vss
 
 xbias iref nb vd vcas vb pd vdd vddd vss bias
-* bias wire loads, about 0.1 fF/um
-cwb_nb nb vss 5f
-cwb_vd vd vss 5f
-cwb_vcas vcas vss 5f
-cwb_vb vb vss 5f
+* the reference and pd pins to their pads, 100 um each
 cwb_iref iref vss 10f
 cwb_pd pd vss 10f
 
@@ -27,7 +26,7 @@ cwt_tn tn vss 15f
 
 xqcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd vss qcore
 * wire loads between qcore and the other blocks: tank to the divider 80 um, bias
-* 100 um, code lines 100 um. the wiring inside qcore comes from its extraction.
+* 100 um, code lines 100 um
 cwq_tp tp vss 8f
 cwq_tn tn vss 8f
 cwq_vd vd vss 10f
