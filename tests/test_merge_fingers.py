@@ -35,9 +35,27 @@ def test_parallel_fingers_merge_with_summed_sizes():
     assert nets == ["a", "g", "b", "vss"]
     assert params["ng"] == "3"
     assert merge_fingers.value(params["w"]) == pytest.approx(12e-6)
-    assert merge_fingers.value(params["ad"]) == pytest.approx(2.52e-12)
-    assert merge_fingers.value(params["ps"]) == pytest.approx(11e-6)
+    # X1 is turned round: its drain area 0.76p lies on net b, the group's source
+    assert merge_fingers.value(params["ad"]) == pytest.approx(2.26e-12)
+    assert merge_fingers.value(params["as"]) == pytest.approx(2.26e-12)
+    assert merge_fingers.value(params["ps"]) == pytest.approx(12.38e-6)
     assert "X1" not in merged and "X2" not in merged
+
+
+FINGERS = ["X0 a g b vss sg13_hv_nmos ad=1p pd=1u as=2p ps=2u w=4u l=1u",
+           "X1 b g a vss sg13_hv_nmos ad=5p pd=5u as=7p ps=7u w=4u l=1u"]
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_turned_finger_keeps_its_junctions_on_their_nets(first):
+    body = [FINGERS[first], FINGERS[1 - first]]
+    text = "\n".join([".subckt cell a b g vss", *body, ".ends cell"]) + "\n"
+    (nets, model, params), = devices(merge_fingers.merge(text)).values()
+    get = lambda key: merge_fingers.value(params[key])  # noqa: E731
+    found = {nets[0]: (get("ad"), get("pd")), nets[2]: (get("as"), get("ps"))}
+    # net a: X0's drain (1p) and X1's source (7p); net b: X0's source (2p) and X1's drain (5p)
+    assert found["a"] == (pytest.approx(8e-12), pytest.approx(8e-6))
+    assert found["b"] == (pytest.approx(7e-12), pytest.approx(7e-6))
 
 
 def test_other_gate_or_model_stays_apart():

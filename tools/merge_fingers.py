@@ -7,8 +7,11 @@ Magic gives one device for each finger of a MOS PCell, so the drawn tail DAC
 arrives as about 800 single-finger devices, and every filter bench ran eight
 times slower than on the schematic. Fingers of one model and length whose
 nets agree (drain and source in either order) become one device with their
-widths, junction areas and perimeters added and ng set to their count. Every
-other line, the parasitic capacitors among them, is copied unchanged.
+widths, junction areas and perimeters added and ng set to their count. A
+finger drawn the other way round (its drain on the first finger's source net)
+adds its drain area and perimeter to the source's, and its source's to the
+drain's, so each junction stays on its own net. Every other line, the
+parasitic capacitors among them, is copied unchanged.
 """
 
 import re
@@ -82,9 +85,12 @@ def merge(text):
             order.append(key)
         group = groups[key]
         group["fingers"] += int(value(params.get("ng", "1")))
+        # a finger turned round puts its drain junction on the group's source net
+        turned = drain != group["nets"][0]
         for added in ADDED:
             if added in params:
-                group["sums"][added] += value(params[added])
+                onto = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(added, added) if turned else added
+                group["sums"][onto] += value(params[added])
 
     out = []
     for item in order:
