@@ -13,7 +13,7 @@ between the pair and the tank is left to the inputs (inn at the left, inp at the
   cascodes       above their collectors, gates on a bar below them
   vcas, vb       two bias lines side by side on Metal3
   pair row       dummy, n half, p half, dummy; the MIMs and the base feeds further out
-  rsil           four legs on the axis, its two ends at the top, one under each emitter
+  rsil           six legs on the axis, its two ends at the top, one under each emitter
   tails          A B B A: the p side's halves at the ends, the n side's in the middle
   vss            the ptap ring's bottom side, the tails' sources on it; vdd below it
 """
@@ -35,9 +35,9 @@ I_VSS = 2 * I_SIDE          # both tails into the vss rail
 NX = 2                      # emitters of each npn13G2 of the pair and of the dummies
 CAS_W, CAS_L, CAS_NG = 120.0, 0.45, 12      # cascode: 10 um fingers, even count so both ends are sources
 TAIL_W, TAIL_L, TAIL_NG = 100.0, 1.0, 25    # one tail half: 4 um fingers, the bias diode's width and length
-# degeneration: four legs of 34.25 um in series, so that both ends lie at the top, 6 um apart on the
-# axis; the three extra pairs of heads add about 13 ohm (1.4 %) to the straight resistor
-RS_W, RS_L, RS_SEG = 1.0, 137.0, 4
+# degeneration: six legs of 27.5 um in series, so that both ends lie at the top, on the axis; the
+# five extra pairs of heads add about 22 ohm (2 %) to the straight resistor
+RS_W, RS_L, RS_SEG = 1.0, 165.0, 6
 RB_W, RB_L = 0.5, 14.0                      # base feed rppd
 CAP_SIDE = 25.8                             # coupling MIM, 1.0 pF
 
@@ -46,7 +46,9 @@ CAS_P, TAIL_P = 0.83, 1.38
 
 # rows, y in um; the tails' diffusion starts at y = 0
 RAIL = (-1.57, -0.79)       # ptap under the tails, the ring's bottom side
-TRACK = {"p": (0.6, 1.4), "n": (2.6, 3.4)}  # each side's tail bus (Metal3) over the tail row
+# each side's tail bus (Metal3) over the tail row: 0.32 um, the narrowest that holds a row of Via2,
+# because every fF on an emitter shunts the degeneration at f0 (0.8 um gave 41 fF, this 36 fF)
+TRACK = {"p": (0.8, 1.12), "n": (2.8, 3.12)}
 YR = 6.5                    # bottom of the rsil legs
 YP = 47.5                   # origin of the pair row
 BASE_Y = (YP - 4.7, YP - 4.1)               # base lines (Metal3) under the pair row

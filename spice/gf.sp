@@ -16,10 +16,14 @@ xpair_p collector_p base_p emitter_p vss npn13G2 Nx=2
 xpair_n collector_n base_n emitter_n vss npn13G2 Nx=2
 
 * degeneration
-* about 950 ohm, for a tank voltage gain of about 2.0 at the Q = 40 code. the
+* about 1.16 kohm, for a tank voltage gain of about 2.0 at the Q = 40 code. the
 * doublet and the buffer set most of the third-order product and both see the
 * tank swing, so a lower gain raises IIP3 by 1.4 dB at a cost of 1.5 dB of gain.
-xdegen emitter_p emitter_n vss rsil w=1u l=137u
+* drawn, the emitters carry about 36 fF of wiring each, which shunts the
+* degeneration at f0: 950 ohm then gave a tank gain of 2.33 (design note on
+* the drawn blocks), so the drawn resistor is longer than the schematic's
+* first 137 um.
+xdegen emitter_p emitter_n vss rsil w=1u l=165u
 
 * tail sinks, 50 mirror fingers each
 xtail_p emitter_p nb vss vss sg13_hv_nmos w=200u l=1u ng=50

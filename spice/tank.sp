@@ -27,6 +27,8 @@ xcxp tp x cap_cmim w=31.6u l=31.6u
 xcxn tn x cap_cmim w=31.6u l=31.6u
 xrx x vdd vss rppd w=10u l=0.5u
 
-* damping, 0.22 mS, holds Q at code 0 below 8 when the inductor Q rises with f0
-xrd tp tn vss rppd w=1u l=17u
+* damping, 0.25 mS, holds Q at code 0 below 8 when the inductor Q rises with f0,
+* and places the Q = 40 code. 0.22 mS (17 um) before gf was drawn: the drawn gf
+* loads the tank by about 24 uS less than its schematic did.
+xrd tp tn vss rppd w=1u l=15.4u
 .ends tank
