@@ -7,9 +7,10 @@ and its in-band linearity comes from a capacitive divider ahead of a
 series-diode multi-tanh doublet that cancels the tank loss.
 
 The figures on this page come from ngspice. Those marked extracted simulate
-the drawn qcore (doublet, tail DAC, code drivers, divider and base
-resistors) from its layout, with Magic's capacitance extraction, together
-with the schematics of the other blocks and their estimated wire loads.
+the four drawn blocks (qcore, gf, the buffer and the bias) from their
+layouts, with Magic's capacitance extraction, together with the schematic of
+the tank, which the integrator draws (see Integration), and estimated wires
+between the blocks.
 Unless a figure names another run, it comes from ``signoff sim
 signoff/qbpf.toml BENCH --corner CORNER --samples 0`` on the sources of this
 revision (the bench runs), the same simulations that the sign-off run of
@@ -120,8 +121,8 @@ Operating conditions
 Performance
 -----------
 
-From the bench runs of this revision, each bench at its own Q = 40 code, on
-the extracted qcore. The walk and powerup benches drive the q pins
+From the bench runs of this revision, each bench at its own Q = 40 code, with
+every block drawn and extracted. The walk and powerup benches drive the q pins
 from qctl, the others from the bench.
 
 .. list-table::
@@ -965,19 +966,58 @@ step bench's power-up (vdd in 100 ns, vddd 50 ns later) gives a largest Vce
 of 0.94, 0.99 and 0.89 V at tt, slow_cold and fast_hot (step bench,
 extracted).
 
-Drawn core
-----------
+Drawn blocks
+------------
+
+qcore, gf, the buffer and the bias are each drawn by a klayout.db script of
+their own from the kit's PCells, one at a time, and each passes the kit's DRC
+deck with no error and LVS against its schematic (``signoff run`` on
+signoff/qcore.toml, gf.toml, buffer.toml and bias.toml, SIGNOFF PASS each).
+Antenna rules are not run. Each configuration simulates the whole filter with
+all four drawn and holds one locked row on its block: f0 for qcore and gf,
+the transducer gain for the buffer, and the highest stable Q for the bias,
+whose mirror sets the DAC's full scale while every bench re-finds its
+Q = 40 code (design review R18). Beside it stands a row of the project's
+where a row of the specification cannot see the block: the noise figure
+with gf drawn, the common-mode decay after a kick with the buffer drawn, and
+power at tt with the bias drawn. The areas are signoff's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area (um2)
+     - wiring capacitance from extraction (fF)
+   * - qcore
+     - 37,660
+     - WIRING_QCORE
+   * - gf
+     - 10,283
+     - WIRING_GF
+   * - buffer
+     - 9,530
+     - WIRING_BUFFER
+   * - bias
+     - 22,481
+     - WIRING_BIAS
+
+The layout scripts of gf, the buffer and the bias print, beside their strap
+resistances, the current of every strap and via stack that carries more than
+0.2 mA at 85 C against the kit's limit (SG13G2 Process Specification,
+section 2.15), with currents from an operating point of the whole filter at
+fast_hot and code 63, and fail where one is over. None is: the tightest is
+the buffer's vdd stub on the axis, 10.56 mA against 12 mA. qcore's strap table
+gives resistances only; its currents are not yet judged.
+
+qcore
+~~~~~
+
 
 .. figure:: plots/qcore_layout.png
 
    The drawn qcore, 37,660 um2. The doublet array with its guard ring is
    at the top centre, the divider MIMs on either side and the tail DAC with
    its code drivers below.
-
-qcore is drawn by a klayout.db script from the kit's PCells, one at a time,
-and passes the kit's DRC deck with no error and LVS against its schematic
-(``signoff run signoff/qcore.toml``, SIGNOFF PASS). Antenna rules are not
-run. Its extraction adds 1,880 fF of wiring capacitance.
 
 * The 20 doublet units (Nx = 4) stand in one row of columns, each
   transistor above its own series diode, with the four-unit sides of both
@@ -1001,6 +1041,166 @@ run. Its extraction adds 1,880 fF of wiring capacitance.
 * The code drivers give a skew of the six switch gates of at most 87 ps
   at slow_cold (drivers bench, extracted, ``make blocks``), so a carry
   never holds an intermediate code for long.
+
+gf
+~~
+
+.. figure:: plots/gf_layout.png
+
+   The drawn gf, 10,283 um2. The cascodes at the top centre under the tp and
+   tn bars, the pair row with its dummies and the coupling MIMs on either
+   side, the rsil legs on the axis and the tail row at the bottom.
+
+* Everything is mirrored about one vertical axis. The cascodes cross (the p
+  side's drain is tn), so tp leaves at the top left and tn at the top right,
+  on the same sides as in qcore, and the cross lies on the 50 ohm inputs
+  (inn at the left, inp at the right) rather than on the tank.
+* The pair's two npn13G2 (Nx = 2) abut in one row with a dummy at each end,
+  whose terminals are tied to vss. The cascodes stand directly above their
+  collectors, and vcas and vb run side by side on Metal3 beneath them.
+* The degeneration is 165 um of rsil in six legs on the axis, both ends at
+  the top, one under each emitter.
+* Each tail sink is two halves of 25 fingers, placed A B B A along one row,
+  and both tail buses run the whole row so that the two emitters carry the
+  same wire: 36 fF each from extraction. That capacitance shunts part of the
+  degeneration at f0, which is why the drawn resistor is longer than the
+  first schematic's (design note on the drawn blocks).
+* Extraction puts about 10 fF of wiring on each of tp and tn.
+
+buffer
+~~~~~~
+
+.. figure:: plots/buffer_layout.png
+
+   The drawn buffer, 9,530 um2. The followers at the top outer corners, each
+   above its sink's ten rows, mirrored about the axis.
+
+* The followers (npn13G2, Nx = 5) stand mirrored about one axis, each above
+  the outer end of its sink, which is folded into ten rows of 40 fingers.
+* The emitter-to-output wiring is printed in the strap table and held below
+  1 ohm per side, 2 % of the 50 ohm half-load: 0.48 ohm on each side.
+* Every strap carries the sinks' 5.28 mA at 85 C (operating point at
+  fast_hot), about 10 % over their mirror ratio (design note on the buffer's
+  straps).
+* Extraction puts 1.5 fF on each of tp and tn and 220 fF on each output,
+  82 fF of it to nb.
+
+bias
+~~~~
+
+.. figure:: plots/bias_layout.png
+
+   The drawn bias, 22,481 um2. The device rows and their channel at the
+   bottom, the tap string at the left and the decoupling MIM field above.
+
+* The mirror diode sits between the two halves of the always-on switch.
+* The rppd string is one column of four 2 um segments with the taps vd,
+  vcas and vb between them, its foot on the cut switch below. It carries
+  0.41 mA at 85 C against the rppd's 2.4 mA.
+* Each 58 um decoupling MIM is drawn as four units of 29 um; the sixteen
+  units form one 4 by 4 field, vb and vcas in the lower rows on vss and vd in
+  the upper two on vdd.
+* The sg13_hv pmos devices share an n-well on vdd, and the pd inverter's
+  sg13_lv pmos has its own on vddd.
+
+Integration
+-----------
+
+The tank stays outside the drawn blocks, as the specification places it, and
+the integrator draws it: the inductor, the tank capacitor, the damping
+resistor and the common-mode network, and the wires that join them to gf,
+qcore and the buffer. The benches simulate it as spice/tank.sp, and this
+section gives what that netlist and the top netlist assume. Each value below
+moves f0 or the Q of a code, so a tank drawn differently needs the f0 and Q
+rows run again on its own netlist.
+
+Inductor. 3 nH differential between tp and tn, with its centre tap on vdd,
+and a Q of 8 at 2.45 GHz (2.89 ohm in series with each 1.5 nH half in the
+benches). The tap carries the DC current of gf's pair and of the doublet's
+collectors: about 3.6 mA at tt and the typical code 33, and up to about
+7.2 mA at code 63 and 85 C, from the mirror ratios. The coupling k between
+the halves may lie anywhere from 0 to 0.75: it moves only the common mode
+(see Linearity and the coupling report). f0 moves as one over the square
+root of the inductance, so 1 % of inductance moves f0 by 0.5 %, about
+12 MHz. The inductor's loss sets the Q of every code: at Q = 40 the net
+conductance of the tank is about a fifth of the inductor loss, so 10 % more
+loss lowers the Q of a fixed code by about half, and the Q = 40 code moves
+up (see f0 and Q spread).
+
+Tank capacitor. Two anti-parallel cap_cmim of 9.51 um square (0.137 pF
+each) between tp and tn, so that both nodes see the same bottom-plate
+capacitance. With the 0.75 pF that the common-mode network puts across the
+tank they make about 1.02 pF of the 1.42 pF that tunes 3 nH to 2.44 GHz; the
+blocks' devices and wiring make the rest. 1 % of the MIM capacitance moves f0
+by about 0.36 %. The MIM's own spread is part of the corners (wcs and bcs),
+which give f0 from F0_SLOW to F0_FAST GHz on the drawn filter (ac bench,
+extracted), MARGIN_SLOW and MARGIN_FAST MHz inside 2.30 and 2.60 GHz. That margin
+is all that the inductor's tolerance, the tank's own wiring and any
+difference from the assumed loads may take together: about 1.4 % of f0,
+that is about 2.8 % of the product of inductance and capacitance.
+
+Damping resistor. rppd of 1 um by 15.4 um (about 4.0 kohm) between tp and
+tn. It holds the Q of code 0 below 8 (Q_CODE0 at tt, slow_cold and fast_hot,
+ac bench, extracted) where the inductor's Q rises with f0, and it sets where
+the Q = 40 code falls: 10 % more resistance raises the Q of each code by
+about 1 % at code 0 and by about 5 % at the Q = 40 code. Its spread is part
+of the corners. It was shortened from 17 um when gf was drawn, because the
+drawn gf loads the tank less than its schematic did (design note on the
+drawn blocks).
+
+Common-mode network. A 1.5 pF cap_cmim (31.6 um square) from each tank node
+to a shared node, and 20 ohm of rppd (10 um by 0.5 um) from that node to
+vdd. It carries no DC. In the differential mode the shared node stays at AC
+ground, so the network adds capacitance and no loss or noise; in the common
+mode it damps the resonance of the inductor halves with the capacitance on
+each node, which would otherwise lie near 2 f0. The common-mode decay ratio
+after a kick is CM_DECAY at tt, slow_cold and fast_hot on the drawn filter
+(cm bench, extracted), against a limit of 0.5.
+
+Wires. The top netlist (spice/qbpf.sp) keeps an estimate of about 0.1 fF/um
+to ground for each wire between blocks, the tank and the pads: 150 um from
+the tank to qcore on each side (15 fF), 80 um on to the divider (8 fF), 50 um
+to gf's cascodes (5 fF) and 50 um to the followers (5 fF); 100 to 150 um for
+vd, vb, vcas and nb between the bias and the blocks (10 to 15 fF each);
+100 um for each code line (10 fF), each input (10 fF), each output (10 fF),
+iref and pd (10 fF). Every 10 fF more on both tank nodes lowers f0 by about
+4 MHz. Series resistance on the tank wires adds to the inductor's 2.89 ohm
+per half: 0.1 ohm per side is about 3.5 % more inductor loss, which lowers
+the Q of a fixed code near Q = 40 by about 15 %, about one code step, so that
+the Q = 40 code moves up by about one.
+
+Reference current. 100 uA at 27 C, proportional to absolute temperature
+(84 uA at -20 C and 119 uA at 85 C), sunk into iref from vdd. The pin sits
+at about 0.87 V at tt. Every current of the filter is a mirror of it: gf's
+tails 0.5 mA each, the buffer's sinks about 4.4 mA each, and the doublet's
+tails 40 uA per code step each at 27 C, so the reference's accuracy moves the
+Q of a fixed code, and its temperature law holds that Q over temperature
+(see f0 and Q spread). In power-down the pin rises to vdd, and the source
+must stop there: the bench's source has a compliance of about 50 mV below
+vdd. The reference's own noise reaches the output only through the tails'
+slow modulation of the doublet and gf, and was not simulated.
+
+Finding the Q = 40 code on a chip. Until the filter calibrates itself, the
+code is found per chip, because the process moves it (33 at tt, CODE_SLOW at
+slow_cold and CODE_FAST at fast_hot on the drawn filter, ac bench) while
+temperature hardly does (see f0 and Q spread). With the input driven through
+50 ohm per side and the output into 100 ohm:
+
+1. Hold pd low and rst_n low until vddd is valid, then release rst_n. qctl
+   starts at code 0 with its ceiling at 33.
+2. Load codes upwards one at a time from about 25. At each, measure the
+   output's 3 dB bandwidth B and centre f0 with a swept tone at -40 dBm or
+   less (Q = f0 / B), or the ring-down time constant tau after a small
+   input step (Q = pi f0 tau).
+3. If the Q of code 33 is still below 36, raise the ceiling with
+   load_ceiling and go on upwards. Stop at the first code whose Q exceeds 44,
+   and never go further: Q rises by 10 to 13 % a code near Q = 40 and codes
+   above the Q = 60 point oscillate. An output tone with the input quiet
+   means the code is above the onset: load a code at least three lower at
+   once.
+4. Keep the code whose Q lies closest to 40 (36 to 44), write it and the
+   ceiling into the system's own store, and repeat after the die
+   temperature has moved by more than about 40 K.
 
 Out-of-range codes
 ------------------

@@ -8,8 +8,8 @@ row that covers it in continuous integration. A second review of the plan
 added C1 and C2. C3 to C9 were found later, in the design and its
 verification. A third review, of the plan beyond the specification (linearity
 on the drawn core, every block drawn, power-down and Q calibration), added R15
-to R19. R15 and R18 are planned work, and no coverage is claimed for them
-until the parts exist.
+to R19. R15 is planned work, and no coverage is claimed for it until the
+parts exist.
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +192,14 @@ until the parts exist.
        circuit fault tests nothing.
      - doublet_uncrossed patches layout/qcore.py and spice/qcore.sp
        together and remakes the extraction. The fault that moves a model
-       figure ties Gf's cascode gates to vb, in a block that stays
-       schematic. It lowers the gain on the transistors and Gf's
-       transconductance in the model bench's block run (C9).
-     - the faults check of signoff/qbpf.toml (q_high and gain)
+       figure ties Gf's cascode gates to vb. Since gf is drawn too, it
+       patches layout/gf.py and spice/gf.sp together and remakes the
+       extraction, so the drawn gf still matches its schematic. It lowers
+       the gain on the transistors and Gf's transconductance in the model
+       bench's block run (C9). A planted layout fault in the buffer drops
+       its sinks' gates onto vss, which LVS catches.
+     - the faults check of signoff/qbpf.toml (q_high and gain) and of
+       signoff/buffer.toml (lvs)
    * - C3
      - moderate
      - IIP3 read -8.84 dBm at tt with the drawn divider's unit MIMs,
@@ -319,8 +323,10 @@ until the parts exist.
      - Locked rows: f0 for gf, gain for the buffer and q_high for the bias.
        Project rows: NF with gf drawn, the common-mode kick decay with the
        buffer drawn and power with the bias drawn.
-     - planned: the three configurations of kind analog and their project
-       rows. Not built yet.
+     - signoff/gf.toml (f0_extracted and nf_drawn), signoff/buffer.toml
+       (gain_extracted and cm_decay_drawn) and signoff/bias.toml
+       (q_high_extracted and power_drawn), each on the whole filter with
+       every block drawn, at every corner (power at tt)
    * - R19
      - moderate
      - The first caps of the linearity plan left no room. NF was 20.5 dB

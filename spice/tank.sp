@@ -14,7 +14,7 @@ kl lp ln {k}
 
 * tank capacitance, two mim anti-parallel so tp and tn see the same bottom plate.
 * 0.137 pF each, which with the 0.75 pF that the common-mode mims put across the
-* tank centres f0 at 2.44 GHz on the extracted core
+* tank centres f0 at 2.44 GHz with every block drawn and extracted
 xcp tp tn cap_cmim w=9.51u l=9.51u
 xcn tn tp cap_cmim w=9.51u l=9.51u
 

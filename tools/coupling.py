@@ -108,7 +108,7 @@ def render(runs, config):
         "the differential inductance stays 3 nH and each node sees 1.5 nH (1 - tank_k) / (1 + tank_k) in the "
         "common mode. Each row is one run of the twotone bench and one of the cm bench at tt on the sources "
         "of this revision, made by ``signoff sim " + config + " BENCH --corner tt -j 1 --samples 0 --at "
-        "tank_k=K``, with qcore extracted and the other blocks as schematics with estimated wire loads, "
+        "tank_k=K``, with qcore, gf, the buffer and the bias extracted and the tank as a schematic, "
         "without mismatch. IIP3 comes from tones at f0 +- 5 MHz at -34 and -28 dBm. The cm decay ratio is "
         "the common-mode ringing 20 to 25 ns after a current step into both tank nodes over that 5 to 10 ns "
         "after it, the latter taken as at least 1e-3 of the ringing in the first 5 ns, so that a mode which "

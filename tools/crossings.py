@@ -322,12 +322,26 @@ def drawn_cells(path):
     return drawn
 
 
+def library_cells(path):
+    """The cells that a configuration, with what it includes, lists in its library."""
+    with open(os.path.join(ROOT, path), "rb") as handle:
+        config = tomllib.load(handle)
+    cells = list(config.get("library", {}).get("cells", []))
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        cells += [cell for cell in library_cells(name) if cell not in cells]
+    return cells
+
+
 def netlist_words(config_path):
     drawn = drawn_cells(config_path)
     if not drawn:
         return "the schematics with estimated wire loads"
-    return (f"the extracted layout of {', '.join(drawn)} and the schematics of the other blocks "
-            "with estimated wire loads")
+    others = [cell for cell in library_cells(config_path) if cell not in drawn]
+    words = f"the extracted layouts of {', '.join(drawn)}"
+    if others:
+        words += f" and the schematic of {', '.join(others)}"
+    return words + ", with estimated wires between the blocks"
 
 
 def render(runs, config_path, corners):

@@ -2,7 +2,7 @@
 
 qbpf is a Q-enhanced LC bandpass filter for the receive path of a 2.45 GHz radio on IHP SG13G2. It sits ahead of the mixer and rejects images and blockers. An rsil-degenerated npn pair (Gf) drives a 3 nH differential tank whose inductor has a Q of 8. A cap_cmim divider scales the tank swing by a = 0.30 into a series-diode multi-tanh doublet (Gq, K = 4, N = 2, unit npn13G2 of Nx = 4), whose cross-coupled collectors cancel most of the tank loss. A 6-bit tail DAC sets the loaded Q from the q[5:0] pins, and emitter followers drive a 100 ohm differential load. A high level on pd stops every current from vdd. The linearization follows W. Gao and W. M. Snelgrove, "A Linear Integrated LC Bandpass Filter with Q-Enhancement", IEEE Transactions on Circuits and Systems II, 1998, sections II and III.
 
-The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks, apart from the model and power-down benches, which are Python commands that write and run their decks. qcore, the doublet with its tail DAC, code drivers, divider and base resistors, is also drawn, by a klayout.db script (`layout/qcore.py`, with the DAC in `layout/qcore_dac.py`) from the kit's PCells, and every filter bench simulates its extraction.
+The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks, apart from the model and power-down benches, which are Python commands that write and run their decks. Every block but the tank is also drawn, each by a klayout.db script of its own from the kit's PCells: qcore, the doublet with its tail DAC, code drivers, divider and base resistors (`layout/qcore.py`, with the DAC in `layout/qcore_dac.py`), gf (`layout/gf.py`), the buffer (`layout/buffer.py`) and the bias (`layout/bias.py`), the last three on the drawing primitives of `layout/draw.py`. Every filter bench simulates their extractions. The tank (inductor, tank capacitor, damping and common-mode network) stays a schematic, outside the drawn blocks, and the datasheet's integration section says what the integrator draws.
 
 ## Block diagram
 
@@ -23,16 +23,16 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 
 | block | file | contents |
 |---|---|---|
-| tank | `spice/tank.sp` | inductor model (two halves of 1.5 nH / (1 + k) with 2.89 ohm each, coupled by k), two anti-parallel 9.51 um cap_cmim, 4.4 kohm rppd damping, and a common-mode damping network of 1.5 pF cap_cmim from each node to a shared node with 20 ohm of rppd to vdd |
-| gf | `spice/gf.sp` | npn13G2 pair (Nx = 2), about 950 ohm of rsil between the emitters, 0.5 mA sg13_hv tail sinks, sg13_hv cascodes, 1 pF input coupling |
+| tank | `spice/tank.sp` | inductor model (two halves of 1.5 nH / (1 + k) with 2.89 ohm each, coupled by k), two anti-parallel 9.51 um cap_cmim, 4.0 kohm rppd damping, and a common-mode damping network of 1.5 pF cap_cmim from each node to a shared node with 20 ohm of rppd to vdd |
+| gf | `spice/gf.sp`, `layout/gf.py` | npn13G2 pair (Nx = 2), about 1.16 kohm of rsil between the emitters, 0.5 mA sg13_hv tail sinks, sg13_hv cascodes, 1 pF input coupling |
 | qcore | `spice/qcore.sp`, `layout/qcore.py` | Ca 4 and Cb 8 unit MIMs of 0.2 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB with every leg in two halves, a two-inverter driver for each bit on vddd |
-| buffer | `spice/buffer.sp` | npn13G2 emitter followers (Nx = 5) with 4 mA sg13_hv sinks |
-| bias | `spice/bias.sp` | sg13_hv mirror diode behind an sg13_hv switch at the iref pin, an always-on sg13_lv switch gated from vddd, rppd string for vd, vcas and vb with an sg13_hv switch at its foot, an sg13_hv clamp on nb, and a level shifter from vddd to vdd for pd that holds power-down while vddd is low |
-| top | `spice/qbpf.sp` | the blocks and their estimated wire loads |
+| buffer | `spice/buffer.sp`, `layout/buffer.py` | npn13G2 emitter followers (Nx = 5) with 4 mA sg13_hv sinks |
+| bias | `spice/bias.sp`, `layout/bias.py` | sg13_hv mirror diode behind an sg13_hv switch at the iref pin, an always-on sg13_lv switch gated from vddd, rppd string for vd, vcas and vb with an sg13_hv switch at its foot, an sg13_hv clamp on nb, and a level shifter from vddd to vdd for pd that holds power-down while vddd is low |
+| top | `spice/qbpf.sp` | the blocks and the estimated wires between them, the tank and the pads |
 
 ## Results
 
-The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0`, run on the sources of this revision with qcore simulated from its extracted layout and the other blocks as schematics with estimated wire loads. These are the runs that the sign-off run of `make check` repeats. The schematic rows come from the same command with `--schematic`, with every block as a schematic, on this revision. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The tank runs with its inductor halves uncoupled (k = 0), which gives the lowest IIP3 of the couplings from 0 to 0.75 (coupling report).
+The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0`, run on the sources of this revision with qcore, gf, the buffer and the bias simulated from their extracted layouts, the tank as a schematic, and the wires between blocks as estimates. These are the runs that the sign-off run of `make check` repeats. The schematic rows come from the same command with `--schematic`, with every block as a schematic, on this revision. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The tank runs with its inductor halves uncoupled (k = 0), which gives the lowest IIP3 of the couplings from 0 to 0.75 (coupling report).
 
 | figure | bench | netlist | run | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ qctl (`rtl/qctl.sv`, on vddd) sets the code on q[5:0]. A load registers the targ
 
 The bench `rtl` (`make rtl-bench`) runs two tests. The reset test in Icarus (`benches/rtl/reset_tb.sv`) powers up with every register unknown, holds rst_n low with no clock, releases it and clocks, and counts unknown output bits at each step (unknown_outputs). The bench under Verilator (`benches/rtl/bench_tb.sv`) drives qctl into the real-number model, checks every q step against the expected goal, ceiling and refused, and at settled codes measures Q from the free decay of vtank after a 20-cycle burst at f0. The measured Q must lie within 5 % of the model's q_of and the ring frequency within 3 % of its f0 (failures). Both read their step lists from `tests/cases/rtl_reset_*.txt` and `tests/cases/rtl_bench_*.txt`. The model's parameters are read from `tests/cases/qbpf_model_tt.params`. The environment variables QBPF_MODEL and QBPF_MODEL_PARAMS name another model source or parameter file.
 
-The bench `walk` runs qctl in Icarus under ngspice's d_cosim on the whole filter with the extracted core, through the kit's sg13g2_buf_1 on each q pin, walks from code 0 to the corner's own Q = 40 code and back with a -40 dBm tone at f0, and judges a 100 mV input step at each end as the step bench does, with the tone removed first. The bench `powerup` starts qctl with every flop at one and releases reset after the supply ramp.
+The bench `walk` runs qctl in Icarus under ngspice's d_cosim on the whole filter with every block drawn, through the kit's sg13g2_buf_1 on each q pin, walks from code 0 to the corner's own Q = 40 code and back with a -40 dBm tone at f0, and judges a 100 mV input step at each end as the step bench does, with the tone removed first. The bench `powerup` starts qctl with every flop at one and releases reset after the supply ramp.
 
 The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow into `build/flow` with the slow and fast Liberty corners, a 5 % derate, an 18 fF load on each q output and an output delay of 2 ns. It prints the routing violations and, at each corner, the worse of the setup and hold slack. In the flow bench's run on this revision (`signoff sim signoff/qbpf.toml flow --corner tt`), qctl synthesised to 133 cells and routed with no violation. On the routed netlist with the flow's extracted parasitics, the worst slack was the hold slack at both corners, 0.359 ns at slow and 0.092 ns at fast, with setup slack of 4.71 and 5.40 ns. Every q output is driven by an sg13g2_buf_1 that the flow places at the port.
 
@@ -155,22 +155,22 @@ The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow 
 On a fresh machine of the project's kind (ngspice, the SG13G2 kit under `$PDK_ROOT` and `signoff` present), two commands do all the set-up and work:
 
 ```
-make demo        # draws and extracts qcore, then the filter at typical: f0_ghz, q and gain_db at the Q = 40 code
+make demo        # draws and extracts the four blocks, then the filter at typical: f0_ghz, q and gain_db at the Q = 40 code
 bash .ci/run     # installs what the tests use, then runs every test and the whole sign-off
 ```
 
 | target | what it does |
 |---|---|
-| `make gds` | draws qcore into `build/gds/qcore.gds` and prints the emitter, diode and tail strap resistances; fails when a doublet side's wiring exceeds 10 % of its emitter resistance |
-| `make extract` | Magic's extraction of qcore, with the MOS fingers merged into their devices, for both sign-off configurations |
+| `make gds` | draws qcore, gf, the buffer and the bias into `build/gds/`, one after another, and prints each block's strap table: qcore's emitter, diode and tail strap resistances, failing when a doublet side's wiring exceeds 10 % of its emitter resistance; the buffer's emitter-to-output wiring, failing at 1 ohm per side; and, for gf, the buffer and the bias, every strap and via stack that carries more than 0.2 mA at 85 C against the kit's current limit, failing where one is over |
+| `make extract` | Magic's extraction of the four drawn blocks, with the MOS fingers merged into their devices, for every sign-off configuration |
 | `make model` | builds the real-number model and its testbench with Verilator into `build/model/` |
 | `make blocks` | the Gq sweep (doublet conductance against code, divider ratio, cubic term) and the code drivers' pin load and gate skew, at every corner |
 | `make rtl` | compiles qctl with its d_cosim wrapper for Icarus into `build/rtl/`, once as written and once with every flop starting at one, for the walk and powerup benches |
-| `make signoff` | `signoff run` on the drawn core (`signoff/qcore.toml`) and on the filter (`signoff/qbpf.toml`) |
+| `make signoff` | `signoff run` on each drawn block's configuration (`signoff/qcore.toml`, `gf.toml`, `buffer.toml`, `bias.toml`), two cores each, beside the filter's (`signoff/qbpf.toml`); the filter's log is printed last |
 | `make check` | the unit tests, then all of the above; what continuous integration runs |
 | `make crossings` | the benches at the crossings that the three corners miss, outside continuous integration; writes the crossing runs report |
 | `make coupling` | the twotone and cm benches at tt for an inductor coupling k of 0, 0.4, 0.6 and 0.75, outside continuous integration; writes the coupling report |
-| `make plots`, `make layout-plot` | the datasheet's curves and the picture of the drawn core (need matplotlib) |
+| `make plots`, `make layout-plot` | the datasheet's curves (needs matplotlib) and the picture of each drawn block |
 | `make rtl-bench` | qctl's reset test in Icarus and its bench around the model under Verilator |
 | `make flow` | qctl through the kit's stock OpenROAD flow, with its violations, slack and q drivers |
 | `make probes` | regenerates `benches/vce.sp`, the list of npn13G2 collector-emitter probes, from the netlists |
@@ -179,4 +179,4 @@ The project needs `signoff`, the sign-off command of this workplace. It runs the
 
 ## Documents
 
-The qbpf datasheet gives the figures with their spread, the drawn core and the main curves. The model reference gives the real-number model's equations, ports and parameters, and how the model bench measures each of them. The design review keeps the findings with their coverage, the crossing runs report gives every figure at the crossings, the coupling report gives IIP3 and the common-mode decay over the inductor's coupling, and the design notes record each design failure met while building, with its cause and fix. All of them are under `doc/`.
+The qbpf datasheet gives the figures with their spread, the drawn blocks, what the integrator draws around them, and the main curves. The model reference gives the real-number model's equations, ports and parameters, and how the model bench measures each of them. The design review keeps the findings with their coverage, the crossing runs report gives every figure at the crossings, the coupling report gives IIP3 and the common-mode decay over the inductor's coupling, and the design notes record each design failure met while building, with its cause and fix. All of them are under `doc/`.
