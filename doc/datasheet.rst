@@ -38,8 +38,8 @@ a synthesised controller on vddd that steps it by one LSB per clock, holds
 it at 0 during reset and refuses codes above a ceiling.
 
 The tank voltage gain at the Q = 40 code (tank voltage over the source's
-open-circuit voltage at the output peak) is 2.11 at tt, 2.09 at slow_cold
-and 2.33 at fast_hot (ac bench, extracted). It trades gain and noise against
+open-circuit voltage at the output peak) is 2.03 at tt, 2.00 at slow_cold
+and 2.26 at fast_hot (ac bench, extracted). It trades gain and noise against
 linearity.
 
 The tank (inductor, tank capacitor, damping resistor and a common-mode
@@ -134,14 +134,14 @@ from qctl, the others from the bench.
      - fast_hot
      - Specification
    * - centre frequency f0 (GHz) (ac)
-     - 2.442
+     - 2.443
      - 2.334
-     - 2.567
+     - 2.568
      - 2.30 to 2.60
    * - Q at the Q = 40 code (ac)
-     - 40.0
-     - 41.7
-     - 42.0
+     - 40.1
+     - 41.8
+     - 42.1
      - 36 to 44
    * - Q = 40 code (ac)
      - 33
@@ -149,9 +149,9 @@ from qctl, the others from the bench.
      - 29
      -
    * - Q at code 0 (ac)
-     - 7.20
-     - 6.97
-     - 7.45
+     - 7.21
+     - 6.98
+     - 7.46
      - at most 8
    * - highest stable code (ac)
      - 42
@@ -159,27 +159,27 @@ from qctl, the others from the bench.
      - 37
      - Q of 60 reachable
    * - Q of the typical code 33 (ac)
-     - 40.0
-     - 26.2
-     - 84.2
+     - 40.1
+     - 26.3
+     - 84.6
      -
    * - transducer gain (dB) (ac)
-     - 10.0
      - 9.7
-     - 11.2
+     - 9.3
+     - 10.9
      - at least 4
    * - tank voltage gain (ac)
-     - 2.11
-     - 2.09
-     - 2.33
+     - 2.03
+     - 2.00
+     - 2.26
      - about 1 to 3.8
    * - noise figure (dB) (noise)
-     - 20.79
-     - 20.71
-     - 20.99
+     - 21.11
+     - 21.08
+     - 21.27
      - at most 24
    * - IIP3, tones at f0 +- 5 MHz (dBm) (twotone)
-     - -6.89
+     - -6.53
      -
      -
      - at least -15 (stretch -8)
@@ -190,13 +190,13 @@ from qctl, the others from the bench.
      - 2.7 to 3.3
    * - step decay ratio, Q = 40 code (step)
      - 0.064
-     - 0.093
+     - 0.092
      - 0.064
      - at most 0.5
    * - step decay ratio, code 33 (step)
      - 0.064
-     - 0.052
-     - 0.238
+     - 0.049
+     - 0.241
      - at most 0.5
    * - largest Vce, power-up and step (V) (step)
      - 0.94
@@ -214,9 +214,9 @@ from qctl, the others from the bench.
      - 0.96
      - at most 1.5
    * - blocker rejection at 1.1 f0 (dB) (filter)
-     - 17.3
-     - 17.2
-     - 17.9
+     - 16.9
+     - 17.1
+     - 17.4
      - at least 15
    * - power (mW) (filter)
      - 32.1
@@ -224,14 +224,14 @@ from qctl, the others from the bench.
      - 39.7
      - at most 40 at tt
    * - step decay ratio after the code walk to the Q = 40 code (walk)
-     - 0.075
-     - 0.102
-     - 0.081
+     - 0.064
+     - 0.097
+     - 0.085
      - at most 0.5
    * - step decay ratio after the code walk back to code 0 (walk)
-     - 0.218
-     - 0.229
-     - 0.217
+     - 0.206
+     - 0.238
+     - 0.199
      - at most 0.5
    * - largest Vce, code walk (V) (walk)
      - 0.96
@@ -250,17 +250,17 @@ from qctl, the others from the bench.
      - 0
    * - model gain less transistor gain, absolute (dB) (model)
      - 0.01
-     - 0.00
-     - 0.03
+     - 0.01
+     - 0.02
      - at most 1 at tt
    * - model IIP3 less transistor IIP3, absolute (dB) (model)
-     - 0.20
+     - 0.18
      -
      -
      - at most 1 at tt
    * - SFDR over the 3 dB band, model with .noise floor (dB) (model)
      - 50.2
-     - 49.4
+     - 49.5
      - 50.8
      - stretch: at least 40 at tt
 
@@ -297,10 +297,13 @@ The operating point at the Q = 40 code, from the same ac runs (extracted):
 Linearity
 ---------
 
-IIP3 at tt is -6.89 dBm on the extracted core (code 33, Q 40.0, IM3 slope
-2.94) and -6.47 dBm on the schematic, with tones at f0 +- 5 MHz of -34 and
--28 dBm. With the noise figure of 20.79 dB, IIP3 less NF is -27.68 dB at tt
-on the extracted core (twotone and noise benches). The doublet makes nearly
+IIP3 at tt is -6.53 dBm with every block drawn (code 33, Q 40.1, IM3 slope
+2.94) and -5.28 dBm on the schematic, with tones at f0 +- 5 MHz of -34 and
+-28 dBm. With the noise figure of 21.11 dB, IIP3 less NF is -27.64 dB at tt
+with every block drawn (twotone and noise benches, extracted). Drawing gf
+raised its transconductance at f0, which cost about 1 dB of IIP3 until its
+degeneration and the tank's damping resistor were trimmed (design note on
+the drawn blocks). The doublet makes nearly
 all of the third-order product: 93 % on the first drawn core, against 4 %
 for the buffer and 3 % for Gf, with the others made linear one at a time
 (design note on the shares of IIP3). Three things set its share:
@@ -308,7 +311,7 @@ for the buffer and 3 % for Gf, with the others made linear one at a time
 * the divider ratio, whose square scales the doublet's cubic term at the
   tank (0.30 at tt, Cb of 8 units per side),
 * the capacitance on the doublet's two tail nodes, which swing in
-  antiphase at f0 (10.7 fF between them in the drawn core),
+  antiphase at f0 (10.7 fF between them in the drawn qcore),
 * the tank's common-mode impedance near 2 f0, which the damping network
   holds at about 40 ohm or less.
 
@@ -358,12 +361,18 @@ Schematic against extracted
 
 The schematic column comes from ``signoff sim signoff/qbpf.toml BENCH
 --corner CORNER --samples 0 --schematic`` on this revision, the extracted
-column from the bench runs above. The extraction adds about 1.9 pF of
-wiring capacitance inside qcore, which lowers f0 by 25 to 36 MHz and moves
-the Q = 40 code by at most one LSB. The tank capacitor outside the core
-centres f0 on the extracted netlist, so the schematic's f0 at fast_hot,
-2.603 GHz, lies above the upper limit of 2.60 GHz. The specification holds
-f0 on the extracted netlist, where it is 2.567 GHz.
+column from the bench runs above, with all four blocks drawn. The
+extraction adds 3,858 fF of wiring capacitance inside the blocks, 1,880 fF
+of it in qcore and 1,417 fF in the buffer (most of that on its outputs and
+nb), which lowers f0 by 26 to 35 MHz and moves the Q = 40 code by at most
+one LSB. The tank capacitor outside the blocks centres f0 on
+the extracted netlist, so the schematic's f0 at fast_hot, 2.603 GHz, lies
+above the upper limit of 2.60 GHz. The specification holds f0 on the
+extracted netlist, where it is 2.568 GHz. On the schematic the wake bench
+finds no operating point at fast_hot: ngspice's operating point of its code
+search gives NaN from the first iteration, with every gmin step failing,
+while the ac bench's search at the same corner converges; the cause was not
+run down, and the extracted wake bench passes at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -378,38 +387,38 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - Specification
    * - centre frequency f0 (GHz) (ac)
      - 2.472
-     - 2.442
-     - 2.359
+     - 2.443
+     - 2.360
      - 2.334
      - 2.603
-     - 2.567
+     - 2.568
      - 2.30 to 2.60
    * - Q at the Q = 40 code (ac)
-     - 41.6
-     - 40.0
      - 39.8
-     - 41.7
-     - 37.6
-     - 42.0
+     - 40.1
+     - 38.3
+     - 41.8
+     - 40.5
+     - 42.1
      - 36 to 44
    * - Q = 40 code (ac)
      - 33
      - 33
      - 38
      - 39
-     - 28
+     - 29
      - 29
      -
    * - Q at code 0 (ac)
-     - 7.30
-     - 7.20
-     - 7.06
-     - 6.97
-     - 7.55
-     - 7.45
+     - 7.24
+     - 7.21
+     - 7.01
+     - 6.98
+     - 7.48
+     - 7.46
      - at most 8
    * - highest stable code (ac)
-     - 41
+     - 42
      - 42
      - 48
      - 49
@@ -417,40 +426,40 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 37
      - Q of 60 reachable
    * - Q of the typical code 33 (ac)
-     - 41.6
-     - 40.0
-     - 26.6
-     - 26.2
-     - 95.3
-     - 84.2
+     - 39.8
+     - 40.1
+     - 25.9
+     - 26.3
+     - 85.3
+     - 84.6
      -
    * - transducer gain (dB) (ac)
-     - 10.5
-     - 10.0
      - 9.4
      - 9.7
-     - 10.4
-     - 11.2
+     - 8.3
+     - 9.3
+     - 10.3
+     - 10.9
      - at least 4
    * - tank voltage gain (ac)
-     - 2.22
-     - 2.11
-     - 2.02
-     - 2.09
-     - 2.13
-     - 2.33
+     - 1.96
+     - 2.03
+     - 1.79
+     - 2.00
+     - 2.12
+     - 2.26
      - about 1 to 3.8
    * - noise figure (dB) (noise)
-     - 20.71
-     - 20.79
-     - 20.56
-     - 20.71
-     - 20.81
-     - 20.99
+     - 21.40
+     - 21.11
+     - 21.27
+     - 21.08
+     - 21.57
+     - 21.27
      - at most 24
    * - IIP3, tones at f0 +- 5 MHz (dBm) (twotone)
-     - -6.47
-     - -6.89
+     - -5.28
+     - -6.53
      -
      -
      -
@@ -465,20 +474,20 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      -
      - 2.7 to 3.3
    * - step decay ratio, Q = 40 code (step)
-     - 0.070
      - 0.064
-     - 0.081
-     - 0.093
-     - 0.045
+     - 0.064
+     - 0.076
+     - 0.092
+     - 0.054
      - 0.064
      - at most 0.5
    * - step decay ratio, code 33 (step)
-     - 0.070
      - 0.064
-     - 0.050
-     - 0.052
-     - 0.270
-     - 0.238
+     - 0.064
+     - 0.048
+     - 0.049
+     - 0.233
+     - 0.241
      - at most 0.5
    * - largest Vce, power-up and step (V) (step)
      - 0.94
@@ -493,7 +502,7 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 0.012
      - 0.013
      - 0.013
-     - 0.010
+     - 0.011
      - 0.011
      - at most 0.5 (project row)
    * - largest Vce, tone and blocker (V) (filter)
@@ -505,36 +514,36 @@ f0 on the extracted netlist, where it is 2.567 GHz.
      - 0.96
      - at most 1.5
    * - blocker rejection at 1.1 f0 (dB) (filter)
-     - 17.7
-     - 17.3
+     - 17.4
      - 16.9
-     - 17.2
-     - 16.8
-     - 17.9
+     - 16.7
+     - 17.1
+     - 17.3
+     - 17.4
      - at least 15
    * - power (mW) (filter)
      - 32.1
      - 32.1
      - 26.2
      - 26.4
-     - 39.5
+     - 39.7
      - 39.7
      - at most 40 at tt
    * - step decay ratio after the walk up (walk)
-     - 0.053
-     - 0.075
-     - 0.053
-     - 0.102
-     - 0.061
-     - 0.081
+     - 0.044
+     - 0.064
+     - 0.042
+     - 0.097
+     - 0.077
+     - 0.085
      - at most 0.5
    * - step decay ratio after the walk down (walk)
-     - 0.213
-     - 0.218
-     - 0.240
-     - 0.229
-     - 0.209
-     - 0.217
+     - 0.223
+     - 0.206
+     - 0.247
+     - 0.238
+     - 0.226
+     - 0.199
      - at most 0.5
    * - largest Vce, code walk (V) (walk)
      - 0.96
@@ -563,14 +572,14 @@ f0 on the extracted netlist, where it is 2.567 GHz.
    * - model gain less transistor gain, absolute (dB) (model)
      - 0.01
      - 0.01
-     - 0.03
-     - 0.00
+     - 0.02
      - 0.01
-     - 0.03
+     - 0.01
+     - 0.02
      - at most 1 at tt
    * - model IIP3 less transistor IIP3, absolute (dB) (model)
-     - 0.06
-     - 0.20
+     - 0.08
+     - 0.18
      -
      -
      -
@@ -587,9 +596,9 @@ f0 on the extracted netlist, where it is 2.567 GHz.
    * - SFDR over the 3 dB band, model (dB) (model)
      - 50.6
      - 50.2
-     - 49.7
-     - 49.4
-     - 51.8
+     - 49.9
+     - 49.5
+     - 51.6
      - 50.8
      - stretch: at least 40 at tt
 
@@ -642,20 +651,20 @@ The model's own Q = 40 code is the transistors' at every corner. The model refer
      - 0.408
      - 0.193
 
-The model's IIP3 lies 0.20 dB above the transistors' at tt. Its doublet
+The model's IIP3 lies 0.18 dB above the transistors' at tt. Its doublet
 cubic term is taken in the whole filter with the tank's common mode free,
 because the doublet's even-order currents drive that common mode and the
 unbalanced pairs turn it back into third-order current. Taken from qcore
 alone, the term once left the model's IIP3 1.49 dB high (design note on the
 model's common-mode miss). The model has no common-mode state of its own.
 With the tank's common-mode damping network that part of the product is
-small, and the network brought the agreement on the extracted core from
-0.88 to about 0.2 dB. On the schematic core the same comparison
-reads -6.53 dBm on the model against -6.47 dBm on the transistors, 0.06 dB
+small, and the network brought the agreement on the first extracted core
+from 0.88 to about 0.2 dB. On the schematic the same comparison
+reads -5.36 dBm on the model against -5.28 dBm on the transistors, 0.08 dB
 apart (model bench at tt, ``signoff sim --schematic``).
 
-The model's two-level two-tone runs in 0.34 s at tt against 445 s for the
-transistors' twotone deck with its code search, a ratio of about 1,300
+The model's two-level two-tone runs in 0.72 s at tt against 483 s for the
+transistors' twotone deck with its code search, a ratio of about 670
 (model bench). Both are wall-clock times on a shared
 machine and vary from run to run.
 
@@ -699,22 +708,20 @@ extracted).
      - 86.7
    * - step decay ratio of code 33 (step)
      - 0.064
-     - 0.052
-     - 0.238
+     - 0.049
+     - 0.241
 
-With mismatch (ten fixed seeds at tt, extracted, ``--samples 10``) f0 lies
-within 2.438 to 2.446 GHz, the Q = 40 code moves between 31 and 35, the Q
-at that code lies within 37.9 to 41.8 and the gain within 9.37 to
-10.47 dB. The Q of the typical code 33 spreads from 32.6 to 52.3 over the
-same seeds. IIP3 lies within -8.27 to -6.15 dBm over five seeds
-(``--samples 5``), so one seed falls below the stretch row's -8 dBm, which
-the specification holds at typical without mismatch. Before power-down was
-added the same seeds gave 36.7 to 48.9 for code 33 and -7.74 to -6.68 dBm;
-the cause of the wider spread has not been run down.
+With mismatch (ten fixed seeds at tt, extracted, ``--samples 10``, the
+sign-off run's rows) f0 lies within 2.439 to 2.446 GHz, the Q = 40 code
+moves between 31 and 35, the Q at that code lies within 38.1 to 41.5 and
+the gain within 9.27 to 10.03 dB. The Q of the typical code 33 spreads from
+33.9 to 52.7 over the same seeds. IIP3 lies within -7.64 to -5.75 dBm over
+five seeds (``--samples 5``). With only qcore drawn the same seeds gave 32.6
+to 52.3 for code 33 and -8.27 to -6.15 dBm.
 
-f0 moves by -4.4 % and +5.1 % from tt to the extreme corners, because about
+f0 moves by -4.5 % and +5.1 % from tt to the extreme corners, because about
 98 % of the tank capacitance is MIM. The Q of a fixed code spreads much
-more, from 26.2 to 84.2 for code 33. The spread comes from the inductor
+more, from 26.3 to 84.6 for code 33. The spread comes from the inductor
 loss, which scales with the square of f0 while the doublet's conductance
 stays nearly constant: at Q = 40 the net conductance is about a fifth of the
 inductor loss, so a 10 % change of that loss moves Q by about half. A
@@ -885,9 +892,9 @@ vddd is low. The code on the q pins may stay as it is through power-down.
      - 9.1
      - at most 1000
    * - current from vdd with vddd at 0 V (nA) (pd)
-     - 0.11
-     - 0.29
-     - 8.2
+     - 0.14
+     - 0.40
+     - 7.8
      - at most 1000
    * - largest Vce in power-down, vddd nominal or at 0 V (V) (pd)
      - 0.32
@@ -895,9 +902,9 @@ vddd is low. The code on the q pins may stay as it is through power-down.
      - 0.33
      - at most 1.5
    * - supply current within 1 % after pd falls (ns) (wake)
-     - 238
-     - 273
-     - 217
+     - 254
+     - 292
+     - 230
      -
    * - Q at the Q = 40 code 1 us after pd falls, over its settled value (wake)
      - 1.000
@@ -905,14 +912,14 @@ vddd is low. The code on the q pins may stay as it is through power-down.
      - 1.000
      - 0.9 to 1.1
    * - largest Vce through both edges of pd (V) (edges, wake)
-     - 1.19
-     - 1.13
-     - 1.03
+     - 1.21
+     - 1.15
+     - 1.06
      - at most 1.5
    * - largest voltage across an sg13_lv device, power-down and both edges (V) (pd, edges, wake)
-     - 1.22
-     - 1.11
-     - 1.33
+     - 1.27
+     - 1.18
+     - 1.37
      - at most 1.6
    * - largest Vce, vddd lost in normal use (V) (edges)
      - 0.94
@@ -935,7 +942,7 @@ ring-down after a 100 mV input step 1 us after pd falls with the same step
 in a run that never powered down, each read as the step bench reads it. Its
 largest Vce and sg13_lv voltage agree with the edges bench's within 1 mV.
 Every bench keeps the bench's PTAT reference connected throughout, and
-each figure comes from its run at each corner on the extracted core (bench
+each figure comes from its run at each corner with every block drawn (bench
 runs). No device conducts in power-down, and the hand estimate of the
 mirror sinks' leakage is about 10 nA at fast_hot (design note on
 power-down). At the crossings the Q ratio reaches 1.038, at fast process,
@@ -952,7 +959,7 @@ sit high while its emitters follow vb down.
 
 Timing. pd is a static input. The mirror line falls within about 20 ns of
 pd rising, and the filter's supply current is within 1 % of its final value
-about 0.25 us after pd falls, limited by the reference charging the 25 pF
+0.23 to 0.29 us after pd falls, limited by the reference charging the 25 pF
 of mirror gates on nb. Allow 1 us after pd falls before the filter is used,
 which the pd_wake row covers.
 
@@ -987,19 +994,19 @@ power at tt with the bias drawn. The areas are signoff's figures.
 
    * - block
      - area (um2)
-     - wiring capacitance from extraction (fF)
+     - wiring capacitance from extraction (fF, signoff's pex figure)
    * - qcore
      - 37,660
-     - WIRING_QCORE
+     - 1,880
    * - gf
      - 10,283
-     - WIRING_GF
+     - 271
    * - buffer
      - 9,530
-     - WIRING_BUFFER
+     - 1,417
    * - bias
      - 22,481
-     - WIRING_BIAS
+     - 290
 
 The layout scripts of gf, the buffer and the bias print, beside their strap
 resistances, the current of every strap and via stack that carries more than
@@ -1131,16 +1138,16 @@ Tank capacitor. Two anti-parallel cap_cmim of 9.51 um square (0.137 pF
 each) between tp and tn, so that both nodes see the same bottom-plate
 capacitance. With the 0.75 pF that the common-mode network puts across the
 tank they make about 1.02 pF of the 1.42 pF that tunes 3 nH to 2.44 GHz; the
-blocks' devices and wiring make the rest. 1 % of the MIM capacitance moves f0
+blocks' devices, the divider's MIMs and the wiring make the rest. 1 % of the MIM capacitance moves f0
 by about 0.36 %. The MIM's own spread is part of the corners (wcs and bcs),
-which give f0 from F0_SLOW to F0_FAST GHz on the drawn filter (ac bench,
-extracted), MARGIN_SLOW and MARGIN_FAST MHz inside 2.30 and 2.60 GHz. That margin
+which give f0 from 2.334 to 2.568 GHz on the drawn filter (ac bench,
+extracted), 34 and 32 MHz inside 2.30 and 2.60 GHz. That margin
 is all that the inductor's tolerance, the tank's own wiring and any
 difference from the assumed loads may take together: about 1.4 % of f0,
 that is about 2.8 % of the product of inductance and capacitance.
 
 Damping resistor. rppd of 1 um by 15.4 um (about 4.0 kohm) between tp and
-tn. It holds the Q of code 0 below 8 (Q_CODE0 at tt, slow_cold and fast_hot,
+tn. It holds the Q of code 0 below 8 (7.21, 6.98 and 7.46 at tt, slow_cold and fast_hot,
 ac bench, extracted) where the inductor's Q rises with f0, and it sets where
 the Q = 40 code falls: 10 % more resistance raises the Q of each code by
 about 1 % at code 0 and by about 5 % at the Q = 40 code. Its spread is part
@@ -1154,7 +1161,7 @@ vdd. It carries no DC. In the differential mode the shared node stays at AC
 ground, so the network adds capacitance and no loss or noise; in the common
 mode it damps the resonance of the inductor halves with the capacitance on
 each node, which would otherwise lie near 2 f0. The common-mode decay ratio
-after a kick is CM_DECAY at tt, slow_cold and fast_hot on the drawn filter
+after a kick is 0.012, 0.013 and 0.011 at tt, slow_cold and fast_hot on the drawn filter
 (cm bench, extracted), against a limit of 0.5.
 
 Wires. The top netlist (spice/qbpf.sp) keeps an estimate of about 0.1 fF/um
@@ -1181,8 +1188,8 @@ vdd. The reference's own noise reaches the output only through the tails'
 slow modulation of the doublet and gf, and was not simulated.
 
 Finding the Q = 40 code on a chip. Until the filter calibrates itself, the
-code is found per chip, because the process moves it (33 at tt, CODE_SLOW at
-slow_cold and CODE_FAST at fast_hot on the drawn filter, ac bench) while
+code is found per chip, because the process moves it (33 at tt, 39 at
+slow_cold and 29 at fast_hot on the drawn filter, ac bench) while
 temperature hardly does (see f0 and Q spread). With the input driven through
 50 ohm per side and the output into 100 ohm:
 
@@ -1256,7 +1263,7 @@ the bench runs of this revision and of ``make blocks``, and the layout by
 .. figure:: plots/q_code.png
 
    Loaded Q against code at each corner: the model's equations (model
-   bench, parameters from the extracted core) and the codes that the code
+   bench, parameters from the drawn blocks) and the codes that the code
    search runs on the transistors (ac bench, extracted).
 
 .. figure:: plots/im3.png

@@ -235,8 +235,8 @@ Agreement with the transistors
 
 The model and the transistors are compared at the transistors' Q = 40 code.
 The model's own Q = 40 code is the transistors' at every corner. The figures come from the model bench on this revision (``signoff sim
-signoff/qbpf.toml model --corner CORNER --samples 0``), with qcore extracted
-and the other blocks as schematics.
+signoff/qbpf.toml model --corner CORNER --samples 0``), with every block but
+the tank drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -250,40 +250,40 @@ and the other blocks as schematics.
      - 39
      - 29
    * - f0 (GHz), model / transistors
-     - 2.4421 / 2.4423
-     - 2.3333 / 2.3335
-     - 2.5670 / 2.5673
+     - 2.4422 / 2.4426
+     - 2.3333 / 2.3337
+     - 2.5674 / 2.5677
    * - Q, model / transistors
-     - 39.6 / 40.0
-     - 41.4 / 41.7
-     - 41.5 / 42.0
+     - 39.7 / 40.1
+     - 41.5 / 41.8
+     - 41.6 / 42.1
    * - gain error (dB)
      - 0.01
-     - 0.00
-     - 0.03
+     - 0.01
+     - 0.02
    * - IIP3 at -34 and -28 dBm (dBm), model / transistors
-     - -6.69 / -6.89
+     - -6.35 / -6.53
      -
      -
    * - IIP3 from the fitted lines (dBm), model
-     - -6.72
-     - -8.57
-     - -5.99
+     - -6.38
+     - -8.17
+     - -5.68
    * - g3_q (1/V^2)
-     - 0.281
-     - 0.408
-     - 0.193
+     - 0.277
+     - 0.404
+     - 0.188
    * - SFDR (dB), model with the transistors' noise
      - 50.2
-     - 49.4
+     - 49.5
      - 50.8
 
-At tt the model's IIP3 lies 0.20 dB above the transistors', inside the 1 dB
+At tt the model's IIP3 lies 0.18 dB above the transistors', inside the 1 dB
 of row model_iip3. With g3_q taken from qcore alone it once lay 1.49 dB
 above (design note on the model's common-mode miss). The tank now damps its
 common mode near 2 f0, which the model does not represent, and the
 agreement improved from 0.88 dB on the first drawn core to about 0.2 dB. On
-the schematic core the comparison reads 0.06 dB (-6.53 against -6.47 dBm,
+the schematic the comparison reads 0.08 dB (-5.36 against -5.28 dBm,
 ``signoff sim ... model --corner tt --schematic``). On the first drawn core
 the doublet dominated the model's third-order product: without its cubic
 term the model's IIP3 rose to +2.8 dBm.
@@ -291,5 +291,5 @@ term the model's IIP3 rose to +2.8 dBm.
 Halving dt with the fast_hot parameter file moved the model's gain by
 0.00002 dB, its Q by 2 ppm and its IIP3 at -34 and -28 dBm by 0.005 dB, and
 it moves the ideal resonator's Q, gain and peak by less than 0.1 % (unit
-tests). The model's two-level two-tone took 0.34 s at tt against 445 s for
+tests). The model's two-level two-tone took 0.72 s at tt against 483 s for
 the transistors' twotone deck, code search included (model bench).

@@ -36,78 +36,78 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 
 | figure | bench | netlist | run | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|---|---|
-| centre frequency f0 (GHz) | ac | extracted | signoff sim | 2.442 | 2.334 | 2.567 | 2.30 to 2.60 |
-| centre frequency f0 (GHz) | ac | schematic | signoff sim --schematic | 2.472 | 2.359 | 2.603 | 2.30 to 2.60 |
-| Q at the Q = 40 code | ac | extracted | signoff sim | 40.0 | 41.7 | 42.0 | 36 to 44 |
-| Q at the Q = 40 code | ac | schematic | signoff sim --schematic | 41.6 | 39.8 | 37.6 | 36 to 44 |
+| centre frequency f0 (GHz) | ac | extracted | signoff sim | 2.443 | 2.334 | 2.568 | 2.30 to 2.60 |
+| centre frequency f0 (GHz) | ac | schematic | signoff sim --schematic | 2.472 | 2.360 | 2.603 | 2.30 to 2.60 |
+| Q at the Q = 40 code | ac | extracted | signoff sim | 40.1 | 41.8 | 42.1 | 36 to 44 |
+| Q at the Q = 40 code | ac | schematic | signoff sim --schematic | 39.8 | 38.3 | 40.5 | 36 to 44 |
 | Q = 40 code | ac | extracted | signoff sim | 33 | 39 | 29 |  |
-| Q = 40 code | ac | schematic | signoff sim --schematic | 33 | 38 | 28 |  |
-| Q at code 0 | ac | extracted | signoff sim | 7.20 | 6.97 | 7.45 | at most 8 |
-| Q at code 0 | ac | schematic | signoff sim --schematic | 7.30 | 7.06 | 7.55 | at most 8 |
+| Q = 40 code | ac | schematic | signoff sim --schematic | 33 | 38 | 29 |  |
+| Q at code 0 | ac | extracted | signoff sim | 7.21 | 6.98 | 7.46 | at most 8 |
+| Q at code 0 | ac | schematic | signoff sim --schematic | 7.24 | 7.01 | 7.48 | at most 8 |
 | highest stable code | ac | extracted | signoff sim | 42 | 49 | 37 | Q of 60 reachable |
-| highest stable code | ac | schematic | signoff sim --schematic | 41 | 48 | 36 | Q of 60 reachable |
-| Q of the typical code 33 | ac | extracted | signoff sim | 40.0 | 26.2 | 84.2 |  |
-| Q of the typical code 33 | ac | schematic | signoff sim --schematic | 41.6 | 26.6 | 95.3 |  |
-| transducer gain (dB) | ac | extracted | signoff sim | 10.0 | 9.7 | 11.2 | at least 4 |
-| transducer gain (dB) | ac | schematic | signoff sim --schematic | 10.5 | 9.4 | 10.4 | at least 4 |
-| tank voltage gain | ac | extracted | signoff sim | 2.11 | 2.09 | 2.33 | about 1 to 3.8 |
-| tank voltage gain | ac | schematic | signoff sim --schematic | 2.22 | 2.02 | 2.13 | about 1 to 3.8 |
-| noise figure (dB) | noise | extracted | signoff sim | 20.79 | 20.71 | 20.99 | at most 24 |
-| noise figure (dB) | noise | schematic | signoff sim --schematic | 20.71 | 20.56 | 20.81 | at most 24 |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | signoff sim | -6.89 |  |  | at least -15 (stretch -8) |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | signoff sim --schematic | -6.47 |  |  | at least -15 (stretch -8) |
+| highest stable code | ac | schematic | signoff sim --schematic | 42 | 48 | 36 | Q of 60 reachable |
+| Q of the typical code 33 | ac | extracted | signoff sim | 40.1 | 26.3 | 84.6 |  |
+| Q of the typical code 33 | ac | schematic | signoff sim --schematic | 39.8 | 25.9 | 85.3 |  |
+| transducer gain (dB) | ac | extracted | signoff sim | 9.7 | 9.3 | 10.9 | at least 4 |
+| transducer gain (dB) | ac | schematic | signoff sim --schematic | 9.4 | 8.3 | 10.3 | at least 4 |
+| tank voltage gain | ac | extracted | signoff sim | 2.03 | 2.00 | 2.26 | about 1 to 3.8 |
+| tank voltage gain | ac | schematic | signoff sim --schematic | 1.96 | 1.79 | 2.12 | about 1 to 3.8 |
+| noise figure (dB) | noise | extracted | signoff sim | 21.11 | 21.08 | 21.27 | at most 24 |
+| noise figure (dB) | noise | schematic | signoff sim --schematic | 21.40 | 21.27 | 21.57 | at most 24 |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | signoff sim | -6.53 |  |  | at least -15 (stretch -8) |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | signoff sim --schematic | -5.28 |  |  | at least -15 (stretch -8) |
 | IM3 slope, -34 to -28 dBm | twotone | extracted | signoff sim | 2.94 |  |  | 2.7 to 3.3 |
 | IM3 slope, -34 to -28 dBm | twotone | schematic | signoff sim --schematic | 2.99 |  |  | 2.7 to 3.3 |
-| step decay ratio, Q = 40 code | step | extracted | signoff sim | 0.064 | 0.093 | 0.064 | at most 0.5 |
-| step decay ratio, Q = 40 code | step | schematic | signoff sim --schematic | 0.070 | 0.081 | 0.045 | at most 0.5 |
-| step decay ratio, code 33 | step | extracted | signoff sim | 0.064 | 0.052 | 0.238 | at most 0.5 |
-| step decay ratio, code 33 | step | schematic | signoff sim --schematic | 0.070 | 0.050 | 0.270 | at most 0.5 |
+| step decay ratio, Q = 40 code | step | extracted | signoff sim | 0.064 | 0.092 | 0.064 | at most 0.5 |
+| step decay ratio, Q = 40 code | step | schematic | signoff sim --schematic | 0.064 | 0.076 | 0.054 | at most 0.5 |
+| step decay ratio, code 33 | step | extracted | signoff sim | 0.064 | 0.049 | 0.241 | at most 0.5 |
+| step decay ratio, code 33 | step | schematic | signoff sim --schematic | 0.064 | 0.048 | 0.233 | at most 0.5 |
 | largest Vce, power-up and step (V) | step | extracted | signoff sim | 0.94 | 0.99 | 0.89 | at most 1.5 |
 | largest Vce, power-up and step (V) | step | schematic | signoff sim --schematic | 0.94 | 0.99 | 0.89 | at most 1.5 |
 | common-mode decay ratio after a kick | cm | extracted | signoff sim | 0.012 | 0.013 | 0.011 | at most 0.5 |
-| common-mode decay ratio after a kick | cm | schematic | signoff sim --schematic | 0.012 | 0.013 | 0.010 | at most 0.5 |
+| common-mode decay ratio after a kick | cm | schematic | signoff sim --schematic | 0.012 | 0.013 | 0.011 | at most 0.5 |
 | largest Vce, tone and blocker (V) | filter | extracted | signoff sim | 1.02 | 1.06 | 0.96 | at most 1.5 |
 | largest Vce, tone and blocker (V) | filter | schematic | signoff sim --schematic | 1.02 | 1.06 | 0.96 | at most 1.5 |
-| blocker rejection at 1.1 f0 (dB) | filter | extracted | signoff sim | 17.3 | 17.2 | 17.9 | at least 15 |
-| blocker rejection at 1.1 f0 (dB) | filter | schematic | signoff sim --schematic | 17.7 | 16.9 | 16.8 | at least 15 |
+| blocker rejection at 1.1 f0 (dB) | filter | extracted | signoff sim | 16.9 | 17.1 | 17.4 | at least 15 |
+| blocker rejection at 1.1 f0 (dB) | filter | schematic | signoff sim --schematic | 17.4 | 16.7 | 17.3 | at least 15 |
 | power (mW) | filter | extracted | signoff sim | 32.1 | 26.4 | 39.7 | at most 40 at tt |
-| power (mW) | filter | schematic | signoff sim --schematic | 32.1 | 26.2 | 39.5 | at most 40 at tt |
-| step decay ratio after the code walk up | walk | extracted | signoff sim | 0.075 | 0.102 | 0.081 | at most 0.5 |
-| step decay ratio after the code walk up | walk | schematic | signoff sim --schematic | 0.053 | 0.053 | 0.061 | at most 0.5 |
-| step decay ratio after the code walk down | walk | extracted | signoff sim | 0.218 | 0.229 | 0.217 | at most 0.5 |
-| step decay ratio after the code walk down | walk | schematic | signoff sim --schematic | 0.213 | 0.240 | 0.209 | at most 0.5 |
+| power (mW) | filter | schematic | signoff sim --schematic | 32.1 | 26.2 | 39.7 | at most 40 at tt |
+| step decay ratio after the code walk up | walk | extracted | signoff sim | 0.064 | 0.097 | 0.085 | at most 0.5 |
+| step decay ratio after the code walk up | walk | schematic | signoff sim --schematic | 0.044 | 0.042 | 0.077 | at most 0.5 |
+| step decay ratio after the code walk down | walk | extracted | signoff sim | 0.206 | 0.238 | 0.199 | at most 0.5 |
+| step decay ratio after the code walk down | walk | schematic | signoff sim --schematic | 0.223 | 0.247 | 0.226 | at most 0.5 |
 | largest Vce, power-up from preset flops (V) | powerup | extracted | signoff sim | 0.87 | 0.91 | 0.82 | at most 1.5 |
 | largest Vce, power-up from preset flops (V) | powerup | schematic | signoff sim --schematic | 0.87 | 0.91 | 0.82 | at most 1.5 |
 | largest code on the q pins in reset | powerup | both | signoff sim; signoff sim --schematic | 0 | 0 | 0 | 0 |
-| model gain less transistor gain (dB) | model | extracted | signoff sim | 0.01 | 0.00 | 0.03 | at most 1 at tt |
-| model gain less transistor gain (dB) | model | schematic | signoff sim --schematic | 0.01 | 0.03 | 0.01 | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.20 |  |  | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.06 |  |  | at most 1 at tt |
-| SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 50.2 | 49.4 | 50.8 | stretch: at least 40 at tt |
-| current from vdd with pd high (nA) | pd | extracted | signoff sim | 0.10 | 0.05 | 9.08 | at most 1000 |
+| model gain less transistor gain (dB) | model | extracted | signoff sim | 0.01 | 0.01 | 0.02 | at most 1 at tt |
+| model gain less transistor gain (dB) | model | schematic | signoff sim --schematic | 0.01 | 0.02 | 0.01 | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.18 |  |  | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.08 |  |  | at most 1 at tt |
+| SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 50.2 | 49.5 | 50.8 | stretch: at least 40 at tt |
+| current from vdd with pd high (nA) | pd | extracted | signoff sim | 0.10 | 0.05 | 9.07 | at most 1000 |
 | current from vdd with pd high (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.05 | 9.08 | at most 1000 |
-| current from vdd with vddd at 0 V (nA) | pd | extracted | signoff sim | 0.11 | 0.29 | 8.23 | at most 1000 |
+| current from vdd with vddd at 0 V (nA) | pd | extracted | signoff sim | 0.14 | 0.40 | 7.79 | at most 1000 |
 | current from vdd with vddd at 0 V (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.04 | 8.88 | at most 1000 |
-| largest Vce in power-down (V) | pd | extracted | signoff sim | 0.32 | 0.41 | 0.33 | at most 1.5 |
+| largest Vce in power-down (V) | pd | extracted | signoff sim | 0.32 | 0.40 | 0.33 | at most 1.5 |
 | largest Vce in power-down (V) | pd | schematic | signoff sim --schematic | 0.32 | 0.40 | 0.33 | at most 1.5 |
 | Q 1 us after pd falls over settled Q | wake | extracted | signoff sim | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
-| Q 1 us after pd falls over settled Q | wake | schematic | signoff sim --schematic | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
-| largest Vce through both edges of pd, code 33 (V) | edges | extracted | signoff sim | 1.19 | 1.13 | 1.03 | at most 1.5 |
+| Q 1 us after pd falls over settled Q | wake | schematic | signoff sim --schematic | 1.000 | 1.000 | no operating point (see below) | 0.9 to 1.1 |
+| largest Vce through both edges of pd, code 33 (V) | edges | extracted | signoff sim | 1.21 | 1.15 | 1.06 | at most 1.5 |
 | largest Vce through both edges of pd, code 33 (V) | edges | schematic | signoff sim --schematic | 1.19 | 1.13 | 1.02 | at most 1.5 |
-| largest Vce, wake-up at the Q = 40 code (V) | wake | extracted | signoff sim | 1.19 | 1.13 | 1.03 | at most 1.5 |
-| largest Vce, wake-up at the Q = 40 code (V) | wake | schematic | signoff sim --schematic | 1.19 | 1.13 | 1.02 | at most 1.5 |
-| largest voltage across an sg13_lv device, power-down, edges and wake-up (V) | pd, edges, wake | extracted | signoff sim | 1.22 | 1.11 | 1.33 | at most 1.6 |
-| largest voltage across an sg13_lv device, power-down, edges and wake-up (V) | pd, edges, wake | schematic | signoff sim --schematic | 1.22 | 1.11 | 1.33 | at most 1.6 |
+| largest Vce, wake-up at the Q = 40 code (V) | wake | extracted | signoff sim | 1.21 | 1.15 | 1.06 | at most 1.5 |
+| largest Vce, wake-up at the Q = 40 code (V) | wake | schematic | signoff sim --schematic | 1.19 | 1.13 | no operating point (see below) | at most 1.5 |
+| largest voltage across an sg13_lv device, power-down, edges and wake-up (V) | pd, edges, wake | extracted | signoff sim | 1.27 | 1.18 | 1.37 | at most 1.6 |
+| largest voltage across an sg13_lv device, power-down, edges and wake-up (V) | pd, edges, wake | schematic | signoff sim --schematic | 1.22 | 1.11 | no operating point (see below) | at most 1.6 |
 | largest Vce, vddd lost in normal use (V) | edges | extracted | signoff sim | 0.94 | 0.98 | 0.88 | at most 1.5 |
 | largest Vce, vddd lost in normal use (V) | edges | schematic | signoff sim --schematic | 0.94 | 0.98 | 0.88 | at most 1.5 |
 | largest voltage across an sg13_lv device, vddd lost (V) | pd, edges | extracted | signoff sim | 1.20 | 1.08 | 1.32 | at most 1.6 |
 | largest voltage across an sg13_lv device, vddd lost (V) | pd, edges | schematic | signoff sim --schematic | 1.20 | 1.08 | 1.32 | at most 1.6 |
 
-IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.68 dB on the extracted core (-6.89 dBm less 20.79 dB) and -27.18 dB on the schematic. The tank's common-mode damping holds IIP3 within -6.89 to -6.55 dBm for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). On the extracted core the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 37.9 to 41.8 and IIP3 within -8.27 to -6.15 dBm (`--samples 10` and `--samples 5`); one IIP3 seed lies below the stretch row's -8 dBm, which the specification holds without mismatch. The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the core centres it there. The model meets the SFDR stretch row with 50.2 dB at tt.
+IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.64 dB with every block drawn (-6.53 dBm less 21.11 dB) and -26.68 dB on the schematic. Drawing gf raised its transconductance at f0 and cost about 1 dB of IIP3 until Gf's degeneration and the tank's damping resistor were trimmed; the trim moved 0.3 dB from NF to IIP3, so NF at fast_hot is 21.27 dB (design note on the drawn blocks). The tank's common-mode damping holds IIP3 within COUPLING_RANGE for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). With every block drawn the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 38.1 to 41.5 and IIP3 within -7.64 to -5.75 dBm (`--samples 10` and `--samples 5`). The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the blocks centres it there. On the schematic the wake bench finds no operating point at fast_hot (its code search's operating point gives NaN from the first iteration); the extracted wake bench passes at every corner. The model meets the SFDR stretch row with 50.2 dB at tt.
 
-With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 8.9 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 217 to 273 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.19 V and no sg13_lv device 1.33 V in power-down, on either edge of pd, or when vddd is lost (pd, edges and wake benches; design note on power-down).
+With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 7.8 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 230 to 292 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.21 V and no sg13_lv device 1.37 V in power-down, on either edge of pd, or when vddd is lost (pd, edges and wake benches; design note on power-down).
 
-The drawn core passes `signoff run signoff/qcore.toml` (DRC, LVS, extraction, and f0 of the whole filter around the extracted core, the same ac runs as above). Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
+The four drawn blocks pass `signoff run` on their configurations, `signoff/qcore.toml`, `gf.toml`, `buffer.toml` and `bias.toml`: DRC, LVS and extraction of every drawn block, and each block's locked row on the whole filter with all four drawn (f0 for qcore and gf, gain for the buffer, the highest stable Q for the bias) at every corner, beside the project's rows that design review R18 asks for (NF with gf drawn, the common-mode decay with the buffer drawn, power at tt with the bias drawn). Areas from signoff's figures: qcore 37,660 um2, gf 10,283 um2, buffer 9,530 um2 and bias 22,481 um2. Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
 ## Pins
 
