@@ -20,3 +20,12 @@ kept 60 MHz. The tank MIMs, which sit outside the core, were reduced to
 18.6 um square. The ac bench on the extracted core then gives 2.440 GHz at
 tt, 2.332 GHz at slow_cold and 2.563 GHz at fast_hot, 1.4 % inside each
 limit.
+
+With every block drawn. Drawing gf, the buffer and the bias, and trimming
+Gf's degeneration and the tank's damping resistor (design note on the drawn
+blocks), moved f0 by less than 1 MHz: gf's extraction puts about 10 fF on
+each tank node, but the schematic's MOS models already carried an estimate
+of that finger wiring, and the buffer adds 1.5 fF a node. The ac bench with
+all four blocks drawn gives 2.443 GHz at tt, 2.334 GHz at slow_cold and
+2.568 GHz at fast_hot, 34 and 32 MHz inside the limits, so the tank MIMs
+stay at 9.51 um square.
