@@ -381,11 +381,7 @@ d.strap("vss rail M1 to the label", "Metal1", abs(xcut.strips[2] - RW / 2), 0.8,
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias.gds"
-    ok = d.report()
-    bb = d.top.dbbox()
-    print(f"bias: {bb.width():.2f} x {bb.height():.2f} um, {bb.width() * bb.height():.0f} um2")
-    d.write(out)
+    failures = [] if d.report() else ["a strap or via stack carries more than the kit's limit at 85 C"]
     if clash:
-        sys.exit("bias: Metal2 of different nets too close: " + "; ".join(clash))
-    if not ok:
-        sys.exit("bias: a strap or via stack carries more than the kit's limit at 85 C")
+        failures.append("Metal2 of different nets too close: " + "; ".join(clash))
+    d.finish(out, failures)

@@ -238,17 +238,12 @@ d.label("Metal2", "vss", 0.0, (VSS_BUS[0] + VSS_BUS[1]) / 2)
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/buffer.gds"
-    ok = d.report()
-    bb = d.top.dbbox()
-    print(f"buffer: {bb.width():.2f} x {bb.height():.2f} um = {bb.width() * bb.height():.0f} um2 ({bb})")
+    failures = [] if d.report() else ["a strap or via stack is over its current limit at 85 C"]
     print(f"buffer: emitter-to-output wiring in series, each side, against {R_LIMIT} ohm")
     for side, path in paths.items():
         total = sum(path)
-        ok_side = total < R_LIMIT
-        ok = ok and ok_side
         print(f"  {side}  {' + '.join(f'{r:.4f}' for r in path)} = {total:.4f} ohm"
-              f"  limit {R_LIMIT:.4f}{'' if ok_side else '  OVER'}")
-    d.write(out)
-    if not ok:
-        sys.exit("buffer: a strap or via stack is over its current limit, or a side's "
-                 "emitter-to-output wiring is at or over 1 ohm")
+              f"  limit {R_LIMIT:.4f}{'' if total < R_LIMIT else '  OVER'}")
+        if total >= R_LIMIT:
+            failures.append(f"the {side} side's emitter-to-output wiring is at or over {R_LIMIT} ohm")
+    d.finish(out, failures)

@@ -169,3 +169,11 @@ class Drawing:
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.ly.write(path)
         print("wrote", path)
+
+    def finish(self, path, failures):
+        """Prints the block's outline, writes the GDS, and exits non-zero naming every failure."""
+        bb = self.top.dbbox()
+        print(f"{self.name}: {bb.width():.2f} x {bb.height():.2f} um, {bb.width() * bb.height():.0f} um2")
+        self.write(path)
+        if failures:
+            sys.exit(f"{self.name}: " + "; ".join(failures))

@@ -271,8 +271,4 @@ d.label("Metal3", "vdd", 0.0, sum(VDD_Y) / 2)
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/gf.gds"
     ok = d.report()
-    bb = d.top.dbbox()
-    print(f"gf: {bb.width():.2f} x {bb.height():.2f} um, {bb.width() * bb.height():.0f} um2")
-    d.write(out)
-    if not ok:
-        sys.exit("gf: a strap or via stack carries more than the kit's limit at 85 C")
+    d.finish(out, [] if ok else ["a strap or via stack carries more than the kit's limit at 85 C"])

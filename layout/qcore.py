@@ -21,91 +21,12 @@ BASE = {"ap": "basep", "bp": "basep", "an": "basen", "bn": "basen"}
 TAIL = {"ap": "taila", "an": "taila", "bp": "tailb", "bn": "tailb"}
 EMITTER = {"ap": "eap", "an": "ean", "bp": "ebp", "bn": "ebn"}
 R_EMITTER = {"ap": 14.2, "an": 3.55, "bp": 3.55, "bn": 14.2}   # ohm, each side's emitter resistance (Q + D)
-sys.modules["pya"] = db
-KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-sys.path[:0] = [KIT + "/libs.tech/klayout/python",
-                KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import RCUT, RSQ, Drawing  # noqa: E402  the kit's layers, PCells and sheet resistances
 
-
-def sheet_resistances():
-    """Ohm per square of each metal and ohm per cut of each via, from the kit's typical ITF."""
-    rsq, rcut = {}, {}
-    for line in open(KIT + "/libs.tech/parasitics/itf/sg13g2_typ.itf"):
-        w = line.split()
-        if len(w) > 1 and w[0] in ("CONDUCTOR", "VIA"):
-            for kv in line.replace("{", " ").replace("}", " ").split():
-                if kv.startswith("RPSQ="):
-                    rsq[w[1]] = float(kv[5:])
-                if kv.startswith("RPV="):
-                    rcut[w[1]] = float(kv[4:])
-    return rsq, rcut
-
-
-RSQ, RCUT = sheet_resistances()
-
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("qcore")
-L = {n: ly.layer(a, b) for n, (a, b) in {
-    "Activ": (1, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
-    "TopMetal2": (134, 0), "MIM": (36, 0)}.items()}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
-        "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-# cut: size, pitch x, pitch y (space 0.29 one way in big arrays), inset from the smaller metal
-CUT = {"Via1": (0.19, 0.48, 0.41, 0.06), "Via2": (0.19, 0.48, 0.41, 0.06),
-       "Via3": (0.19, 0.48, 0.41, 0.06), "Via4": (0.19, 0.48, 0.41, 0.06),
-       "TopVia1": (0.42, 0.84, 0.84, 0.42), "TopVia2": (0.9, 1.96, 1.96, 0.5)}
-
-
-def box(layer, x0, y0, x1, y1):
-    b = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    top.shapes(L[layer]).insert(b)
-    return b
-
-
-def grid(v):
-    return round(v / 0.005) * 0.005
-
-
-def cuts(cut, x0, y0, x1, y1):
-    """An array of cut on the overlap (x0..x1, y0..y1) of its two metals; returns the count."""
-    s, px, py, e = CUT[cut]
-    x0, x1, y0, y1 = min(x0, x1) + e, max(x0, x1) - e, min(y0, y1) + e, max(y0, y1) - e
-    nx, ny = int((x1 - x0 - s) / px + 1e-6) + 1, int((y1 - y0 - s) / py + 1e-6) + 1
-    assert nx > 0 and ny > 0, (cut, x0, y0, x1, y1)
-    ox = grid((x0 + x1 - (nx - 1) * px - s) / 2)
-    oy = grid((y0 + y1 - (ny - 1) * py - s) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            box(cut, ox + i * px, oy + j * py, ox + i * px + s, oy + j * py + s)
-    return nx * ny
-
-
-def stack(lo, hi, x0, y0, x1, y1):
-    """Metals lo..hi and every cut between them over one rectangle."""
-    i, j = METALS.index(lo), METALS.index(hi)
-    for k in range(i, j + 1):
-        box(METALS[k], x0, y0, x1, y1)
-    return [cuts(CUTS[k], x0, y0, x1, y1) for k in range(i, j)]
-
-
-def label(layer, text, x, y):
-    top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(text, x, y))
-
-
-def pcell(name, params):
-    c = ly.create_cell(name, "SG13_dev", params)
-    assert c is not None, name
-    return c
-
-
-def place(cell, x, y, rot=0, mirror=False):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rot, mirror, x, y)))
+d = Drawing("qcore")
+ly, top, L = d.ly, d.top, d.L
+box, cuts, stack, label, pcell, place = d.box, d.cuts, d.stack, d.label, d.pcell, d.place
 
 
 # the resistance table (R9)
