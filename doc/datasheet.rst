@@ -331,24 +331,24 @@ twotone and cm benches at tt, extracted, the coupling report):
      - common-mode decay ratio
    * - 0
      - 1.500
-     - -6.89
+     - -6.53
      - 2.94
      - 0.012
    * - 0.4
      - 0.643
-     - -6.58
+     - -6.24
      - 2.95
      - 0.017
    * - 0.6
      - 0.375
-     - -6.55
-     - 2.95
+     - -6.21
+     - 2.96
      - 0.022
    * - 0.75
      - 0.214
-     - -6.59
+     - -6.24
      - 2.95
-     - 0.029
+     - 0.028
 
 The common-mode decay ratio comes from the cm bench, which steps 200 uA into
 both tank nodes together and compares the common-mode ringing 20 to 25 ns
@@ -586,8 +586,8 @@ run down, and the extracted wake bench passes at every corner.
      -
      - at most 1 at tt
    * - model IIP3 / transistor IIP3 (dBm) (model)
-     - -6.53 / -6.47
-     - -6.69 / -6.89
+     - -5.36 / -5.28
+     - -6.35 / -6.53
      -
      -
      -
@@ -607,7 +607,7 @@ Model against transistors
 
 The real-number model (model/qbpf_model.sv, under Verilator) takes its tank,
 doublet, Gf and buffer parameters from block simulations that the model
-bench runs at the same corner on the extracted qcore, and is compared with
+bench runs at the same corner with every block drawn, and is compared with
 the whole transistor filter at the transistors' Q = 40 code (model bench).
 The model's own Q = 40 code is the transistors' at every corner. The model reference gives its equations and parameters.
 
@@ -619,37 +619,37 @@ The model's own Q = 40 code is the transistors' at every corner. The model refer
      - slow_cold
      - fast_hot
    * - f0 (GHz), model / transistors
-     - 2.4421 / 2.4423
-     - 2.3333 / 2.3335
-     - 2.5670 / 2.5673
+     - 2.4422 / 2.4426
+     - 2.3333 / 2.3337
+     - 2.5674 / 2.5677
    * - Q at the Q = 40 code, model / transistors
-     - 39.6 / 40.0
-     - 41.4 / 41.7
-     - 41.5 / 42.0
+     - 39.7 / 40.1
+     - 41.5 / 41.8
+     - 41.6 / 42.1
    * - transducer gain (dB), model / transistors
-     - 9.99 / 10.01
-     - 9.66 / 9.65
-     - 11.14 / 11.17
+     - 9.71 / 9.71
+     - 9.32 / 9.31
+     - 10.90 / 10.92
    * - IIP3 at -34 and -28 dBm (dBm), model / transistors
-     - -6.69 / -6.89
+     - -6.35 / -6.53
      -
      -
    * - IIP3 from a 3:1 fit over 21 levels, -50 to -30 dBm (dBm), model
-     - -6.72
-     - -8.57
-     - -5.99
+     - -6.38
+     - -8.17
+     - -5.68
    * - input noise over the 3 dB band (dBm), transistors' .noise
-     - -82.0
-     - -82.7
-     - -82.1
+     - -81.7
+     - -82.4
+     - -81.9
    * - SFDR over the 3 dB band (dB), model
      - 50.2
-     - 49.4
+     - 49.5
      - 50.8
    * - doublet cubic term g3 at the tank (1/V^2)
-     - 0.281
-     - 0.408
-     - 0.193
+     - 0.277
+     - 0.404
+     - 0.188
 
 The model's IIP3 lies 0.18 dB above the transistors' at tt. Its doublet
 cubic term is taken in the whole filter with the tank's common mode free,
