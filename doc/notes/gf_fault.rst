@@ -25,8 +25,10 @@ Once gf was drawn, a patch to spice/gf.sp alone would only have broken LVS,
 or left the extracted gf that every bench simulates unchanged. The patch
 now moves the gate stub of each cascode from the vcas line to the vb line in
 layout/gf.py as well, a slip between two Metal3 lines that run side by side,
-and the fault entry remakes the extraction (build = "make extract"). On a
-patched copy with gf drawn and the other blocks as schematics, LVS passes and
-the ac bench at tt gives -5.92 dB against 10.37 dB clean (``signoff sim``, ac, ``--corner tt``, before
-the degeneration was lengthened to 165 um). The model bench was not rerun on
-the drawn copy.
+and the fault entry remakes the extraction (build = "make extract"). On a patched copy with gf drawn and the
+other blocks as schematics, LVS passes and the ac bench at tt gives -5.92 dB
+against 10.37 dB clean (``signoff sim``, ac, ``--corner tt``, before the
+degeneration was lengthened to 165 um). On a patched copy of the final
+sources with every block drawn (``make extract``, then the same command) it
+gives -7.42 dB against 9.71 dB clean. The model bench was not rerun on a
+patched copy of the drawn gf.
