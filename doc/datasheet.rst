@@ -945,7 +945,7 @@ Every bench keeps the bench's PTAT reference connected throughout, and
 each figure comes from its run at each corner with every block drawn (bench
 runs). No device conducts in power-down, and the hand estimate of the
 mirror sinks' leakage is about 10 nA at fast_hot (design note on
-power-down). At the crossings the Q ratio reaches 1.038, at fast process,
+power-down). At the crossings the Q ratio reaches 0.980, at fast process,
 -20 C and 2.375 V (crossing runs report). 1.6 V is the largest voltage
 between any two terminals of an sg13_lv device that the kit's MOS model
 cards allow. At tt the largest Vce comes about 65 ns after pd falls, on
@@ -1213,7 +1213,7 @@ Out-of-range codes
 ------------------
 
 Codes above the Q = 60 point are outside specified use. At code 63 the
-filter oscillates at every corner, with 1.93, 1.26 and 2.69 V peak-to-peak
+filter oscillates at every corner, with 1.93, 1.26 and 2.68 V peak-to-peak
 on the tank and a largest Vce of 1.51, 1.37 and 1.65 V at tt, slow_cold and
 fast_hot (code63 bench in the crossing runs, extracted). The largest Vce
 then exceeds the 1.5 V limit of the npn13G2 at tt and fast_hot. qctl refuses
@@ -1236,12 +1236,13 @@ fast process cold at both supply ends, with the passives at the corner
 opposite to the MOS process, with vddd held at 0 V for 1 us after vdd, and
 at code 63, and the pd, edges and wake benches at the same crossings of
 process, temperature and supply and at fast process with slow passives. Every figure with a limit
-of the specification or of the power-down rows is met there on the
-extracted core. f0 stays within 2.331 to 2.570 GHz, the largest Vce through
-power-up and the input step is 1.01 V, the off current at most 9.1 nA and
-the largest Vce through power-down and its edges 1.21 V. At fast process,
--20 C and 2.375 V, Q 1 us after pd falls reads 1.038 times its settled
-value, the largest deviation of any run. The crossing runs report lists
+of the specification or of the power-down rows is met there with every
+block drawn. f0 stays within 2.331 to 2.570 GHz, the largest Vce through
+power-up and the input step is 1.01 V, the off current at most 9.0 nA and
+the largest Vce through power-down and its edges 1.23 V, at slow process,
+-20 C and 2.625 V, where an sg13_lv device also sees its largest voltage,
+1.40 V. At fast process, -20 C and 2.375 V, Q 1 us after pd falls reads
+0.980 times its settled value, the largest deviation of any run. The crossing runs report lists
 every figure (``make crossings`` on this revision).
 
 Curves
