@@ -97,15 +97,16 @@ build/rtl/qctl_cosim_preset.vvp: $(RTL_COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -DPRESET_ONES -o $@ $(RTL_COSIM)
 
-# the four drawn blocks' configurations, two cores each, beside the filter's own;
-# each log is printed when all have finished, the filter's last
+# the four drawn blocks' configurations, two cores each, beside the filter's own
+# and at a lower priority, so that they take the cores that the filter's longest
+# benches leave idle; each log is printed when all have finished, the filter's last
 ANALOG := qcore gf buffer bias
 
 signoff:
 	mkdir -p build/logs
 	status=0; pids=; \
 	for config in $(ANALOG); do \
-	  signoff run signoff/$$config.toml -j 2 > build/logs/signoff.$$config.log 2>&1 & \
+	  nice -n 10 signoff run signoff/$$config.toml -j 2 > build/logs/signoff.$$config.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
 	signoff run $(CONFIG) > build/logs/signoff.qbpf.log 2>&1 || status=1; \
@@ -125,9 +126,22 @@ crossings:
 coupling: extract
 	$(PYTHON) tools/coupling.py --jobs 2
 
-check: test extract blocks model rtl signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# the unit tests and the block benches run beside the sign-off, at a lower
+# priority; the sign-off needs only the extraction, the model and the logic
+# images. Each log is printed at the end, the sign-off's last, and any failure
+# fails the check
+check: extract model rtl
+	mkdir -p build/logs
+	status=0; \
+	nice -n 10 $(MAKE) --no-print-directory test > build/logs/test.log 2>&1 & tests=$$!; \
+	nice -n 10 $(MAKE) --no-print-directory blocks > build/logs/blocks.log 2>&1 & blocks=$$!; \
+	$(MAKE) --no-print-directory signoff > build/logs/signoff.log 2>&1 || status=1; \
+	wait $$tests || status=1; \
+	wait $$blocks || status=1; \
+	cat build/logs/test.log build/logs/blocks.log build/logs/signoff.log; \
+	echo "signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

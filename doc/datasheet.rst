@@ -981,7 +981,8 @@ their own from the kit's PCells, one at a time, and each passes the kit's DRC
 deck with no error and LVS against its schematic (``signoff run`` on
 signoff/qcore.toml, gf.toml, buffer.toml and bias.toml, SIGNOFF PASS each).
 Antenna rules are not run. Each configuration simulates the whole filter with
-all four drawn and holds one locked row on its block: f0 for qcore and gf,
+its block and qcore drawn and the other blocks as schematics (signoff/qbpf.toml
+simulates all four drawn), and holds one locked row on its block: f0 for qcore and gf,
 the transducer gain for the buffer, and the highest stable Q for the bias,
 whose mirror sets the DAC's full scale while every bench re-finds its
 Q = 40 code (design review R18). Beside it stands a row of the project's

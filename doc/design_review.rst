@@ -292,8 +292,9 @@ parts exist.
        power-down).
      - rows pd_off_current, pd_vce and pd_lv (pd bench), edges_vce and
        edges_lv (edges bench), pd_wake, pd_wake_vce and pd_wake_lv (wake
-       bench) at every corner on the extracted core, with the planted
-       fault string_cut_top caught by pd_vce; the power-down crossing runs
+       bench) at every corner with every block drawn, with the planted
+       fault cut_gate_vddd (the foot switch gated from vddd, in layout and
+       schematic) caught by pd_off_current; the power-down crossing runs
        (``make crossings``)
    * - R17
      - serious
@@ -325,8 +326,9 @@ parts exist.
        buffer drawn and power with the bias drawn.
      - signoff/gf.toml (f0_extracted and nf_drawn), signoff/buffer.toml
        (gain_extracted and cm_decay_drawn) and signoff/bias.toml
-       (q_high_extracted and power_drawn), each on the whole filter with
-       every block drawn, at every corner (power at tt)
+       (q_high_extracted and power_drawn), each on the whole filter with its
+       block and qcore drawn, at every corner (power at tt); every row of
+       signoff/qbpf.toml runs with all four drawn
    * - R19
      - moderate
      - The first caps of the linearity plan left no room. NF was 20.5 dB

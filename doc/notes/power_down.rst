@@ -126,7 +126,17 @@ is vddd itself on the code drivers and the pd inverter, with up to about
 
 With the planted fault of the string cut at its top (tests/faults), the pd
 bench at tt reads a largest Vce of 2.50 V in power-down, with vddd nominal
-and at 0 V, so row pd_vce fails.
+and at 0 V, so row pd_vce fails. That fault patched spice/bias.sp alone.
+Once the bias was drawn, signoff refused its patched schematic against the
+unpatched extraction, so the fault tested nothing (design review R14). The
+planted fault is now a slip drawn in layout/bias.py and spice/bias.sp
+together: the foot switch's gate strapped to the vddd track, as the
+reference switch's gates are. Normal use hardly changes (ac bench at tt on
+a patched copy with every block drawn: f0 2.4426 GHz, Q 40.1 at code 33,
+gain 9.70 dB), but the switch stays on in power-down and the pd bench reads
+an off current of 340,596 nA at tt (14,410 nA with vddd at 0 V), so row
+pd_off_current fails. No planted fault reaches pd_vce now: a cut at the top
+is a different circuit (a pmos from vdd), not a slip in the drawn string.
 
 The crossing runs (``make crossings``, the pd, edges and wake benches at six
 crossings on the extracted core) meet every power-down row. The off current is at most

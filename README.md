@@ -107,7 +107,7 @@ IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (des
 
 With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 7.8 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 230 to 292 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.21 V and no sg13_lv device 1.37 V in power-down, on either edge of pd, or when vddd is lost (pd, edges and wake benches; design note on power-down).
 
-The four drawn blocks pass `signoff run` on their configurations, `signoff/qcore.toml`, `gf.toml`, `buffer.toml` and `bias.toml`: DRC, LVS and extraction of every drawn block, and each block's locked row on the whole filter with all four drawn (f0 for qcore and gf, gain for the buffer, the highest stable Q for the bias) at every corner, beside the project's rows that design review R18 asks for (NF with gf drawn, the common-mode decay with the buffer drawn, power at tt with the bias drawn). Areas from signoff's figures: qcore 37,660 um2, gf 10,283 um2, buffer 9,530 um2 and bias 22,481 um2. Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
+The four drawn blocks pass `signoff run` on their configurations, `signoff/qcore.toml`, `gf.toml`, `buffer.toml` and `bias.toml`: DRC, LVS and extraction of each drawn block, and each block's locked row on the whole filter with that block and qcore drawn and the others as schematics (f0 for qcore and gf, gain for the buffer, the highest stable Q for the bias) at every corner, beside the project's rows that design review R18 asks for (NF with gf drawn, the common-mode decay with the buffer drawn, power at tt with the bias drawn). Areas from signoff's figures: qcore 37,660 um2, gf 10,283 um2, buffer 9,530 um2 and bias 22,481 um2. Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
 ## Pins
 
@@ -166,8 +166,8 @@ bash .ci/run     # installs what the tests use, then runs every test and the who
 | `make model` | builds the real-number model and its testbench with Verilator into `build/model/` |
 | `make blocks` | the Gq sweep (doublet conductance against code, divider ratio, cubic term) and the code drivers' pin load and gate skew, at every corner |
 | `make rtl` | compiles qctl with its d_cosim wrapper for Icarus into `build/rtl/`, once as written and once with every flop starting at one, for the walk and powerup benches |
-| `make signoff` | `signoff run` on each drawn block's configuration (`signoff/qcore.toml`, `gf.toml`, `buffer.toml`, `bias.toml`), two cores each, beside the filter's (`signoff/qbpf.toml`); the filter's log is printed last |
-| `make check` | the unit tests, then all of the above; what continuous integration runs |
+| `make signoff` | `signoff run` on each drawn block's configuration (`signoff/qcore.toml`, `gf.toml`, `buffer.toml`, `bias.toml`), two cores each at a lower priority, beside the filter's (`signoff/qbpf.toml`); the filter's log is printed last |
+| `make check` | the extraction, the model and the logic images, then the unit tests and `make blocks` at a lower priority beside `make signoff`, each log printed at the end; what continuous integration runs |
 | `make crossings` | the benches at the crossings that the three corners miss, outside continuous integration; writes the crossing runs report |
 | `make coupling` | the twotone and cm benches at tt for an inductor coupling k of 0, 0.4, 0.6 and 0.75, outside continuous integration; writes the coupling report |
 | `make plots`, `make layout-plot` | the datasheet's curves (needs matplotlib) and the picture of each drawn block |
