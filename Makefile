@@ -97,10 +97,10 @@ build/rtl/qctl_cosim_preset.vvp: $(RTL_COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -DPRESET_ONES -o $@ $(RTL_COSIM)
 
-# the four drawn blocks' configurations, two cores each, beside the filter's own
+# each drawn block's configuration, signoff/BLOCK.toml, two cores each, beside the filter's own
 # and at a lower priority, so that they take the cores that the filter's longest
 # benches leave idle; each log is printed when all have finished, the filter's last
-ANALOG := qcore gf buffer bias
+ANALOG := $(DRAWN)
 
 signoff:
 	mkdir -p build/logs

@@ -11,8 +11,6 @@ its taps wired right to the MIM arrays. Metal2 runs vertical, Metal3 horizontal.
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing  # noqa: E402
 
@@ -58,12 +56,12 @@ FY = YT + 4.0               # bottom of the lowest MIM
 S0 = FY - 4.5               # bottom of the string's foot segment: vb and vcas fall beside their rows
 
 d = Drawing("bias")
-M2 = {}                     # net -> Metal2 boxes drawn, for the collision check
 track_x = {n: [] for n in TRACKS}
 
 
 def m2(net, x0, y0, x1, y1):
-    M2.setdefault(net, []).append(d.box("Metal2", x0, y0, x1, y1))
+    """A piece of Metal2 of net; the name says whose it is, and the kit's DRC deck judges its spacing."""
+    return d.box("Metal2", x0, y0, x1, y1)
 
 
 def pad(x, y):
@@ -347,16 +345,7 @@ for tap in TAPS:
         d.box("TopMetal1", LANE_ISLAND[0], yc - 1.5, LANE_ISLAND[1], ym + 2.0)
         d.box("TopMetal1", LANE_ISLAND[0], ym - 2.0, FX + 3.0, ym + 2.0)
 
-# ---------------------------------------------------------------- checks and the tables
-# Metal2 of different nets at least 0.21 um apart (Mn.b), before the deck sees it
-regions = {n: db.Region([b.to_itype(d.ly.dbu) for b in bs]).merged() for n, bs in M2.items()}
-nets = sorted(regions)
-clash = [f"{n} notch at {e.bbox().to_dtype(d.ly.dbu)}" for n in nets for e in regions[n].space_check(210).each()]
-for i, a in enumerate(nets):
-    for b in nets[i + 1:]:
-        hit = regions[a].sized(105) & regions[b].sized(105)
-        if not hit.is_empty():
-            clash.append(f"{a}/{b} at {hit.bbox().to_dtype(d.ly.dbu)}")
+# ---------------------------------------------------------------- the tables
 
 # the string's path, top to foot
 for name, y0, y1 in segs:
@@ -382,6 +371,4 @@ d.strap("vss rail M1 to the label", "Metal1", abs(xcut.strips[2] - RW / 2), 0.8,
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias.gds"
     failures = [] if d.report() else ["a strap or via stack carries more than the kit's limit at 85 C"]
-    if clash:
-        failures.append("Metal2 of different nets too close: " + "; ".join(clash))
     d.finish(out, failures)

@@ -9,7 +9,8 @@ Metal2 risers of different nets touching. The pmos row sat straight over the
 level shifter's pull-downs, so three of its risers came down onto nmos risers
 of other nets (latch on latchb, latch on pd, on on pdb). The script's own check
 stopped the draw. Fix: the pmos row starts 4.5 um right of the keeper, where
-every riser falls clear; the check stays in the script.
+every riser falls clear. The script's own Metal2 spacing check was later
+taken out, because the kit's DRC deck, which signoff runs, makes that check.
 
 TGO.b. The 10 um nmos fingers started 1.6 um above the vss tie rail, and the
 thick gate oxide that their PCells draw 0.52 um below the diffusion ended
@@ -28,5 +29,5 @@ M2.b and V2.b. Two risers of the latch net, one from each row, met their
 track 0.245 um apart: the Metal2 notch and the two Via2 were too close. The
 script's check merged each net's Metal2 first and saw nothing. Fix: a riser
 that lands within 0.45 um of another of its net joins it with one piece of
-Metal2 at the track and takes no Via2 of its own, and the check now also looks
-for notches inside one net.
+Metal2 at the track and takes no Via2 of its own. The kit's DRC deck found
+the notch; the script's check, which merged each net first, had not.
