@@ -1,6 +1,6 @@
 * qbpf in its sources, load and reference, without the blocks or the code drivers
 
-xdut inp inn outp outn q0 q1 q2 q3 q4 q5 pd iref vdd vddd 0 qbpf
+xdut inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick pd iref vdd vddd 0 qbpf
 
 * coupling between the inductor halves; signoff's parameters come after this
 * line, so --at tank_k=0.6 or a row's at overrides it

@@ -26,12 +26,16 @@ vq2 q2 0 {vddd*bit2}
 vq3 q3 0 {vddd*bit3}
 vq4 q4 0 {vddd*bit4}
 vq5 q5 0 {vddd*bit5}
+* fine bits and kick off
+vqf0 qf0 0 0
+vqf1 qf1 0 0
+vkick kick 0 0
 
 * tank nodes held at vdd
 vtp tp 0 dc {vdd} ac 0.5 sin({vdd} {amp/2} {freq})
 vtn tn 0 dc {vdd} ac 0.5 180 sin({vdd} {-amp/2} {freq})
 
-xdut tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd 0 qcore
+xdut tp tn vd nb q0 q1 q2 q3 q4 q5 qf0 qf1 kick vdd vddd 0 qcore
 
 .control
 option noinit

@@ -277,7 +277,7 @@ wrdata tank.txt z
 .param freq={freq}
 vtp tp 0 dc {{vdd}} ac 0.5
 vtn tn 0 dc {{vdd}} ac 0.5 180
-xcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd 0 qcore
+xcore tp tn vd nb q0 q1 q2 q3 q4 q5 qf0 qf1 kick vdd vddd 0 qcore
 .control
 save vtp#branch vtn#branch tp tn
 setplot const
@@ -354,7 +354,7 @@ destroy all""")
 vdd vdd 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 bref vdd iref i=100u*(temper+273.15)/300.15*(1 - exp(-max(v(vdd,iref), 0)/50m))
-xdut tp tn inp inn outp outn q0 q1 q2 q3 q4 q5 0 iref vdd vddd 0 qbpf_tank
+xdut tp tn inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick 0 iref vdd vddd 0 qbpf_tank
 rsp inp 0 50
 rsn inn 0 50
 rload outp outn 100

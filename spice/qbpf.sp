@@ -2,7 +2,7 @@
 * qcore, gf, the buffer and the bias are drawn, and the wiring inside each comes
 * from its extraction. The capacitors below are the estimated wires between the
 * blocks, the tank and the pads, about 0.1 fF/um.
-.subckt qbpf inp inn outp outn q0 q1 q2 q3 q4 q5 pd iref vdd vddd vss
+.subckt qbpf inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick pd iref vdd vddd vss
 
 xbias iref nb vd vcas vb pd vdd vddd vss bias
 * the reference and pd pins to their pads, 100 um each
@@ -24,7 +24,7 @@ xtank tp tn vdd vss tank k={tank_k}
 cwt_tp tp vss 15f
 cwt_tn tn vss 15f
 
-xqcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd vss qcore
+xqcore tp tn vd nb q0 q1 q2 q3 q4 q5 qf0 qf1 kick vdd vddd vss qcore
 * wire loads between qcore and the other blocks: tank to the divider 80 um, bias
 * 100 um, code lines 100 um
 cwq_tp tp vss 8f
@@ -37,6 +37,9 @@ cwq_q2 q2 vss 10f
 cwq_q3 q3 vss 10f
 cwq_q4 q4 vss 10f
 cwq_q5 q5 vss 10f
+cwq_qf0 qf0 vss 10f
+cwq_qf1 qf1 vss 10f
+cwq_kick kick vss 10f
 
 xbuffer tp tn outp outn nb vdd vss buffer
 * buffer wire loads: tank to the followers 50 um, followers to the pads 100 um

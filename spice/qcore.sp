@@ -1,6 +1,6 @@
 * qcore: divider, series-diode doublet, tail dac and code drivers of the q-enhancement loop
 
-.subckt qcore tp tn vd nb q0 q1 q2 q3 q4 q5 vdd vddd vss
+.subckt qcore tp tn vd nb q0 q1 q2 q3 q4 q5 qf0 qf1 kick vdd vddd vss
 
 * divider
 * equal unit mims of 11.52 um (0.20 pF), so the ratio rests on the count: ca is 4 units
@@ -103,6 +103,25 @@ xsa4_2 sa4_2 g4 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 xsa5_1 sa5_1 g5 vss vss sg13_lv_nmos w=128u l=0.13u ng=32
 xsa5_2 sa5_2 g5 vss vss sg13_lv_nmos w=128u l=0.13u ng=32
 
+* fine legs of pair a: lsb / 4 (one mirror finger, 10 uA at 27 C) on qf0 and lsb / 2
+* (two fingers, each its own half) on qf1, so the q step near q = 40 falls from 10 to
+* 13 % a code to about 3 % a fine code. switches at the same 2 um per finger.
+xmaf0 taila nb saf0 vss sg13_hv_nmos w=4u l=1u ng=1
+xmaf1_1 taila nb saf1_1 vss sg13_hv_nmos w=4u l=1u ng=1
+xmaf1_2 taila nb saf1_2 vss sg13_hv_nmos w=4u l=1u ng=1
+xsaf0 saf0 gf0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsaf1_1 saf1_1 gf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsaf1_2 saf1_2 gf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* kick leg, pair a only: 4 lsb (16 fingers, 160 uA at 27 C) on one tail is a code
+* offset of 2.00 codes (8 fine codes) while kick is high. one held edge in one tail
+* changes the tank's differential current by 0.3 of the step (k = 4), about 2.2 mV of
+* ring on the tank, which the detector's growth then has to raise past its threshold.
+xmak_1 taila nb sak_1 vss sg13_hv_nmos w=32u l=1u ng=8
+xmak_2 taila nb sak_2 vss sg13_hv_nmos w=32u l=1u ng=8
+xsak_1 sak_1 gk vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xsak_2 sak_2 gk vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+
 * tail dac of pair b
 xmb0_1 tailb nb sb0_1 vss sg13_hv_nmos w=8u l=1u ng=2
 xmb0_2 tailb nb sb0_2 vss sg13_hv_nmos w=8u l=1u ng=2
@@ -128,6 +147,21 @@ xsb4_1 sb4_1 g4 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 xsb4_2 sb4_2 g4 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 xsb5_1 sb5_1 g5 vss vss sg13_lv_nmos w=128u l=0.13u ng=32
 xsb5_2 sb5_2 g5 vss vss sg13_lv_nmos w=128u l=0.13u ng=32
+
+* fine legs of pair b, as pair a's
+xmbf0 tailb nb sbf0 vss sg13_hv_nmos w=4u l=1u ng=1
+xmbf1_1 tailb nb sbf1_1 vss sg13_hv_nmos w=4u l=1u ng=1
+xmbf1_2 tailb nb sbf1_2 vss sg13_hv_nmos w=4u l=1u ng=1
+xsbf0 sbf0 gf0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsbf1_1 sbf1_1 gf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsbf1_2 sbf1_2 gf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* dummy of the kick leg on pair b: the same devices with the switch gates on vss,
+* so it never conducts and tailb carries the same drain capacitance as taila
+xmbk_1 tailb nb sbk_1 vss sg13_hv_nmos w=32u l=1u ng=8
+xmbk_2 tailb nb sbk_2 vss sg13_hv_nmos w=32u l=1u ng=8
+xsbk_1 sbk_1 vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xsbk_2 sbk_2 vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * code drivers on vddd, two inverters per bit
 * the output stage is 1/16 of the switch gate width it drives (both tails) and the
@@ -169,5 +203,22 @@ xdin5 qb5 q5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xdip5 qb5 q5 vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
 xdon5 g5 qb5 vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 xdop5 g5 qb5 vddd vddd sg13_lv_pmos w=64u l=0.13u ng=16
+
+* fine bits and kick, at the smallest practical widths as bits 0 to 2
+xdinf0 qfb0 qf0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdipf0 qfb0 qf0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdonf0 gf0 qfb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdopf0 gf0 qfb0 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+
+xdinf1 qfb1 qf1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdipf1 qfb1 qf1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdonf1 gf1 qfb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdopf1 gf1 qfb1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* the kick's switches (32 um of gate, pair a only) load it as bit 1's do
+xdink kickb kick vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdipk kickb kick vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdonk gk kickb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xdopk gk kickb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
 
 .ends qcore
