@@ -113,14 +113,15 @@ xsaf0 saf0 gf0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsaf1_1 saf1_1 gf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsaf1_2 saf1_2 gf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* kick leg, pair a only: 4 lsb (16 fingers, 160 uA at 27 C) on one tail is a code
-* offset of 2.00 codes (8 fine codes) while kick is high. one held edge in one tail
-* changes the tank's differential current by 0.3 of the step (k = 4), about 2.2 mV of
-* ring on the tank, which the detector's growth then has to raise past its threshold.
-xmak_1 taila nb sak_1 vss sg13_hv_nmos w=32u l=1u ng=8
-xmak_2 taila nb sak_2 vss sg13_hv_nmos w=32u l=1u ng=8
-xsak_1 sak_1 gk vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-xsak_2 sak_2 gk vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+* kick leg, pair a only: 8 lsb (32 fingers, 320 uA at 27 C) on one tail is a code
+* offset of 4.00 codes (16 fine codes) while kick is high. one held edge in one tail
+* changes the tank's differential current by 0.3 of the step (k = 4). 4 lsb rang
+* 2.0 mV peak differential at the outputs at tt (schematic, code 33), too little
+* for a detector threshold of a few tens of mV at a tenth of it; 8 lsb gives about 4 mV.
+xmak_1 taila nb sak_1 vss sg13_hv_nmos w=64u l=1u ng=16
+xmak_2 taila nb sak_2 vss sg13_hv_nmos w=64u l=1u ng=16
+xsak_1 sak_1 gk vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+xsak_2 sak_2 gk vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 
 * tail dac of pair b
 xmb0_1 tailb nb sb0_1 vss sg13_hv_nmos w=8u l=1u ng=2
@@ -158,10 +159,10 @@ xsbf1_2 sbf1_2 gf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * dummy of the kick leg on pair b: the same devices with the switch gates on vss,
 * so it never conducts and tailb carries the same drain capacitance as taila
-xmbk_1 tailb nb sbk_1 vss sg13_hv_nmos w=32u l=1u ng=8
-xmbk_2 tailb nb sbk_2 vss sg13_hv_nmos w=32u l=1u ng=8
-xsbk_1 sbk_1 vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-xsbk_2 sbk_2 vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmbk_1 tailb nb sbk_1 vss sg13_hv_nmos w=64u l=1u ng=16
+xmbk_2 tailb nb sbk_2 vss sg13_hv_nmos w=64u l=1u ng=16
+xsbk_1 sbk_1 vss vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+xsbk_2 sbk_2 vss vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 
 * code drivers on vddd, two inverters per bit
 * the output stage is 1/16 of the switch gate width it drives (both tails) and the
@@ -215,10 +216,10 @@ xdipf1 qfb1 qf1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdonf1 gf1 qfb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdopf1 gf1 qfb1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* the kick's switches (32 um of gate, pair a only) load it as bit 1's do
-xdink kickb kick vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdipk kickb kick vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdonk gk kickb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xdopk gk kickb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+* the kick's switches (64 um of gate, pair a only) load it as bit 2's do
+xdink kickb kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdipk kickb kick vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xdonk gk kickb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xdopk gk kickb vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
 
 .ends qcore
