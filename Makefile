@@ -3,7 +3,7 @@ CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all demo test model probes gds extract layout-plot signoff blocks crossings coupling plots rtl rtl-bench flow check clean
+.PHONY: all demo test model probes gds extract layout-plot signoff blocks crossings coupling calibration plots rtl rtl-bench flow check clean
 
 all:
 	@echo "qbpf is hand-written SPICE; nothing to compile. Try make demo or make check."
@@ -125,6 +125,12 @@ crossings:
 # twotone and cm benches at tt over the inductor coupling, outside CI; writes doc/coupling.rst
 coupling: extract
 	$(PYTHON) tools/coupling.py --jobs 2
+
+# the cal bench at the corners, on ten mismatch seeds, with iref at 0.97 and 1.03 and
+# at -20 and 85 C, and Q at each landed code 40 K away, outside CI (three runs at
+# once); writes doc/calibration.rst
+calibration: extract
+	$(PYTHON) tools/calibration.py --jobs 3
 
 # the unit tests and the block benches run beside the sign-off, at a lower
 # priority; the sign-off needs only the extraction, the model and the logic

@@ -16,8 +16,11 @@ rsn sn inn 50 temp=16.85
 rload outp outn 100
 
 * ptat reference, 100 uA at 27 C; the last factor gives it a 50 mV compliance
-* so that it does not force current while vdd is still low
-bref vdd iref i=100u*(temper+273.15)/300.15*(1 - exp(-max(v(vdd,iref), 0)/50m))
+* so that it does not force current while vdd is still low. iref_scale moves the
+* reference for the calibration report (--at iref_scale=0.97); signoff's parameters
+* come after this line
+.param iref_scale=1
+bref vdd iref i={iref_scale}*100u*(temper+273.15)/300.15*(1 - exp(-max(v(vdd,iref), 0)/50m))
 
 * power-down at vddd level through 200 ohm, as the code drivers; low unless a
 * bench sets the levels before, between and after the edges at pd_t1 and pd_t2

@@ -170,6 +170,41 @@ def tone_amplitude(pin_dbm):
     return math.sqrt(8 * 100 * 10 ** ((pin_dbm - 30) / 10))
 
 
+def band_noise_volts(freq, density, f_low, f_high):
+    """Rms output noise (V) between two frequencies, from a noise density (V/sqrt(Hz)).
+
+    Trapezoids over the density squared, the edges interpolated linearly in the
+    density squared. ngspice's own onoise_total integrates each interval as a power
+    law and loses the flanks of a GHz resonance to overflow, so the bench integrates
+    the spectrum itself.
+    """
+    try:
+        freq = np.asarray(freq, float)
+        density = np.asarray(density, float)
+    except (TypeError, ValueError) as err:
+        raise BenchError(f"the noise spectrum is not numeric: {err}") from err
+    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
+        raise BenchError("the noise spectrum needs at least two points with a density each")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise BenchError("the noise spectrum holds a value that is not finite")
+    if np.any(np.diff(freq) <= 0):
+        raise BenchError("the noise spectrum's frequencies do not rise")
+    if np.any(density < 0):
+        raise BenchError("the noise spectrum holds a negative density")
+    if not (math.isfinite(f_low) and math.isfinite(f_high) and f_low < f_high):
+        raise BenchError("the band's edges are not in order")
+    span = freq[-1] - freq[0]
+    slack = 1e-3 * span
+    if f_low < freq[0] - slack or f_high > freq[-1] + slack:
+        raise BenchError("the band reaches outside the noise spectrum")
+    f_low, f_high = max(f_low, freq[0]), min(f_high, freq[-1])
+    power = density ** 2
+    inside = (freq > f_low) & (freq < f_high)
+    grid = np.concatenate([[f_low], freq[inside], [f_high]])
+    values = np.interp(grid, freq, power)
+    return math.sqrt(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))))
+
+
 def noise_floor_dbm(output_volts, gain_db):
     """Output noise across the 100 ohm load (rms over the band), referred to the input at the midband gain."""
     if not output_volts > 0:
@@ -411,16 +446,23 @@ let f_high = f_low + f040/q40
 ac lin 451 2.0e9 2.9e9
 let response = v(outp) - v(outn)
 wrdata filter_response.txt response
+echo "filter_band $&f_low $&f_high"
 noise v(outp,outn) vsig lin 101 $&f_low $&f_high
 let noise_total = onoise_total
-echo "filter_noise $&noise_total"
+echo "filter_noise_ngspice $&noise_total"
+* the spectrum lies in the plot made just before the integrated one
+setplot previous
+wrdata filter_noise.txt onoise_spectrum
 .endc""")
         found = re.findall(r"^filter_found (\S+) (\S+) (\S+) (\S+)$", text, re.M)
-        noise = re.findall(r"^filter_noise (\S+)$", text, re.M)
-        if len(found) != 1 or len(noise) != 1:
-            raise BenchError("the filter run gave no Q = 40 code or no output noise")
+        edges = re.findall(r"^filter_band (\S+) (\S+)$", text, re.M)
+        if len(found) != 1 or len(edges) != 1:
+            raise BenchError("the filter run gave no Q = 40 code or no 3 dB band")
         code, f0, q, gain = (float(value) for value in found[0])
-        return int(round(code)), f0, q, gain, float(noise[0])
+        f_low, f_high = (float(value) for value in edges[0])
+        spectrum_table = self.load("filter_noise.txt", 2)
+        noise = band_noise_volts(spectrum_table[:, 0], spectrum_table[:, 1], f_low, f_high)
+        return int(round(code)), f0, q, gain, noise
 
     # the transistor two-tone of the twotone bench, on this bench's netlist
     def twotone(self):

@@ -277,6 +277,71 @@ def test_noise_floor_and_sfdr():
         model.noise_floor_dbm(0.0, 10.0)
 
 
+def lorentzian_density(freq, area_density, f0, width):
+    """Noise density (V/sqrt(Hz)) whose square is A / (1 + (2 (f - f0) / B)^2)."""
+    return np.sqrt(area_density / (1 + (2 * (freq - f0) / width) ** 2))
+
+
+def test_band_noise_of_a_lorentzian():
+    # over f0 +- B/2 the Lorentzian integrates to pi A B / 4; onoise_total's power law
+    # lost about half of it across a resonance, so 1 % catches any such factor
+    a, f0, width = 4e-16, 2.44e9, 61e6
+    freq = np.linspace(f0 - width / 2, f0 + width / 2, 101)
+    volts = model.band_noise_volts(freq, lorentzian_density(freq, a, f0, width), f0 - width / 2, f0 + width / 2)
+    assert volts == pytest.approx(math.sqrt(math.pi * a * width / 4), rel=1e-3)
+    # a wider sweep with the band inside it: the edges fall between points
+    wide = np.linspace(2.3e9, 2.6e9, 3001)
+    volts = model.band_noise_volts(wide, lorentzian_density(wide, a, f0, width), f0 - width / 2, f0 + width / 2)
+    assert volts == pytest.approx(math.sqrt(math.pi * a * width / 4), rel=1e-3)
+    # a flat density integrates to its square times the width
+    assert model.band_noise_volts([1e9, 2e9], [1e-9, 1e-9], 1.2e9, 1.7e9) == pytest.approx(1e-9 * math.sqrt(0.5e9))
+
+
+def test_band_noise_of_the_rlc_in_the_tool_notes():
+    # 1 kohm from an ideal source into 3 nH and 1.4 pF to ground, 2.35 to 2.55 GHz:
+    # 44.5 uV from the analytic integral (onoise_total gave 28.7 uV)
+    r, l, c = 1e3, 3e-9, 1.4e-12
+    freq = np.linspace(2.35e9, 2.55e9, 201)
+    w = 2 * math.pi * freq
+    z_tank = 1 / (1j * w * c + 1 / (1j * w * l))
+    density = np.sqrt(4 * 1.380649e-23 * 300.15 * r) * np.abs(z_tank / (r + z_tank))
+    assert model.band_noise_volts(freq, density, 2.35e9, 2.55e9) == pytest.approx(44.5e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("how", ["empty", "lengths", "nan", "falling", "negative", "outside", "reversed", "text"])
+def test_band_noise_refuses_bad_input(how):
+    freq = np.linspace(2.4e9, 2.5e9, 11)
+    density = np.full(11, 1e-9)
+    low, high = 2.42e9, 2.48e9
+    if how == "empty":
+        freq, density = freq[:1], density[:1]
+    elif how == "lengths":
+        density = density[:-1]
+    elif how == "nan":
+        density[3] = np.nan
+    elif how == "falling":
+        freq = freq[::-1]
+    elif how == "negative":
+        density[5] = -1e-9
+    elif how == "outside":
+        high = 2.6e9
+    elif how == "reversed":
+        low, high = high, low
+    elif how == "text":
+        density = ["1e-9"] * 10 + ["garbled"]
+    with pytest.raises(model.BenchError):
+        model.band_noise_volts(freq, density, low, high)
+
+
+def test_missing_noise_spectrum_fails(tmp_path):
+    bench = model.Bench(str(tmp_path), "header", "netlist", "tt")
+    with pytest.raises(model.BenchError):
+        bench.load("filter_noise.txt", 2)
+    (tmp_path / "filter_noise.txt").write_text("2.4e9 1e-9\n2.41e9 garbled\n")
+    with pytest.raises(model.BenchError):
+        bench.load("filter_noise.txt", 2)
+
+
 # refused parameter files
 
 @pytest.mark.parametrize("how", ["missing_file", "missing_name", "missing_code", "unparsed", "not_number",

@@ -1,0 +1,8 @@
+// r, the fraction of the onset code at which the calibration lands: the landed fine
+// code is (CAL_RATIO * xo_read + 128) >> 8, where xo_read is the tripping fine code
+// plus the kick's offset of 16 fine codes. qctl's reset value copies CAL_RATIO, and
+// the cal bench reads it from here. Chosen once, at tt, from the cal bench's own trip
+// (r = x40 / xo_read), so that the detector's late read lies inside it; never tuned
+// per corner.
+// Run that chose it: (first cut, see below)
+localparam logic [7:0] CAL_RATIO = 8'd198;
