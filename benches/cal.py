@@ -37,9 +37,8 @@ HOLD_BELOW = 8           # the quiet hold lies two coarse codes below the code u
 FINE_MARGIN = 2          # fine trials start at least two fine codes below the onset
 HOLD_S = 20e-9           # hold from the operating point, osc read at its end
 WAIT_S = 0.5e-6          # the logic's wait W from the step to the read; fixed
-READ_S = 5e-9            # the stand-in reads the envelope over this window
+READ_S = 5e-9            # the output's envelope is recorded over this window
 STEP_S = 20e-12          # largest time step, trapezoidal rule
-STANDIN_VTH = 30e-3      # the stand-in's threshold, peak differential at the outputs
 RATIO_FILE = os.path.join(ROOT, "rtl", "cal_ratio.svh")
 MAX_TRIALS = 16
 
@@ -178,8 +177,8 @@ def walk(onset, trip_of, ceiling=FINE_CODES - 1 - KICK_OFFSET):
 
 def search(bench):
     # the detector on, as in the trials, so that the onset is the one that they meet
-    enable = ".param cal_en=1\n" if has_detector() else ""
-    text, seconds = bench.spice("cal_search", bench.fixture() + enable + f"""vdd vdd 0 {{vdd}}
+    text, seconds = bench.spice("cal_search", bench.fixture() + f""".param cal_en=1
+vdd vdd 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vsig sig 0 dc 0 ac 1
 .control
@@ -222,7 +221,7 @@ wrdata cal_q_{code}.txt response
     return math.sqrt(f_low * f_high) / (f_high - f_low), seconds
 
 
-def trial_deck(bench, code, detector):
+def trial_deck(bench, code):
     """One trial: hold at code - 8 from the operating point, then the step to code with
     kick high, until the read W later."""
     stop = HOLD_S + WAIT_S
@@ -239,11 +238,11 @@ def trial_deck(bench, code, detector):
         ".options method=trap",
         f".include {ROOT}/benches/vce.sp",
         ".control",
-        "save outp outn osc vddd $vce_nodes" if detector else "save outp outn $vce_nodes",
+        "save outp outn osc vddd $vce_nodes",
         f"tran {STEP_S} {stop} 0 {STEP_S}",
         "let vout = v(outp) - v(outn)",
         "set wr_singlescale",
-        f"wrdata cal_trial_{code}.txt vout v(osc) v(vddd)" if detector else f"wrdata cal_trial_{code}.txt vout",
+        f"wrdata cal_trial_{code}.txt vout v(osc) v(vddd)",
         ".endc",
         f".include {ROOT}/benches/vce_max.sp"])
 
@@ -258,35 +257,39 @@ def has_detector():
 
 
 def level(time_points, signal, at):
-    """A logic level read at one time, linear between points."""
+    """A waveform's value at one time, linear between points."""
     if not time_points[0] <= at <= time_points[-1]:
         raise BenchError(f"the record does not reach {at:.3g} s")
     return float(np.interp(at, time_points, signal))
 
 
-def run_trial(bench, code):
-    detector = has_detector()
-    text, seconds = bench.spice(f"cal_trial_{code}", trial_deck(bench, code, detector))
-    vce = re.findall(r"^vce_max_v = (\S+)$", text, re.M)
-    if len(vce) != 1:
-        raise BenchError(f"the trial at {code} printed no largest Vce")
-    columns = 4 if detector else 2
-    data = spectrum.load_table(bench.path(f"cal_trial_{code}.txt"), columns, 100)
-    time_points, vout = data[:, 0], data[:, 1]
+def read_trial(path, code):
+    """osc at the end of the hold and at the read, as the logic's synchroniser sees it
+    (above half of vddd), and the output's envelope before each, from a trial's record
+    (time, vout, osc, vddd)."""
+    data = spectrum.load_table(path, 4, 100)
+    time_points, vout, osc, vddd = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    if np.any(np.diff(time_points) <= 0):
+        raise BenchError(f"{path}: time does not rise")
     read = HOLD_S + WAIT_S
     if time_points[-1] < read * (1 - 1e-6):
         raise BenchError(f"the trial at {code} stopped before its read")
-    hold = envelope(time_points, vout, HOLD_S - READ_S, HOLD_S)
-    at_read = envelope(time_points, vout, read - READ_S, read)
-    found = {"code": code, "hold_v": hold, "read_v": at_read, "vce_max_v": float(vce[0]), "seconds": seconds}
-    if detector:
-        # osc at vddd level, as the logic's synchroniser reads it
-        vddd_level = data[:, 3]
-        found["osc_hold"] = level(time_points, data[:, 2], HOLD_S) > level(time_points, vddd_level, HOLD_S) / 2
-        found["osc"] = level(time_points, data[:, 2], read) > level(time_points, vddd_level, read) / 2
-    else:
-        found["osc_hold"] = hold > STANDIN_VTH
-        found["osc"] = at_read > STANDIN_VTH
+    return {"code": code,
+            "hold_v": envelope(time_points, vout, HOLD_S - READ_S, HOLD_S),
+            "read_v": envelope(time_points, vout, read - READ_S, read),
+            "osc_hold": level(time_points, osc, HOLD_S) > level(time_points, vddd, HOLD_S) / 2,
+            "osc": level(time_points, osc, min(read, time_points[-1])) > level(time_points, vddd, min(read, time_points[-1])) / 2}
+
+
+def run_trial(bench, code):
+    if not has_detector():
+        raise BenchError("the filter has no detector (cal_en and osc), so no trial can be read")
+    text, seconds = bench.spice(f"cal_trial_{code}", trial_deck(bench, code))
+    vce = re.findall(r"^vce_max_v = (\S+)$", text, re.M)
+    if len(vce) != 1:
+        raise BenchError(f"the trial at {code} printed no largest Vce")
+    found = read_trial(bench.path(f"cal_trial_{code}.txt"), code)
+    found |= {"vce_max_v": float(vce[0]), "seconds": seconds}
     return found
 
 

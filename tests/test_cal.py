@@ -239,3 +239,45 @@ def test_bench_without_signoff_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# a trial's record: time, vout, osc, vddd
+
+def trial_record(tmp_path, osc_at_hold=0.0, osc_at_read=1.2, stop=None, garble=False):
+    stop = stop or cal.HOLD_S + cal.WAIT_S
+    time = np.arange(0, stop + 1e-12, 20e-12)
+    vout = 3.7e-3 * np.sin(2 * math.pi * 2.44e9 * time) * (time > cal.HOLD_S)
+    osc = np.where(time < cal.HOLD_S + 1e-9, osc_at_hold, osc_at_read)
+    vddd = np.full_like(time, 1.2)
+    path = tmp_path / "trial.txt"
+    lines = [f"{t:.6e} {v:.6e} {o:.6e} {d:.6e}" for t, v, o, d in zip(time, vout, osc, vddd)]
+    if garble:
+        lines[len(lines) // 2] = "garbled"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_read_trial_known_levels(tmp_path):
+    found = cal.read_trial(trial_record(tmp_path), 151)
+    assert found["osc_hold"] is False and found["osc"] is True
+    assert found["hold_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["read_v"] == pytest.approx(3.7e-3, rel=0.01)
+    found = cal.read_trial(trial_record(tmp_path, osc_at_hold=1.2, osc_at_read=0.0), 151)
+    assert found["osc_hold"] is True and found["osc"] is False
+
+
+def test_read_trial_refuses_short_garbled_or_missing_records(tmp_path):
+    with pytest.raises(cal.BenchError):
+        cal.read_trial(trial_record(tmp_path, stop=0.3e-6), 151)
+    with pytest.raises((cal.BenchError, cal.spectrum.RecordError)):
+        cal.read_trial(trial_record(tmp_path, garble=True), 151)
+    with pytest.raises((cal.BenchError, cal.spectrum.RecordError)):
+        cal.read_trial(str(tmp_path / "missing.txt"), 151)
+
+
+def test_fine_code_parameter():
+    assert cal.fine_code_parameter({"SIGNOFF_FINE_CODE": "131"}) == 131
+    assert cal.fine_code_parameter({"SIGNOFF_FINE_CODE": "131.0"}) == 131
+    for bad in ({}, {"SIGNOFF_FINE_CODE": "131.5"}, {"SIGNOFF_FINE_CODE": "256"}, {"SIGNOFF_FINE_CODE": "x"}):
+        with pytest.raises(cal.BenchError):
+            cal.fine_code_parameter(bad)
