@@ -16,6 +16,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs -no_clocks]
 # each q pin carries one code driver of the drawn core, at most 18 fF at every
 # corner in the extracted drivers bench of the drawn core
 set_load 0.018 [get_ports {q[*]}]
+# the calibration pins drive the same kind of driver input (qf, kick) or the
+# detector's enable, taken at the same load
+set_load 0.018 [get_ports {qf[*] kick cal_en}]
 # refused goes to the host's logic, taken as a few gate inputs
 set_load 0.005 [get_ports refused]
 

@@ -6,6 +6,9 @@ module qctl (
     input  logic       load_ceiling,
     input  logic [5:0] target,
     output logic [5:0] q,
+    output logic [1:0] qf,
+    output logic       kick,
+    output logic       cal_en,
     output logic       refused
 );
 
@@ -52,5 +55,11 @@ module qctl (
 
     // gated like q, so that every output is 0 while rst_n is low
     assign refused = refused_flag & rst_n;
+
+    // the calibration pins are held at 0, in reset and after it, until the
+    // calibration logic exists: fine bits at 0, the kick leg and the detector off
+    assign qf     = 2'b00;
+    assign kick   = 1'b0;
+    assign cal_en = 1'b0;
 
 endmodule

@@ -3,10 +3,13 @@
 // qctl for ngspice's d_cosim, with one input and one output vector
 module qctl_cosim (
     input  logic [9:0] controls,
-    output logic [7:0] outputs
+    output logic [11:0] outputs
 );
 
     logic [5:0] q;
+    logic [1:0] qf;
+    logic       kick;
+    logic       cal_en;
     logic       refused;
 
     qctl dut (
@@ -16,12 +19,15 @@ module qctl_cosim (
         .load_ceiling (controls[6]),
         .target       (controls[5:0]),
         .q            (q),
+        .qf           (qf),
+        .kick         (kick),
+        .cal_en       (cal_en),
         .refused      (refused)
     );
 
     // the last bit shows the code flops at all ones, for the power-up run,
     // because q and refused are both gated to 0 while rst_n is low
-    assign outputs = {q, refused, &dut.code};
+    assign outputs = {q, qf, kick, cal_en, refused, &dut.code};
 
 `ifdef PRESET_ONES
     // flops as they might power up; Icarus takes rst_n low at time zero as a

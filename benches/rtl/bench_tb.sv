@@ -17,6 +17,9 @@ module bench_tb;
     logic [5:0] target = '0;
     wire  [5:0] q;
     wire        refused;
+    wire  [1:0] qf;
+    wire        kick;
+    wire        cal_en;
 
     logic tick = 1'b0;
     real  vin = 0.0;
@@ -25,7 +28,8 @@ module bench_tb;
 
     qctl dut (
         .clk(clk), .rst_n(rst_n), .load(load), .load_ceiling(load_ceiling),
-        .target(target), .q(q), .refused(refused)
+        .target(target), .q(q), .qf(qf), .kick(kick), .cal_en(cal_en),
+        .refused(refused)
     );
 
     qbpf_model model (.tick(tick), .q(q), .vin(vin), .vout(vout), .vtank(vtank));
@@ -137,6 +141,9 @@ module bench_tb;
         refused_expected = next_refused;
         check(refused == refused_expected,
               $sformatf("refused is %0b after the edge, expected %0b", refused, refused_expected));
+        // the calibration pins are held at 0 until the calibration logic exists
+        check(qf == 2'b00 && kick == 1'b0 && cal_en == 1'b0,
+              $sformatf("qf %b, kick %b, cal_en %b after the edge, not all 0", qf, kick, cal_en));
 
         step_model_n(ticks_per_clock / 2 - 1);
         clk = 1'b0;
@@ -162,6 +169,8 @@ module bench_tb;
         #1;
         check(q == 6'd0, $sformatf("q is %0d at once after reset, not 0", int'(q)));
         check(refused == 1'b0, "refused is high at once after reset");
+        check(qf == 2'b00 && kick == 1'b0 && cal_en == 1'b0,
+              "a calibration pin is high at once after reset");
         #(half_tick_ps - 1.0);
         step_model_n(int'(hold_ns * 1e-9 / dt));
         check(q == 6'd0, $sformatf("q is %0d with reset held, not 0", int'(q)));

@@ -11,15 +11,19 @@ module reset_tb;
     logic [5:0] target;
     wire  [5:0] q;
     wire        refused;
+    wire  [1:0] qf;
+    wire        kick;
+    wire        cal_en;
 
     qctl dut (
         .clk(clk), .rst_n(rst_n), .load(load), .load_ceiling(load_ceiling),
-        .target(target), .q(q), .refused(refused)
+        .target(target), .q(q), .qf(qf), .kick(kick), .cal_en(cal_en),
+        .refused(refused)
     );
 
-    function automatic int unknown_bits(input logic [6:0] value);
+    function automatic int unknown_bits(input logic [10:0] value);
         int count = 0;
-        for (int i = 0; i < 7; i++)
+        for (int i = 0; i < 11; i++)
             if (value[i] === 1'bx || value[i] === 1'bz)
                 count++;
         return count;
@@ -64,11 +68,11 @@ module reset_tb;
 
             // a step with rst_n unknown is the supply ramp, before the reset pin is driven
             if (rst_n === 1'b0 || rst_n === 1'b1) begin
-                unknown = unknown_bits({refused, q});
+                unknown = unknown_bits({cal_en, kick, qf, refused, q});
                 total += unknown;
                 checks++;
-                $display("step %0d at %0.1f ns: rst_n=%b clocks=%0d q=%b refused=%b unknown=%0d",
-                         step, $realtime, rst_n, clocks, q, refused, unknown);
+                $display("step %0d at %0.1f ns: rst_n=%b clocks=%0d q=%b qf=%b kick=%b cal_en=%b refused=%b unknown=%0d",
+                         step, $realtime, rst_n, clocks, q, qf, kick, cal_en, refused, unknown);
             end else begin
                 $display("step %0d at %0.1f ns: rst_n=%b, not checked", step, $realtime, rst_n);
             end
