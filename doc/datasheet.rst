@@ -258,10 +258,11 @@ from qctl, the others from the bench.
      -
      -
      - at most 1 at tt
-   * - SFDR over the 3 dB band, model with .noise floor (dB) (model)
-     - 50.2
-     - 49.5
-     - 50.8
+   * - SFDR over the 3 dB band, model, noise floor integrated by the bench
+       (dB) (model, schematic until the drawn qcore has the fine and kick legs)
+     - 47.0
+     - 45.8
+     - 47.8
      - stretch: at least 40 at tt
 
 The operating point at the Q = 40 code, from the same ac runs (extracted):
@@ -593,13 +594,14 @@ run down, and the extracted wake bench passes at every corner.
      -
      -
      - 
-   * - SFDR over the 3 dB band, model (dB) (model)
-     - 50.6
-     - 50.2
-     - 49.9
-     - 49.5
-     - 51.6
-     - 50.8
+   * - SFDR over the 3 dB band, model, noise floor integrated by the bench
+       (dB) (model; the extracted runs wait for the drawn fine and kick legs)
+     - 47.0
+     - not rerun
+     - 45.8
+     - not rerun
+     - 47.8
+     - not rerun
      - stretch: at least 40 at tt
 
 Model against transistors
@@ -638,14 +640,15 @@ The model's own Q = 40 code is the transistors' at every corner. The model refer
      - -6.38
      - -8.17
      - -5.68
-   * - input noise over the 3 dB band (dBm), transistors' .noise
-     - -81.7
-     - -82.4
-     - -81.9
-   * - SFDR over the 3 dB band (dB), model
-     - 50.2
-     - 49.5
-     - 50.8
+   * - input noise over the 3 dB band (dBm), transistors' .noise density
+       integrated by the bench (schematic)
+     - -75.5
+     - -76.1
+     - -75.2
+   * - SFDR over the 3 dB band (dB), model (schematic)
+     - 47.0
+     - 45.8
+     - 47.8
    * - doublet cubic term g3 at the tank (1/V^2)
      - 0.277
      - 0.404

@@ -216,7 +216,10 @@ deck on its own netlist for the comparison and for the run times.
    * - noise_floor_dbm, sfdr_db
      - the transistors' output noise over the 3 dB band referred to the
        input at their midband gain, and 2/3 of its distance below
-       iip3_fit_dbm (row sfdr)
+       iip3_fit_dbm (row sfdr). The bench integrates the square of
+       onoise_spectrum by trapezoids between the 3 dB edges, because
+       ngspice's onoise_total loses the flanks of a resonance (design note
+       on the SFDR noise floor)
    * - f0_ghz, q, q_equation
      - the model's peak and Q from its response, and q_of at that code
    * - code, code_model, code_max, q_code0
@@ -273,10 +276,12 @@ the tank drawn and extracted.
      - 0.277
      - 0.404
      - 0.188
-   * - SFDR (dB), model with the transistors' noise
-     - 50.2
-     - 49.5
-     - 50.8
+   * - SFDR (dB), model with the transistors' noise, on the schematic
+       (``signoff sim signoff/qbpf.toml model --corner CORNER --samples 0
+       --schematic``, until the drawn qcore has the fine and kick legs)
+     - 47.0
+     - 45.8
+     - 47.8
 
 At tt the model's IIP3 lies 0.18 dB above the transistors', inside the 1 dB
 of row model_iip3. With g3_q taken from qcore alone it once lay 1.49 dB
