@@ -262,7 +262,7 @@ def dpin(net):
     return [(LNAME[li], b.to_dtype(ly.dbu).moved(db.DVector(0, dy))) for li, b in dpins[net]]
 
 
-for net in ("nb", "vddd", "q0", "q1", "q2", "q3", "q4", "q5"):
+for net in ("nb", "vddd", "q0", "q1", "q2", "q3", "q4", "q5", "qf0", "qf1", "kick"):
     for layer, b in dpin(net):
         label(layer, net, b.center().x, b.center().y)
 # taila: TopMetal2 from the centre of its bus straight down onto the DAC's pin on Metal5

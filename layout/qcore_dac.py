@@ -29,7 +29,7 @@ FW = 4000                     # finger width of legs and switches
 GAP = 600                     # nmosHV diffusion to thin-oxide diffusion (TGO.b twice: 540)
 P = 6400                      # row pitch
 O1 = 1180                     # origin (diffusion bottom) of the first row; its rail centre is y = 0
-C = 2600                      # half-width of the gate channel; inner switches start at x = C
+C = 3600                      # half-width of the gate channel (nine gate lines); inner switches start at x = C
 TRK_L = (200, 1700)           # source strap (Metal2) over the devices
 # drain strap over the legs, vss patch over the inner switch; 1 um wide, because the drain is a
 # tail and its coupling to the source strap loads it, and the rows' risers sit near mid-row
@@ -38,14 +38,27 @@ RAIL = (-1570, -790)          # ptap rail (Activ) below each row
 VSSR = (C + 200, C + 8600)    # vss riser (Metal3) over the inner switches
 SLINK = (C + 9160, C + 10160) # Metal3 link between the two source straps of bit 5
 STUB = 4180                   # bottom of the first switch-gate stub (Metal2) above a row
-GLINE = {0: (-2500, -2100), 2: (-1800, -1400), 4: (-1100, -550), 5: (-250, 350),
-         3: (650, 1200), 1: (1500, 1900)}   # switch-gate lines in the channel (Metal3)
-ROWS = [[(5, 32, 16)], [(5, 32, 16)], [(4, 32, 16)], [(3, 16, 8), (2, 8, 4), (1, 4, 2), (0, 2, 1)]]
-# drivers: bit -> ((n_in w, ng), (p_in w, ng), (n_out w, ng), (p_out w, ng)), widths in um
+# switch-gate lines in the channel (Metal3), one for each gate: bits 0 to 5, the fine bits f0 and
+# f1 and the kick k
+GLINE = {'f0': (-3450, -3050), 0: (-2700, -2300), 2: (-1950, -1550), 4: (-1200, -650), 5: (-300, 300),
+         3: (650, 1200), 1: (1550, 1950), 'f1': (2300, 2700), 'k': (3050, 3450)}
+# rows of each quadrant from the centre outwards: (gate, leg fingers, switch fingers), the inner
+# piece first. The kick row is outermost: its leg is a half of xmak (taila quadrants) or of its
+# dummy xmbk (tailb quadrants), then a one-finger half of the lsb / 2 leg (xm*f1_*); the lsb / 4
+# leg (xm*f0) is one finger a tail and cannot be split, so it sits in the two top quadrants only,
+# taila's left of the centre and tailb's right of it: A B, not A B B A.
+ROWS = [[(5, 32, 16)], [(5, 32, 16)], [(4, 32, 16)], [(3, 16, 8), (2, 8, 4), (1, 4, 2), (0, 2, 1)],
+        [('k', 16, 8), ('f1', 1, 1), ('f0', 1, 1)]]
+SWF = {'f0': 2000, 'f1': 2000}  # switch finger width where it is not FW: 2 um per mirror finger
+# drivers: gate -> ((n_in w, ng), (p_in w, ng), (n_out w, ng), (p_out w, ng)), widths in um
 DRV = {0: ((0.3, 1), (0.6, 1), (1, 1), (2, 1)), 1: ((0.3, 1), (0.6, 1), (2, 1), (4, 1)),
        2: ((0.5, 1), (1, 1), (4, 1), (8, 2)), 3: ((1, 1), (2, 1), (8, 2), (16, 4)),
-       4: ((2, 1), (4, 1), (16, 4), (32, 8)), 5: ((4, 1), (8, 2), (32, 8), (64, 16))}
-DRV_LEFT, DRV_RIGHT = [5, 1, 0], [4, 3, 2]   # from the channel outwards
+       4: ((2, 1), (4, 1), (16, 4), (32, 8)), 5: ((4, 1), (8, 2), (32, 8), (64, 16)),
+       'f0': ((0.3, 1), (0.6, 1), (1, 1), (2, 1)), 'f1': ((0.3, 1), (0.6, 1), (1, 1), (2, 1)),
+       'k': ((0.5, 1), (1, 1), (4, 1), (8, 2))}
+DRV_LEFT, DRV_RIGHT = [5, 1, 0, 'f0', 'f1'], [4, 3, 2, 'k']   # from the channel outwards
+PIN = {0: 'q0', 1: 'q1', 2: 'q2', 3: 'q3', 4: 'q4', 5: 'q5', 'f0': 'qf0', 'f1': 'qf1', 'k': 'kick'}
+BAND = [0, 1, 2, 3, 4, 5, 'f0', 'f1', 'k']   # order of the Metal4 lines to the drivers, outwards
 
 
 class Pen:
@@ -106,20 +119,24 @@ def mos_w(ng, pitch):
 
 # array rows
 
-def draw_row(pen, pieces, sx, rail):
+def draw_row(pen, pieces, sx, rail, dummy=()):
     """One row in its own frame: diffusion y 0..4 um, inner end at x = C, outer end to the right.
 
-    pieces: [(bit, hv fingers, switch fingers)] from the inner end outwards; sx is the sign of x
+    pieces: [(gate, hv fingers, switch fingers)] from the inner end outwards; sx is the sign of x
     in the cell (the gate lines are placed in the cell's x); rail: draw the ptap rail (a rail shared
-    by two rows is drawn once).
+    by two rows is drawn once); dummy: the gates whose switches are tied to vss here and never
+    conduct (the kick's dummy on tailb), with no stub to the channel.
+    A switch whose fingers are narrower than FW (SWF) keeps its diffusion at the bottom of the
+    row, on the source strap, and its gates run up over the field to the gate bar.
+    Returns the x extent of the legs and the right end of the drain strap.
     """
     x = C
     hv_ranges, stubs = [], {}
-    nb_x1 = None
     for level, (bit, nh, ns) in enumerate(pieces):
+        fw = SWF.get(bit, FW)
         # switch: even strips vss (down to the rail), odd strips the source node (track L)
         sw0 = x
-        pen.pcell('nmos', sw0, 0, w=FW * ns * 1e-9, l=0.13e-6, ng=ns)
+        pen.pcell('nmos', sw0, 0, w=fw * ns * 1e-9, l=0.13e-6, ng=ns)
         sw1 = sw0 + mos_w(ns, LVP)
         for i in range(ns + 1):
             cx = sw0 + strip(i, LVP)
@@ -129,15 +146,24 @@ def draw_row(pen, pieces, sx, rail):
                 pen.via1_pad(cx, (TRK_L[0] + TRK_L[1]) // 2)
         # switch gate bar above, contacted, Via1 at the inner gate, stub to the channel
         g0, gl = sw0 + gate_c(0, LVP, 130), sw0 + gate_c(ns - 1, LVP, 130)
+        if fw < FW:
+            for j in range(ns):
+                gc = sw0 + gate_c(j, LVP, 130)
+                pen.box('GatPoly', gc - 65, fw + 100, gc + 65, 4180)
         pen.box('GatPoly', g0 - 150, 4180, gl + 150, 4480)
         for j in range(ns):
             gc = sw0 + gate_c(j, LVP, 130)
             pen.box('Cont', gc - 80, 4250, gc + 80, 4410)
         pen.box('Metal1', g0 - 145, 4200, max(gl + 145, g0 + 175), 4490)   # M1.d: 0.09 um2
-        pen.box('Via1', g0 - 95, 4250, g0 + 95, 4440)
-        ys = STUB + 600 * level
-        pen.box('Metal2', g0 + 145, 4185, g0 - 145, ys + 300)
-        stubs[bit] = (g0, ys)
+        if bit in dummy:
+            # the gate bar down onto the first (vss) strip
+            cx = sw0 + strip(0, LVP)
+            pen.box('Metal1', cx - 80, fw - 200, g0 - 100, 4490)
+        else:
+            pen.box('Via1', g0 - 95, 4250, g0 + 95, 4440)
+            ys = STUB + 600 * level
+            pen.box('Metal2', g0 + 145, 4185, g0 - 145, ys + 300)
+            stubs[bit] = (g0, ys)
         # the leg
         hv0 = sw1 + GAP
         pen.pcell('nmosHV', hv0, 0, w=FW * nh * 1e-9, l=1e-6, ng=nh)
@@ -155,10 +181,12 @@ def draw_row(pen, pieces, sx, rail):
         for j in range(nh):
             gc = hv0 + gate_c(j, HVP, 1000)
             pen.box('Cont', gc - 80, -410, gc + 80, -250)
-        pen.box('Metal1', g0h - 130, -490, glh + 130, -200)
-        pen.vias('Via1', g0h - 130, -490, glh + 130, -200, enc=50)
+        e = 130 if nh > 1 else 200      # M1.d: a one-finger bar is 0.4 x 0.29 um (0.116 um2)
+        pen.box('Metal1', g0h - e, -490, glh + e, -200)
+        pen.vias('Via1', g0h - e, -490, glh + e, -200, enc=50)
         # source strap: switch odd strips and leg even strips
-        pen.box('Metal2', sw0 + strip(1, LVP) - 145, TRK_L[0], hv0 + strip(nh, HVP) + 145, TRK_L[1])
+        last_s = hv0 + strip(nh if nh % 2 == 0 else nh - 1, HVP)
+        pen.box('Metal2', sw0 + strip(1, LVP) - 145, TRK_L[0], last_s + 145, TRK_L[1])
         last_d = hv0 + strip(nh - 1 if nh % 2 == 0 else nh, HVP)
         x = hv1 + GAP
     end = hv_ranges[-1][1]
@@ -187,7 +215,19 @@ def draw_row(pen, pieces, sx, rail):
         gx0, gx1 = GLINE[bit] if sx > 0 else (-GLINE[bit][1], -GLINE[bit][0])
         pen.box('Metal2', gx0, ys, g0 + 145, ys + 300)
         pen.box('Via2', (gx0 + gx1) // 2 - 95, ys + 55, (gx0 + gx1) // 2 + 95, ys + 245)
-    return {'hv': (first_hv, end), 'stubs': stubs}
+    return {'hv': (first_hv, end), 'stubs': stubs, 'drain': last_d + 145}
+
+
+def stub_top(pieces):
+    """Top of the highest switch-gate stub above a row with these pieces, from the row's origin."""
+    return STUB + 600 * (len(pieces) - 1) + 300
+
+
+# row origins (diffusion bottoms) from the centre outwards: the pitch P, or more where the row
+# below has stubs on more levels than one, so that they clear this row's rail on Metal2 (0.25 um)
+ORIGIN = [O1]
+for _r in range(1, len(ROWS)):
+    ORIGIN.append(ORIGIN[-1] + max(P, stub_top(ROWS[_r - 1]) - RAIL[0] + 250))
 
 
 # x extents set by the widest row (bits 3..0)
@@ -221,29 +261,36 @@ def draw_dac(layout):
     quads = {(1, 1): db.Trans(0, False, 0, 0), (-1, 1): db.Trans(db.Trans.M90),
              (1, -1): db.Trans(db.Trans.M0), (-1, -1): db.Trans(db.Trans.R180)}
     nrow = len(ROWS)
-    top_row_o = O1 + (nrow - 1) * P
-    stub_top = STUB + 600 * (len(ROWS[-1]) - 1) + 300      # highest stub of the outer row
-    y_ring_top = top_row_o + stub_top + 320                 # ring segment above the array
+    top_row_o = ORIGIN[-1]
+    top_stub = stub_top(ROWS[-1])                           # highest stub of the outer row
+    y_ring_top = top_row_o + top_stub + 320                 # ring segment above the array
     y_bus = y_ring_top                                      # tail buses over the ring
     bus_a = (y_bus, y_bus + 3000)
     bus_b = (y_bus + 7300, y_bus + 10300)                   # 4.3 um clear of bus_a
-    band = [-(top_row_o + stub_top + 400 + 600 * k) for k in range(6)]   # Metal4 lines to the drivers
+    # Metal4 lines to the drivers, one for each gate
+    band = {g: -(top_row_o + top_stub + 400 + 600 * k) for k, g in enumerate(BAND)}
+    # which tail each quadrant's legs feed (the risers below): the top-left and bottom-right
+    # quadrants are taila's, the others tailb's
+    tail_of = {(1, 1): 'tailb', (-1, 1): 'taila', (1, -1): 'taila', (-1, -1): 'tailb'}
 
     for (sx, sy), qt in quads.items():
         q = pen.at(qt)
-        for r, pieces in enumerate(ROWS):
-            o = O1 + r * P
-            rp = q.at(db.Trans(0, o))
-            draw_row(rp, pieces, sx, rail=(sx > 0 and not (sy < 0 and r == 0)))
-        # the drains of this quadrant's rows go to its riser
         x1, x2 = RISER['top' if sy > 0 else 'bottom']
-        for r in range(nrow):
-            o = O1 + r * P
+        for r, pieces in enumerate(ROWS):
+            o = ORIGIN[r]
+            rp = q.at(db.Trans(0, o))
+            if sy < 0:
+                pieces = [p for p in pieces if p[0] != 'f0']
+            dummy = ('k',) if tail_of[sx, sy] == 'tailb' else ()
+            row = draw_row(rp, pieces, sx, rail=(sx > 0 and not (sy < 0 and r == 0)), dummy=dummy)
+            # the drains of this quadrant's rows go to its riser, the drain strap out to it
+            if row['drain'] < x2:
+                rp.box('Metal2', row['drain'] - 290, TRK_U[0], x2, TRK_U[1])
             q.vias('Via2', x1, o + TRK_U[0], x2, o + TRK_U[1])
-        # link of the two bit-5 source straps
-        q.box('Metal3', SLINK[0], O1 + TRK_L[0], SLINK[1], O1 + P + TRK_L[1])
-        q.vias('Via2', SLINK[0], O1 + TRK_L[0], SLINK[1], O1 + TRK_L[1])
-        q.vias('Via2', SLINK[0], O1 + P + TRK_L[0], SLINK[1], O1 + P + TRK_L[1])
+    # link of the two bit-5 source straps
+        q.box('Metal3', SLINK[0], ORIGIN[0] + TRK_L[0], SLINK[1], ORIGIN[1] + TRK_L[1])
+        q.vias('Via2', SLINK[0], ORIGIN[0] + TRK_L[0], SLINK[1], ORIGIN[0] + TRK_L[1])
+        q.vias('Via2', SLINK[0], ORIGIN[1] + TRK_L[0], SLINK[1], ORIGIN[1] + TRK_L[1])
 
     # tail risers up to the buses, the bottom quadrant's across the top quadrant
     for sx in (1, -1):
@@ -266,7 +313,7 @@ def draw_dac(layout):
 
     # channel gate lines, from the band at the bottom to the top row's stubs
     for bit, (gx0, gx1) in GLINE.items():
-        pen.box('Metal3', gx0, band[bit] - 150, gx1, top_row_o + stub_top)
+        pen.box('Metal3', gx0, band[bit] - 150, gx1, top_row_o + top_stub)
 
     # tail buses (Metal4) at the top, fed at x = 0: tailb at the top edge, taila by a Metal5 strap
     # each bus only as long as its two risers need: taila's risers are the top-left and
@@ -310,8 +357,11 @@ def draw_dac(layout):
 # drivers
 
 def draw_drivers(pen, band, pin, top_row_o):
-    """The six two-inverter drivers in one row below the array. Returns the cell's bottom y."""
-    y_ntap_top = band[5] - 700
+    """The nine two-inverter drivers (six bits, two fine bits, kick) in one row below the array.
+
+    Returns the cell's bottom y.
+    """
+    y_ntap_top = min(band.values()) - 700
     y_ntap = y_ntap_top - 1000
     y_pb = y_ntap - 800 - 4000            # bottom of every pmos diffusion
     y_nt = y_pb - 1400                    # top of every nmos diffusion
@@ -385,7 +435,7 @@ def draw_drivers(pen, band, pin, top_row_o):
         pen.box('Metal2', qx - 145, y_m - 250, qx + 145, y_m + 250)    # M2.d: 0.144 um2
         pen.box('Via2', qx - 95, y_m - 95, qx + 95, y_m + 95)
         pen.box('Metal3', qx - 200, y_ring - 30, qx + 200, y_m + 150)
-        pin('q%d' % bit, 'Metal3', db.Box(qx - 200, y_ring - 30, qx + 200, y_ring + 2000))
+        pin(PIN[bit], 'Metal3', db.Box(qx - 200, y_ring - 30, qx + 200, y_ring + 2000))
         # g: output joint up to the band line, across to the channel line
         pen.box('Via2', jout - 95, y_dp - 95, jout + 95, y_dp + 95)
         pen.box('Metal3', jout - 150, y_dp - 150, jout + 150, band[bit] + 150)
