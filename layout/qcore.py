@@ -22,7 +22,16 @@ TAIL = {"ap": "taila", "an": "taila", "bp": "tailb", "bn": "tailb"}
 EMITTER = {"ap": "eap", "an": "ean", "bp": "ebp", "bn": "ebn"}
 R_EMITTER = {"ap": 14.2, "an": 3.55, "bp": 3.55, "bn": 14.2}   # ohm, each side's emitter resistance (Q + D)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import RCUT, RSQ, Drawing  # noqa: E402  the kit's layers, PCells and sheet resistances
+from draw import RCUT, RSQ, VIA_LIMIT_MA, Drawing, metal_limit_ma  # noqa: E402  the kit's layers, PCells, sheet resistances and limits
+
+# currents at 85 C, in mA, for the current table: an ngspice operating point of the whole filter at
+# fast_hot (ff, bcs, 2.625 V, vddd 1.32 V, 85 C) at code 63 with both fine bits and the kick on, the
+# most that the DAC sinks (a deck of `op` on benches/fixture.sp, every block a schematic, run by
+# `signoff sim ... op --corner fast_hot --schematic --at code=63 --at qf=3 --at kick=1`)
+I_FINGER = 0.01208          # one mirror finger of the DAC (xma5_1, 64 fingers: 0.7729 mA)
+I_UNIT = 0.706              # the largest unit current of the doublet, ap (an 0.690, bp 0.619, bn 0.605)
+I_TAIL = {"taila": 3.466, "tailb": 3.080}                     # ap + 4 an, 4 bp + bn
+I_TANK = {"tp": 4 * 0.690 + 0.605, "tn": 0.706 + 4 * 0.619}   # the collectors on each tank bus
 
 d = Drawing("qcore")
 ly, top, L = d.ly, d.top, d.L
@@ -51,6 +60,7 @@ NCOL = len(ORDER) + 2                     # one dummy column at each end
 M1E = [s.dbbox() for s in npn.shapes(L["Metal1"]).each()]
 E2 = [s.dbbox() for s in npn.shapes(L["Metal2"]).each()][0]
 C1 = max(M1E, key=lambda b: b.top)        # collector strip
+CONT = [s.dbbox() for s in npn.shapes(L["Cont"]).each()]
 B1 = min(M1E, key=lambda b: b.bottom)     # base strip
 FIN = max(b.right for b in M1E if b.height() > 1.0)   # rightmost emitter finger
 FIN0 = min(b.left for b in M1E if b.height() > 1.0)
@@ -124,20 +134,27 @@ for k in range(NCOL):
     # transistor collector up to its tank bus
     cy0, cy1 = BUS_C[COLLECTOR[side]]
     box("Metal2", ux0, YQ + C1.bottom, ux1, cy1)
-    cuts("Via1", ux0, YQ + C1.bottom, ux1, YQ + C1.top)
-    cuts("Via2", ux0, cy0, ux1, cy1)
+    unit_carry = [("link M2", "Metal2", link.width()), ("link V1", "Via1", n1),
+                  ("Dc M1", "Metal1", link.width()),
+                  ("C V1", "Via1", cuts("Via1", ux0, YQ + C1.bottom, ux1, YQ + C1.top)),
+                  ("C M2", "Metal2", ux1 - ux0), ("C V2", "Via2", cuts("Via2", ux0, cy0, ux1, cy1))]
     # diode emitter up to the tail bus on TopMetal1
     t = TAIL[side]
     ey0, ey1 = YD + E2.bottom, YD + E2.top
     box("Metal3", ux0, PAD[0], ux1, PAD[1])
     box("Metal4", ux0, PAD[0], ux1, PAD[1])
     m5 = box("Metal5", ux0, M5PAD[t][0], ux1, M5PAD[t][1])
-    via(name, "De V2", "Via2", cuts("Via2", ux0, ey0, ux1, ey1))
-    via(name, "V3", "Via3", cuts("Via3", ux0, PAD[0], ux1, PAD[1]))
+    unit_carry.append(("De V2", "Via2", cuts("Via2", ux0, ey0, ux1, ey1)))
+    via(name, "De V2", "Via2", unit_carry[-1][2])
+    unit_carry.append(("V3", "Via3", cuts("Via3", ux0, PAD[0], ux1, PAD[1])))
+    via(name, "V3", "Via3", unit_carry[-1][2])
     o = (max(PAD[0], m5.bottom), min(PAD[1], m5.top))
-    via(name, "V4", "Via4", cuts("Via4", ux0, o[0], ux1, o[1]))
+    unit_carry.append(("V4", "Via4", cuts("Via4", ux0, o[0], ux1, o[1])))
+    via(name, "V4", "Via4", unit_carry[-1][2])
     v = (max(TAILY[t][0], m5.bottom), min(TAILY[t][1], m5.top))
-    via(name, "TV1", "TopVia1", cuts("TopVia1", ux0, v[0], ux1, v[1]))
+    unit_carry.append(("TV1", "TopVia1", cuts("TopVia1", ux0, v[0], ux1, v[1])))
+    via(name, "TV1", "TopVia1", unit_carry[-1][2])
+    unit_carry.append(("M5 pad", "Metal5", m5.width()))
     strap(name, "M5 pad", "Metal5", abs((v[0] + v[1]) / 2 - (ey0 + ey1) / 2), m5.width())
     tail_x[name] = (side, x + E2.center().x)
 
@@ -203,6 +220,7 @@ def cap(sgn, d, j):
     place(mim, (sgn * d if sgn > 0 else -d - MB.width()) - MB.left, YC0 + j * CPY)
 
 
+tank_stack = {}                                    # tank -> cut counts of its bus's stack to TopMetal1
 for sgn, tank, base in ((-1, "tp", "basep"), (1, "tn", "basen")):
     mt0, mt1 = MT.left - MB.left, MT.right - MB.left        # top plate across the column, from its near edge
     ys = [YC0 + j * CPY for j in range(NROW)]
@@ -213,7 +231,7 @@ for sgn, tank, base in ((-1, "tp", "basep"), (1, "tn", "basen")):
     dbox(sgn, "TopMetal1", DCA + mt0 + 3.0, ys[0] + MT.bottom, DCA + mt1 - 3.0, YTOP + 6.0)
     # the tank bus comes up to TopMetal1 beside the column and leaves the core at the top
     cy0, cy1 = BUS_C[tank]
-    stack("Metal3", "TopMetal1", sgn * (D0 + 0.5), cy0, sgn * (D0 + 4.5), cy1)
+    tank_stack[tank] = stack("Metal3", "TopMetal1", sgn * (D0 + 0.5), cy0, sgn * (D0 + 4.5), cy1)
     dbox(sgn, "TopMetal1", D0 + 0.5, cy0, D0 + 4.5, YTOP + 6.0)
     exitw = dbox(sgn, "TopMetal1", D0 + 0.5, YTOP + 2.0, DCA + mt1 - 3.0, YTOP + 6.0)
     label("TopMetal1", tank, exitw.center().x, YTOP + 5.0)
@@ -250,7 +268,7 @@ label("Metal1", "vd", 0.0, YR + 0.5)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from qcore_dac import draw_dac  # noqa: E402
 
-dac, dpins = draw_dac(ly)
+dac, dpins, dac_straps = draw_dac(ly)
 DAC_TOP = TAILY["tailb"][0] - 5.0                  # the DAC's top edge
 dy = DAC_TOP - dac.dbbox().top
 place(dac, 0.0, dy)
@@ -270,21 +288,33 @@ for net in ("nb", "vddd", "q0", "q1", "q2", "q3", "q4", "q5", "qf0", "qf1", "kic
 assert layer == "Metal5" and abs(pa.center().x) < 0.5, (layer, pa)
 ta = TAILY["taila"]
 box("TopMetal2", -5.0, ta[0], 5.0, ta[1])
-cuts("TopVia2", -5.0, ta[0], 5.0, ta[1])
+n_ta_bus = cuts("TopVia2", -5.0, ta[0], 5.0, ta[1])
 box("TopMetal2", pa.left, pa.bottom, pa.right, ta[1])
 box("TopMetal1", pa.left, pa.bottom, pa.right, pa.top)
-cuts("TopVia2", pa.left, pa.bottom, pa.right, pa.top)
-cuts("TopVia1", pa.left, pa.bottom, pa.right, pa.top)
+n_ta_pin = (cuts("TopVia1", pa.left, pa.bottom, pa.right, pa.top), cuts("TopVia2", pa.left, pa.bottom, pa.right, pa.top))
+d.strap("taila strap TM2, DAC to bus", "TopMetal2", (ta[0] + ta[1]) / 2 - pa.center().y, pa.width(), I_TAIL["taila"])
+d.via("taila strap onto its bus", "TopVia2", n_ta_bus, I_TAIL["taila"])
+d.via("taila DAC pin onto TM1", "TopVia1", n_ta_pin[0], I_TAIL["taila"])
+d.via("taila DAC pin TM1 onto TM2", "TopVia2", n_ta_pin[1], I_TAIL["taila"])
 # tailb: down from the bottom of its bus, beside the taila strap, onto the DAC's pins on Metal4
 tb = TAILY["tailb"]
 for layer, b in dpin("tailb"):
     assert layer == "Metal4" and abs(b.center().x) > 1.0, (layer, b)
     sgn = 1 if b.center().x > 0 else -1
-    stack("Metal4", "TopMetal1", sgn * 5.0, tb[0] - 1.0, sgn * 9.0, tb[0] + 3.0)
+    n_tb = stack("Metal4", "TopMetal1", sgn * 5.0, tb[0] - 1.0, sgn * 9.0, tb[0] + 3.0)
     dbox(sgn, "Metal4", abs(b.center().x) - b.width() / 2, tb[0] - 1.0, 9.0, tb[0] + 1.0)
     box("Metal4", b.left, b.bottom, b.right, tb[0])
-# vss: the DAC's ring up to the guard ring, at both outer corners
+    if sgn > 0:
+        # one pin of the two, counted with all of tailb: they share the DAC's bus and the TM1 bus
+        d.strap("tailb DAC pin M4, up and across", "Metal4", tb[0] - b.bottom + 9.0 - b.center().x, b.width(),
+                I_TAIL["tailb"])
+        d.via("tailb stack onto its bus", "Via4", n_tb[0], I_TAIL["tailb"])
+        d.via("tailb stack onto its bus", "TopVia1", n_tb[1], I_TAIL["tailb"])
+# vss: the DAC's ring up to the guard ring, at both outer corners; the DAC's sinks return through
+# its vss risers to their pins at its bottom edge, which are labelled beside the code pins
 for layer, b in dpin("vss"):
+    if layer == "Metal3":
+        label(layer, "vss", b.center().x, b.center().y)
     if layer == "Metal2" and b.height() > b.width():
         box("Metal2", b.left, b.top - 1.0, b.right, RY0)
         box("Metal1", b.left, RY0 - RING, b.right, RY0)
@@ -318,11 +348,51 @@ def report():
     return ok
 
 
+def carry(what, kind, size, ma):
+    """A current through a strap of width size um or a stack of size cuts, against the kit's limit."""
+    if kind in VIA_LIMIT_MA:
+        d.load(what, f"{size} x {kind}", ma, size * VIA_LIMIT_MA[kind])
+    else:
+        d.load(what, f"{kind} {size:.2f} um wide", ma, metal_limit_ma(kind, size))
+
+
+def currents():
+    """The straps and via stacks of the current table (above 0.2 mA at 85 C and code 63)."""
+    # every unit is drawn alike, so the unit with the largest current stands for all of them; its
+    # collector enters through the PCell's four contact bars (1.65 um each, counted as one contact
+    # each). The Metal4 buses that join each side's emitters carry only the units' mismatch.
+    for what, kind, size in unit_carry:
+        carry(f"doublet unit {what}", kind, size, I_UNIT)
+    carry("doublet unit C contacts", "Cont", len([b for b in CONT if C1.contains(b.center())]), I_UNIT)
+    for t, bus in tail_bus.items():                 # fed at x = 0: all of the tail there
+        carry(f"{t} bus TM1 at its feed", "TopMetal1", bus.height(), I_TAIL[t])
+    # the collectors along each tank bus to its stack beside the ring, and up it
+    for tank, (y0, y1) in BUS_C.items():
+        xs = [x for u, (side, x) in tail_x.items() if COLLECTOR[side] == tank]
+        far = max(xs) + D0 + 2.5 if tank == "tp" else D0 + 2.5 - min(xs)
+        d.strap(f"{tank} collector bus M3", "Metal3", far, y1 - y0, I_TANK[tank])
+        for cut, n in zip(("Via3", "Via4", "TopVia1"), tank_stack[tank]):
+            d.via(f"{tank} bus onto TM1", cut, n, I_TANK[tank])
+        carry(f"{tank} riser TM1", "TopMetal1", 4.0, I_TANK[tank])
+    # the DAC: each strap or stack at its largest over the quadrants that draw it
+    worst = {}
+    for what, kind, size, width, nf in dac_straps:
+        if (what, kind) not in worst or nf > worst[what, kind][2]:
+            worst[what, kind] = (size, width, nf)
+    for (what, kind), (size, width, nf) in worst.items():
+        if nf * I_FINGER > 0.2:
+            if width is None:
+                d.via(what, kind, size, nf * I_FINGER)
+            else:
+                d.strap(what, kind, size * ly.dbu, width * ly.dbu, nf * I_FINGER)
+
+
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/qcore.gds"
-    ok = report()
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    ly.write(out)
-    print("wrote", out)
-    if not ok:
-        sys.exit("qcore: wiring in series with a doublet side is over 10% of its emitter resistance")
+    failures = []
+    if not report():
+        failures.append("wiring in series with a doublet side is over 10% of its emitter resistance")
+    currents()
+    if not d.report():
+        failures.append("a strap or via stack carries more than the kit's limit at 85 C")
+    d.finish(out, failures)

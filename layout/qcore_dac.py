@@ -1,7 +1,8 @@
 """Tail DAC, switches and code drivers of qcore, drawn from the kit's PCells.
 
-draw_dac(layout) returns the cell qcore_dac and, for each port net, a list of
-(layer index, db.Box) in the cell's own dbu. Run alone, it writes the DAC with
+draw_dac(layout) returns the cell qcore_dac; for each port net, a list of
+(layer index, db.Box) in the cell's own dbu; and the straps and via stacks that
+carry a leg's current or more, with the mirror fingers whose current each carries. Run alone, it writes the DAC with
 its ports labelled for a check of its own.
 """
 import os
@@ -97,6 +98,7 @@ class Pen:
             for j in range(ny):
                 xa, ya = x0 + i * (size + space), y0 + j * (size + space)
                 self.box(via, xa, ya, xa + size, ya + size)
+        return nx * ny
 
     def via1_pad(self, x, y):
         """Via1 centred at (x, y) on a Metal1 pad of 0.29 x 0.33 um (on a device strip; M1.d)."""
@@ -131,7 +133,7 @@ def draw_row(pen, pieces, sx, rail, dummy=()):
     Returns the x extent of the legs and the right end of the drain strap.
     """
     x = C
-    hv_ranges, stubs = [], {}
+    hv_ranges, stubs, sources = [], {}, []
     for level, (bit, nh, ns) in enumerate(pieces):
         fw = SWF.get(bit, FW)
         # switch: even strips vss (down to the rail), odd strips the source node (track L)
@@ -187,6 +189,7 @@ def draw_row(pen, pieces, sx, rail, dummy=()):
         # source strap: switch odd strips and leg even strips
         last_s = hv0 + strip(nh if nh % 2 == 0 else nh - 1, HVP)
         pen.box('Metal2', sw0 + strip(1, LVP) - 145, TRK_L[0], last_s + 145, TRK_L[1])
+        sources.append((bit, nh, last_s - (sw0 + strip(1, LVP)), bit not in dummy))
         last_d = hv0 + strip(nh - 1 if nh % 2 == 0 else nh, HVP)
         x = hv1 + GAP
     end = hv_ranges[-1][1]
@@ -202,20 +205,22 @@ def draw_row(pen, pieces, sx, rail, dummy=()):
         pen.via1_pad(C + strip(i, LVP), (TRK_U[0] + TRK_U[1]) // 2)
     patch = C + strip(ns, LVP) + 145
     pen.box('Metal2', C + strip(0, LVP) - 145, TRK_U[0], patch, TRK_U[1])
-    pen.vias('Via2', VSSR[0], TRK_U[0], min(VSSR[1], patch), TRK_U[1])
+    n_patch = pen.vias('Via2', VSSR[0], TRK_U[0], min(VSSR[1], patch), TRK_U[1])
     # ptap rail below the row, with Metal1 over it and a stack to the vss riser
     if rail:
         pen.pcell('ptap1', -RX, RAIL[0], w=2 * RX * 1e-9, l=(RAIL[1] - RAIL[0]) * 1e-9)
         pen.box('Metal1', -RING_IN, RAIL[0] - 30, RING_IN, RAIL[1] + 30)
     pen.box('Metal2', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
-    pen.vias('Via1', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
-    pen.vias('Via2', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
+    n_rail = (pen.vias('Via1', VSSR[0], RAIL[0], VSSR[1], RAIL[1]),
+              pen.vias('Via2', VSSR[0], RAIL[0], VSSR[1], RAIL[1]))
     # stubs to the gate lines in the channel (Metal2), Via2 onto the line
     for bit, (g0, ys) in stubs.items():
         gx0, gx1 = GLINE[bit] if sx > 0 else (-GLINE[bit][1], -GLINE[bit][0])
         pen.box('Metal2', gx0, ys, g0 + 145, ys + 300)
         pen.box('Via2', (gx0 + gx1) // 2 - 95, ys + 55, (gx0 + gx1) // 2 + 95, ys + 245)
-    return {'hv': (first_hv, end), 'stubs': stubs, 'drain': last_d + 145}
+    return {'hv': (first_hv, end), 'stubs': stubs, 'drain': last_d + 145,
+            'drain0': first_hv + strip(1, HVP), 'sources': sources, 'n_patch': n_patch, 'n_rail': n_rail,
+            'fingers': sum(nh for bit, nh, _, on in sources if on)}
 
 
 def stub_top(pieces):
@@ -272,10 +277,17 @@ def draw_dac(layout):
     # which tail each quadrant's legs feed (the risers below): the top-left and bottom-right
     # quadrants are taila's, the others tailb's
     tail_of = {(1, 1): 'tailb', (-1, 1): 'taila', (1, -1): 'taila', (-1, -1): 'tailb'}
+    # the straps and via stacks that carry a leg's current or more, for the current table of
+    # layout/qcore.py: (what, layer or cut, length nm or cut count, width nm or None, mirror
+    # fingers whose current it carries at most); a strap's length is its longest current path
+    straps = []
+    fingers = {}                                            # conducting fingers of each quadrant
+    rows0 = {1: 0, -1: 0}                                   # fingers of both rows 0 of each side
 
     for (sx, sy), qt in quads.items():
         q = pen.at(qt)
         x1, x2 = RISER['top' if sy > 0 else 'bottom']
+        fingers[sx, sy] = 0
         for r, pieces in enumerate(ROWS):
             o = ORIGIN[r]
             rp = q.at(db.Trans(0, o))
@@ -286,8 +298,30 @@ def draw_dac(layout):
             # the drains of this quadrant's rows go to its riser, the drain strap out to it
             if row['drain'] < x2:
                 rp.box('Metal2', row['drain'] - 290, TRK_U[0], x2, TRK_U[1])
-            q.vias('Via2', x1, o + TRK_U[0], x2, o + TRK_U[1])
-    # link of the two bit-5 source straps
+            n = q.vias('Via2', x1, o + TRK_U[0], x2, o + TRK_U[1])
+            nf = row['fingers']
+            fingers[sx, sy] += nf
+            xr = (x1 + x2) // 2
+            straps.append(('DAC row %d drain strap to its riser' % r, 'Metal2',
+                           max(abs(xr - row['drain0']), abs(row['drain'] - xr)), TRK_U[1] - TRK_U[0], nf))
+            straps.append(('DAC row %d drain strap onto its riser' % r, 'Via2', n, None, nf))
+            for bit, nh, length, on in row['sources']:
+                if on:
+                    straps.append(('DAC leg %s source strap' % bit, 'Metal2', length, TRK_L[1] - TRK_L[0], nh))
+            # the switches' vss: the inner switch lies under the vss riser, down through its own
+            # patch and through the rail under the row (the rail under rows 0 serves both)
+            straps.append(('DAC row %d inner switch vss patch' % r, 'Via2', row['n_patch'], None,
+                           row['sources'][0][1]))
+            if r == 0:
+                rows0[sx] += nf
+            else:
+                straps.append(('DAC row %d rail onto the vss riser' % r, 'Via1', row['n_rail'][0], None, nf))
+                straps.append(('DAC row %d rail onto the vss riser' % r, 'Via2', row['n_rail'][1], None, nf))
+            if r == 0 and sy < 0:
+                straps.append(('DAC rows 0 rail onto the vss riser', 'Via1', row['n_rail'][0], None, rows0[sx]))
+                straps.append(('DAC rows 0 rail onto the vss riser', 'Via2', row['n_rail'][1], None, rows0[sx]))
+        # link of the two bit-5 source straps: it joins the two rows of one half, each with its
+        # own part of the half's switch, so it carries only their mismatch
         q.box('Metal3', SLINK[0], ORIGIN[0] + TRK_L[0], SLINK[1], ORIGIN[1] + TRK_L[1])
         q.vias('Via2', SLINK[0], ORIGIN[0] + TRK_L[0], SLINK[1], ORIGIN[0] + TRK_L[1])
         q.vias('Via2', SLINK[0], ORIGIN[1] + TRK_L[0], SLINK[1], ORIGIN[1] + TRK_L[1])
@@ -301,7 +335,13 @@ def draw_dac(layout):
             ylo = (O1 + TRK_U[0]) if serves_top else -(top_row_o + TRK_U[1])
             bus = bus_a if tail == 'taila' else bus_b
             col.box('Metal3', x1, ylo, x2, bus[1])
-            col.vias('Via3', x1, bus[0], x2, bus[1])
+            n = col.vias('Via3', x1, bus[0], x2, bus[1])
+            nf = fingers[sx, 1 if serves_top else -1]
+            straps.append(('DAC %s riser' % where, 'Metal3', bus[1] - ylo, x2 - x1, nf))
+            straps.append(('DAC %s riser onto its bus' % where, 'Via3', n, None, nf))
+            # taila's bus is fed at the centre, tailb's at its pin 3 um either side of it
+            xf = 0 if tail == 'taila' else 3000
+            straps.append(('DAC %s bus' % tail, 'Metal4', (x1 + x2) // 2 - xf, bus[1] - bus[0], nf))
     # vss risers: from the bottom edge (a pin) through the centre up to the top ring
     y_bottom = draw_drivers(pen, band, pin, top_row_o)
     for sx in (1, -1):
@@ -310,6 +350,9 @@ def draw_dac(layout):
         col.vias('Via2', VSSR[0], y_ring_top, VSSR[1], y_ring_top + RING_W)
         col.vias('Via2', VSSR[0], y_bottom, VSSR[1], y_bottom + RING_W)
         pin('vss', 'Metal3', col.box('Metal3', VSSR[0], y_bottom - 30, VSSR[1], y_bottom + 2000))
+        # the switches of this side's two quadrants return through it to its pin at the bottom
+        straps.append(('DAC vss riser to its pin', 'Metal3', y_ring_top - y_bottom, VSSR[1] - VSSR[0],
+                       fingers[sx, 1] + fingers[sx, -1]))
 
     # channel gate lines, from the band at the bottom to the top row's stubs
     for bit, (gx0, gx1) in GLINE.items():
@@ -322,7 +365,10 @@ def draw_dac(layout):
     pen.box('Metal4', -RISER['bottom'][1], bus_b[0], RISER['top'][1], bus_b[1])
     top = bus_b[1]
     pen.box('Metal5', -1500, bus_a[0], 1500, top)
-    pen.vias('Via4', -1500, bus_a[0], 1500, bus_a[1])
+    n = pen.vias('Via4', -1500, bus_a[0], 1500, bus_a[1])
+    nf = sum(f for q, f in fingers.items() if tail_of[q] == 'taila')
+    straps.append(('DAC taila bus onto its strap', 'Via4', n, None, nf))
+    straps.append(('DAC taila strap to its pin', 'Metal5', top - (bus_a[0] + bus_a[1]) // 2, 3000, nf))
     pin('taila', 'Metal5', db.Box(-1500, bus_b[0], 1500, top))
     pin('tailb', 'Metal4', db.Box(-4000, bus_b[0], -2000, top))
     pin('tailb', 'Metal4', db.Box(2000, bus_b[0], 4000, top))
@@ -351,7 +397,7 @@ def draw_dac(layout):
             b = col.box(lay, RING_IN, y_bottom, xo, y_ring_top + RING_W)
             pin('vss', lay, b)
         col.vias('Via1', RING_IN, y1, xo, y2, enc=100)
-    return cell, pins
+    return cell, pins, straps
 
 
 # drivers
@@ -471,7 +517,7 @@ def main(argv):
     out = argv[1] if len(argv) > 1 else 'build/dac/qcore_dac.gds'
     ly = db.Layout()
     ly.dbu = 0.001
-    cell, pins = draw_dac(ly)
+    cell, pins, _ = draw_dac(ly)
     label_pins(ly, cell, pins)
     bb = cell.dbbox()
     print('qcore_dac: %.2f x %.2f um (%s)' % (bb.width(), bb.height(), bb))
