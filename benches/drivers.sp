@@ -1,4 +1,4 @@
-drivers: code pin load and switch gate skew of qcore
+drivers: code, fine and kick pin load and switch gate skew of qcore
 
 * supplies and bias lines
 vsup vdd 0 {vdd}
@@ -13,11 +13,6 @@ xrefsw sref vddd 0 0 sg13_lv_nmos w=20u l=0.13u ng=2
 * tank nodes held at vdd
 vtp tp 0 {vdd}
 vtn tn 0 {vdd}
-
-* fine bits and kick off
-vqf0 qf0 0 0
-vqf1 qf1 0 0
-vkick kick 0 0
 
 xdut tp tn vd nb q0 q1 q2 q3 q4 q5 qf0 qf1 kick vdd vddd 0 qcore
 
