@@ -988,7 +988,9 @@ whose mirror sets the DAC's full scale while every bench re-finds its
 Q = 40 code (design review R18). Beside it stands a row of the project's
 where a row of the specification cannot see the block: the noise figure
 with gf drawn, the common-mode decay after a kick with the buffer drawn, and
-power at tt with the bias drawn. The areas are signoff's figures.
+power at tt with the bias drawn. The areas are signoff's figures; qcore's
+come from ``signoff run signoff/qcore.toml`` with its fine and kick legs
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -997,8 +999,8 @@ power at tt with the bias drawn. The areas are signoff's figures.
      - area (um2)
      - wiring capacitance from extraction (fF, signoff's pex figure)
    * - qcore
-     - 37,660
-     - 1,880
+     - 41,861
+     - 2,157
    * - gf
      - 10,283
      - 271
@@ -1014,8 +1016,10 @@ resistances, the current of every strap and via stack that carries more than
 0.2 mA at 85 C against the kit's limit (SG13G2 Process Specification,
 section 2.15), with currents from an operating point of the whole filter at
 fast_hot and code 63, and fail where one is over. None is: the tightest is
-the buffer's vdd stub on the axis, 10.56 mA against 12 mA. qcore's strap table
-gives resistances only; its currents are not yet judged.
+the buffer's vdd stub on the axis, 10.56 mA against 12 mA. qcore's script
+does the same, with the fine bits and the kick on as well (the most that its
+DAC sinks, 3.47 mA into tail a and 3.08 mA into tail b); its tightest is the
+tp collector bus, 3.37 mA against 4 mA (``make gds``).
 
 qcore
 ~~~~~
@@ -1023,7 +1027,7 @@ qcore
 
 .. figure:: plots/qcore_layout.png
 
-   The drawn qcore, 37,660 um2. The doublet array with its guard ring is
+   The drawn qcore, 41,861 um2. The doublet array with its guard ring is
    at the top centre, the divider MIMs on either side and the tail DAC with
    its code drivers below.
 
@@ -1039,16 +1043,24 @@ qcore
   (limit 1.42 ohm).
 * The tail DAC's half-legs sit in four quadrants about one centre (tail a,
   tail b above, tail b, tail a below), each with its switch beside it. The
-  six code drivers sit in one row below the array. The two tails are kept
-  apart (10.7 fF between them), because they swing in antiphase and their
-  coupling costs the doublet's linearity (design note on the drawn
-  doublet's parasitics).
+  outermost row of each quadrant holds a half of the kick leg (tail a) or of
+  its dummy (tail b) and a one-finger half of the lsb / 2 fine leg; the
+  lsb / 4 fine leg is one finger a tail, so it sits in the two top
+  quadrants only, tail a's left of the centre and tail b's right of it. The
+  nine drivers (six code bits, two fine bits, kick) sit in one row below the
+  array. The two tails are kept apart (11.5 fF between them in Magic's
+  extraction), because they swing in antiphase and their coupling costs the
+  doublet's linearity (design note on the drawn doublet's parasitics). The
+  DAC's sinks return to vss through two Metal3 risers to the vss pins at
+  its bottom edge, beside the code pins, where the integrator joins vss.
 * Ca (4 units) and Cb (8 units) of each side are built from equal
   11.52 um MIMs, mirrored between the p and n sides. The divider ratio at
   the tank is 0.302 at tt (gq bench, extracted, ``make blocks``).
-* The code drivers give a skew of the six switch gates of at most 87 ps
-  at slow_cold (drivers bench, extracted, ``make blocks``), so a carry
-  never holds an intermediate code for long.
+* The drivers give a skew of the eight switch gates of the composite code
+  (six bits, two fine bits) of at most 72 ps at slow_cold (drivers bench,
+  extracted, ``signoff sim signoff/qbpf.toml drivers --corner slow_cold``),
+  so a carry never holds an intermediate code for long. The kick's gate
+  follows its pin after 207 ps at slow_cold.
 
 gf
 ~~

@@ -25,7 +25,7 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 |---|---|---|
 | tank | `spice/tank.sp` | inductor model (two halves of 1.5 nH / (1 + k) with 2.89 ohm each, coupled by k), two anti-parallel 9.51 um cap_cmim, 4.0 kohm rppd damping, and a common-mode damping network of 1.5 pF cap_cmim from each node to a shared node with 20 ohm of rppd to vdd |
 | gf | `spice/gf.sp`, `layout/gf.py` | npn13G2 pair (Nx = 2), about 1.16 kohm of rsil between the emitters, 0.5 mA sg13_hv tail sinks, sg13_hv cascodes, 1 pF input coupling |
-| qcore | `spice/qcore.sp`, `layout/qcore.py` | Ca 4 and Cb 8 unit MIMs of 0.2 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB with every leg in two halves, a two-inverter driver for each bit on vddd |
+| qcore | `spice/qcore.sp`, `layout/qcore.py` | Ca 4 and Cb 8 unit MIMs of 0.2 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB with every leg in two halves, fine legs of LSB / 4 and LSB / 2 on each tail (qf0, qf1), a kick leg of 8 LSB on tail a with a dummy that never conducts on tail b, a two-inverter driver for each bit on vddd |
 | buffer | `spice/buffer.sp`, `layout/buffer.py` | npn13G2 emitter followers (Nx = 5) with 4 mA sg13_hv sinks |
 | bias | `spice/bias.sp`, `layout/bias.py` | sg13_hv mirror diode behind an sg13_hv switch at the iref pin, an always-on sg13_lv switch gated from vddd, rppd string for vd, vcas and vb with an sg13_hv switch at its foot, an sg13_hv clamp on nb, and a level shifter from vddd to vdd for pd that holds power-down while vddd is low |
 | top | `spice/qbpf.sp` | the blocks and the estimated wires between them, the tank and the pads |
@@ -107,7 +107,7 @@ IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (des
 
 With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 7.8 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 230 to 292 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.21 V and no sg13_lv device 1.37 V in power-down, on either edge of pd, or when vddd is lost (pd, edges and wake benches; design note on power-down).
 
-The four drawn blocks pass `signoff run` on their configurations, `signoff/qcore.toml`, `gf.toml`, `buffer.toml` and `bias.toml`: DRC, LVS and extraction of each drawn block, and each block's locked row on the whole filter with that block and qcore drawn and the others as schematics (f0 for qcore and gf, gain for the buffer, the highest stable Q for the bias) at every corner, beside the project's rows that design review R18 asks for (NF with gf drawn, the common-mode decay with the buffer drawn, power at tt with the bias drawn). Areas from signoff's figures: qcore 37,660 um2, gf 10,283 um2, buffer 9,530 um2 and bias 22,481 um2. Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
+The four drawn blocks pass `signoff run` on their configurations, `signoff/qcore.toml`, `gf.toml`, `buffer.toml` and `bias.toml`: DRC, LVS and extraction of each drawn block, and each block's locked row on the whole filter with that block and qcore drawn and the others as schematics (f0 for qcore and gf, gain for the buffer, the highest stable Q for the bias) at every corner, beside the project's rows that design review R18 asks for (NF with gf drawn, the common-mode decay with the buffer drawn, power at tt with the bias drawn). Areas from signoff's figures: qcore 41,861 um2 (with its fine and kick legs), gf 10,283 um2, buffer 9,530 um2 and bias 22,481 um2. Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
 ## Pins
 
