@@ -2,8 +2,9 @@
 
 draw_dac(layout) returns the cell qcore_dac; for each port net, a list of
 (layer index, db.Box) in the cell's own dbu; and the straps and via stacks that
-carry a leg's current or more, with the mirror fingers whose current each carries. Run alone, it writes the DAC with
-its ports labelled for a check of its own.
+carry a leg's current or more, each with the mirror fingers whose current it
+carries. Run alone, it writes the DAC with its ports labelled for a check of
+its own.
 """
 import os
 import sys
@@ -130,7 +131,8 @@ def draw_row(pen, pieces, sx, rail, dummy=()):
     conduct (the kick's dummy on tailb), with no stub to the channel.
     A switch whose fingers are narrower than FW (SWF) keeps its diffusion at the bottom of the
     row, on the source strap, and its gates run up over the field to the gate bar.
-    Returns the x extent of the legs and the right end of the drain strap.
+    Returns the x extent of the legs, the ends of the drain strap, each piece's source strap
+    (gate, fingers, length, conducts), the cut counts of the vss stacks and the conducting fingers.
     """
     x = C
     hv_ranges, stubs, sources = [], {}, []
