@@ -51,42 +51,71 @@ extraction: 250 and 229 fF of wiring against 226 and 205 fF), and 0.8 fF
 between the tails, which raise Q at code 33 by another 3 % over the
 schematic, where the layout before added 0.8 %.
 
-Fix. None in the layout: the Q = 40 code moves down by one and every row
-holds. The fine codes step by 2.4 to 3.5 % near Q = 40 (below).
+Fix. None in the layout. The Q = 40 code moves down by one at every corner
+(32 at tt, 28 at fast_hot and 38 at slow_cold, against 33, 29 and 39), and
+every row of the ac bench holds: f0 2.4443, 2.5692 and 2.3355 GHz, Q 39.05,
+40.76 and 40.96, at tt, fast_hot and slow_cold. The fine codes step by 2.2
+to 3.5 % near Q = 40 (below).
 
-Fine steps at tt
-----------------
+Fine steps
+----------
 
 The Q of the composite code 4 q + qf, from the code search of the same ac
-bench run with ``--at qf=0`` to ``--at qf=3`` (extracted, tt):
+bench run with ``--at qf=0`` to ``--at qf=3`` at each corner (``signoff sim
+signoff/qbpf.toml ac --corner CORNER --samples 0 --at qf=N``, the four
+blocks drawn and extracted), for the two codes q about the Q = 40 code with
+qf = 0 (32 at tt, 28 at fast_hot, 38 at slow_cold), and the step in Q from
+each composite code to the next:
 
 .. list-table::
    :header-rows: 1
 
-   * - q
+   * - corner, q
      - qf = 0
      - qf = 1
      - qf = 2
      - qf = 3
-   * - 31
+     - steps to the next code (%)
+   * - tt, 31
      - 35.12
      - 35.95
      - 36.83
      - 37.75
-   * - 32
+     - 2.38, 2.43, 2.49, 3.46
+   * - tt, 32
      - 39.05
      - 40.09
      - 41.18
      - 42.34
-   * - 33
-     - 43.56
-     - 44.85
-     - 46.21
-     - 47.66
+     - 2.66, 2.72, 2.79, 2.90
+   * - fast_hot, 27
+     - 36.35
+     - 37.36
+     - 38.42
+     - 39.54
+     - 2.76, 2.84, 2.91, 3.09
+   * - fast_hot, 28
+     - 40.76
+     - 42.02
+     - 43.36
+     - 44.78
+     - 3.09, 3.19, 3.28, 3.41
+   * - slow_cold, 37
+     - 37.39
+     - 38.22
+     - 39.08
+     - 39.99
+     - 2.21, 2.27, 2.32, 2.43
+   * - slow_cold, 38
+     - 40.96
+     - 41.95
+     - 43.00
+     - 44.09
+     - 2.43, 2.48, 2.55, 2.63
 
-Each fine step moves 1/Q by 0.00066 at q = 31, a quarter of the coarse
-step (0.00264 to 0.00266 between codes 30, 31 and 32 or 32 and 33). The
-carry from 31 with qf = 3 to 32 with qf = 0 is 3.46 %, larger than the
-fine steps beside it (2.49 and 2.66 %), because the coarse step from code
-31 to 32, where bit 5 takes over from bits 0 to 4, moves 1/Q by 0.00287,
-8 % more than its neighbours.
+Every step lies between 2.2 and 3.5 %. At tt each fine step moves 1/Q by
+0.00066 at q = 31, a quarter of the coarse step (0.00264 to 0.00266
+between codes 30 and 31 or 32 and 33). The carry from 31 with qf = 3 to 32
+with qf = 0 is 3.46 %, larger than the fine steps beside it (2.49 and
+2.66 %), because the coarse step from code 31 to 32, where bit 5 takes over
+from bits 0 to 4, moves 1/Q by 0.00287, 8 % more than its neighbours.
