@@ -1,8 +1,10 @@
 """Tail DAC, switches and code drivers of qcore, drawn from the kit's PCells.
 
-draw_dac(layout) returns the cell qcore_dac and, for each port net, a list of
-(layer index, db.Box) in the cell's own dbu. Run alone, it writes the DAC with
-its ports labelled for a check of its own.
+draw_dac(layout) returns the cell qcore_dac; for each port net, a list of
+(layer index, db.Box) in the cell's own dbu; and the straps and via stacks that
+carry a leg's current or more, each with the mirror fingers whose current it
+carries. Run alone, it writes the DAC with its ports labelled for a check of
+its own.
 """
 import os
 import sys
@@ -29,7 +31,7 @@ FW = 4000                     # finger width of legs and switches
 GAP = 600                     # nmosHV diffusion to thin-oxide diffusion (TGO.b twice: 540)
 P = 6400                      # row pitch
 O1 = 1180                     # origin (diffusion bottom) of the first row; its rail centre is y = 0
-C = 2600                      # half-width of the gate channel; inner switches start at x = C
+C = 3600                      # half-width of the gate channel (nine gate lines); inner switches start at x = C
 TRK_L = (200, 1700)           # source strap (Metal2) over the devices
 # drain strap over the legs, vss patch over the inner switch; 1 um wide, because the drain is a
 # tail and its coupling to the source strap loads it, and the rows' risers sit near mid-row
@@ -38,14 +40,27 @@ RAIL = (-1570, -790)          # ptap rail (Activ) below each row
 VSSR = (C + 200, C + 8600)    # vss riser (Metal3) over the inner switches
 SLINK = (C + 9160, C + 10160) # Metal3 link between the two source straps of bit 5
 STUB = 4180                   # bottom of the first switch-gate stub (Metal2) above a row
-GLINE = {0: (-2500, -2100), 2: (-1800, -1400), 4: (-1100, -550), 5: (-250, 350),
-         3: (650, 1200), 1: (1500, 1900)}   # switch-gate lines in the channel (Metal3)
-ROWS = [[(5, 32, 16)], [(5, 32, 16)], [(4, 32, 16)], [(3, 16, 8), (2, 8, 4), (1, 4, 2), (0, 2, 1)]]
-# drivers: bit -> ((n_in w, ng), (p_in w, ng), (n_out w, ng), (p_out w, ng)), widths in um
+# switch-gate lines in the channel (Metal3), one for each gate: bits 0 to 5, the fine bits f0 and
+# f1 and the kick k
+GLINE = {'f0': (-3450, -3050), 0: (-2700, -2300), 2: (-1950, -1550), 4: (-1200, -650), 5: (-300, 300),
+         3: (650, 1200), 1: (1550, 1950), 'f1': (2300, 2700), 'k': (3050, 3450)}
+# rows of each quadrant from the centre outwards: (gate, leg fingers, switch fingers), the inner
+# piece first. The kick row is outermost: its leg is a half of xmak (taila quadrants) or of its
+# dummy xmbk (tailb quadrants), then a one-finger half of the lsb / 2 leg (xm*f1_*); the lsb / 4
+# leg (xm*f0) is one finger a tail and cannot be split, so it sits in the two top quadrants only,
+# taila's left of the centre and tailb's right of it: A B, not A B B A.
+ROWS = [[(5, 32, 16)], [(5, 32, 16)], [(4, 32, 16)], [(3, 16, 8), (2, 8, 4), (1, 4, 2), (0, 2, 1)],
+        [('k', 16, 8), ('f1', 1, 1), ('f0', 1, 1)]]
+SWF = {'f0': 2000, 'f1': 2000}  # switch finger width where it is not FW: 2 um per mirror finger
+# drivers: gate -> ((n_in w, ng), (p_in w, ng), (n_out w, ng), (p_out w, ng)), widths in um
 DRV = {0: ((0.3, 1), (0.6, 1), (1, 1), (2, 1)), 1: ((0.3, 1), (0.6, 1), (2, 1), (4, 1)),
        2: ((0.5, 1), (1, 1), (4, 1), (8, 2)), 3: ((1, 1), (2, 1), (8, 2), (16, 4)),
-       4: ((2, 1), (4, 1), (16, 4), (32, 8)), 5: ((4, 1), (8, 2), (32, 8), (64, 16))}
-DRV_LEFT, DRV_RIGHT = [5, 1, 0], [4, 3, 2]   # from the channel outwards
+       4: ((2, 1), (4, 1), (16, 4), (32, 8)), 5: ((4, 1), (8, 2), (32, 8), (64, 16)),
+       'f0': ((0.3, 1), (0.6, 1), (1, 1), (2, 1)), 'f1': ((0.3, 1), (0.6, 1), (1, 1), (2, 1)),
+       'k': ((0.5, 1), (1, 1), (4, 1), (8, 2))}
+DRV_LEFT, DRV_RIGHT = [5, 1, 0, 'f0', 'f1'], [4, 3, 2, 'k']   # from the channel outwards
+PIN = {0: 'q0', 1: 'q1', 2: 'q2', 3: 'q3', 4: 'q4', 5: 'q5', 'f0': 'qf0', 'f1': 'qf1', 'k': 'kick'}
+BAND = [0, 1, 2, 3, 4, 5, 'f0', 'f1', 'k']   # order of the Metal4 lines to the drivers, outwards
 
 
 class Pen:
@@ -84,6 +99,7 @@ class Pen:
             for j in range(ny):
                 xa, ya = x0 + i * (size + space), y0 + j * (size + space)
                 self.box(via, xa, ya, xa + size, ya + size)
+        return nx * ny
 
     def via1_pad(self, x, y):
         """Via1 centred at (x, y) on a Metal1 pad of 0.29 x 0.33 um (on a device strip; M1.d)."""
@@ -106,20 +122,25 @@ def mos_w(ng, pitch):
 
 # array rows
 
-def draw_row(pen, pieces, sx, rail):
+def draw_row(pen, pieces, sx, rail, dummy=()):
     """One row in its own frame: diffusion y 0..4 um, inner end at x = C, outer end to the right.
 
-    pieces: [(bit, hv fingers, switch fingers)] from the inner end outwards; sx is the sign of x
+    pieces: [(gate, hv fingers, switch fingers)] from the inner end outwards; sx is the sign of x
     in the cell (the gate lines are placed in the cell's x); rail: draw the ptap rail (a rail shared
-    by two rows is drawn once).
+    by two rows is drawn once); dummy: the gates whose switches are tied to vss here and never
+    conduct (the kick's dummy on tailb), with no stub to the channel.
+    A switch whose fingers are narrower than FW (SWF) keeps its diffusion at the bottom of the
+    row, on the source strap, and its gates run up over the field to the gate bar.
+    Returns the x extent of the legs, the ends of the drain strap, each piece's source strap
+    (gate, fingers, length, conducts), the cut counts of the vss stacks and the conducting fingers.
     """
     x = C
-    hv_ranges, stubs = [], {}
-    nb_x1 = None
+    hv_ranges, stubs, sources = [], {}, []
     for level, (bit, nh, ns) in enumerate(pieces):
+        fw = SWF.get(bit, FW)
         # switch: even strips vss (down to the rail), odd strips the source node (track L)
         sw0 = x
-        pen.pcell('nmos', sw0, 0, w=FW * ns * 1e-9, l=0.13e-6, ng=ns)
+        pen.pcell('nmos', sw0, 0, w=fw * ns * 1e-9, l=0.13e-6, ng=ns)
         sw1 = sw0 + mos_w(ns, LVP)
         for i in range(ns + 1):
             cx = sw0 + strip(i, LVP)
@@ -129,15 +150,24 @@ def draw_row(pen, pieces, sx, rail):
                 pen.via1_pad(cx, (TRK_L[0] + TRK_L[1]) // 2)
         # switch gate bar above, contacted, Via1 at the inner gate, stub to the channel
         g0, gl = sw0 + gate_c(0, LVP, 130), sw0 + gate_c(ns - 1, LVP, 130)
+        if fw < FW:
+            for j in range(ns):
+                gc = sw0 + gate_c(j, LVP, 130)
+                pen.box('GatPoly', gc - 65, fw + 100, gc + 65, 4180)
         pen.box('GatPoly', g0 - 150, 4180, gl + 150, 4480)
         for j in range(ns):
             gc = sw0 + gate_c(j, LVP, 130)
             pen.box('Cont', gc - 80, 4250, gc + 80, 4410)
         pen.box('Metal1', g0 - 145, 4200, max(gl + 145, g0 + 175), 4490)   # M1.d: 0.09 um2
-        pen.box('Via1', g0 - 95, 4250, g0 + 95, 4440)
-        ys = STUB + 600 * level
-        pen.box('Metal2', g0 + 145, 4185, g0 - 145, ys + 300)
-        stubs[bit] = (g0, ys)
+        if bit in dummy:
+            # the gate bar down onto the first (vss) strip
+            cx = sw0 + strip(0, LVP)
+            pen.box('Metal1', cx - 80, fw - 200, g0 - 100, 4490)
+        else:
+            pen.box('Via1', g0 - 95, 4250, g0 + 95, 4440)
+            ys = STUB + 600 * level
+            pen.box('Metal2', g0 + 145, 4185, g0 - 145, ys + 300)
+            stubs[bit] = (g0, ys)
         # the leg
         hv0 = sw1 + GAP
         pen.pcell('nmosHV', hv0, 0, w=FW * nh * 1e-9, l=1e-6, ng=nh)
@@ -155,10 +185,13 @@ def draw_row(pen, pieces, sx, rail):
         for j in range(nh):
             gc = hv0 + gate_c(j, HVP, 1000)
             pen.box('Cont', gc - 80, -410, gc + 80, -250)
-        pen.box('Metal1', g0h - 130, -490, glh + 130, -200)
-        pen.vias('Via1', g0h - 130, -490, glh + 130, -200, enc=50)
+        e = 130 if nh > 1 else 200      # M1.d: a one-finger bar is 0.4 x 0.29 um (0.116 um2)
+        pen.box('Metal1', g0h - e, -490, glh + e, -200)
+        pen.vias('Via1', g0h - e, -490, glh + e, -200, enc=50)
         # source strap: switch odd strips and leg even strips
-        pen.box('Metal2', sw0 + strip(1, LVP) - 145, TRK_L[0], hv0 + strip(nh, HVP) + 145, TRK_L[1])
+        last_s = hv0 + strip(nh if nh % 2 == 0 else nh - 1, HVP)
+        pen.box('Metal2', sw0 + strip(1, LVP) - 145, TRK_L[0], last_s + 145, TRK_L[1])
+        sources.append((bit, nh, last_s - (sw0 + strip(1, LVP)), bit not in dummy))
         last_d = hv0 + strip(nh - 1 if nh % 2 == 0 else nh, HVP)
         x = hv1 + GAP
     end = hv_ranges[-1][1]
@@ -174,20 +207,34 @@ def draw_row(pen, pieces, sx, rail):
         pen.via1_pad(C + strip(i, LVP), (TRK_U[0] + TRK_U[1]) // 2)
     patch = C + strip(ns, LVP) + 145
     pen.box('Metal2', C + strip(0, LVP) - 145, TRK_U[0], patch, TRK_U[1])
-    pen.vias('Via2', VSSR[0], TRK_U[0], min(VSSR[1], patch), TRK_U[1])
+    n_patch = pen.vias('Via2', VSSR[0], TRK_U[0], min(VSSR[1], patch), TRK_U[1])
     # ptap rail below the row, with Metal1 over it and a stack to the vss riser
     if rail:
         pen.pcell('ptap1', -RX, RAIL[0], w=2 * RX * 1e-9, l=(RAIL[1] - RAIL[0]) * 1e-9)
         pen.box('Metal1', -RING_IN, RAIL[0] - 30, RING_IN, RAIL[1] + 30)
     pen.box('Metal2', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
-    pen.vias('Via1', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
-    pen.vias('Via2', VSSR[0], RAIL[0], VSSR[1], RAIL[1])
+    n_rail = (pen.vias('Via1', VSSR[0], RAIL[0], VSSR[1], RAIL[1]),
+              pen.vias('Via2', VSSR[0], RAIL[0], VSSR[1], RAIL[1]))
     # stubs to the gate lines in the channel (Metal2), Via2 onto the line
     for bit, (g0, ys) in stubs.items():
         gx0, gx1 = GLINE[bit] if sx > 0 else (-GLINE[bit][1], -GLINE[bit][0])
         pen.box('Metal2', gx0, ys, g0 + 145, ys + 300)
         pen.box('Via2', (gx0 + gx1) // 2 - 95, ys + 55, (gx0 + gx1) // 2 + 95, ys + 245)
-    return {'hv': (first_hv, end), 'stubs': stubs}
+    return {'hv': (first_hv, end), 'stubs': stubs, 'drain': last_d + 145,
+            'drain0': first_hv + strip(1, HVP), 'sources': sources, 'n_patch': n_patch, 'n_rail': n_rail,
+            'fingers': sum(nh for bit, nh, _, on in sources if on)}
+
+
+def stub_top(pieces):
+    """Top of the highest switch-gate stub above a row with these pieces, from the row's origin."""
+    return STUB + 600 * (len(pieces) - 1) + 300
+
+
+# row origins (diffusion bottoms) from the centre outwards: the pitch P, or more where the row
+# below has stubs on more levels than one, so that they clear this row's rail on Metal2 (0.25 um)
+ORIGIN = [O1]
+for _r in range(1, len(ROWS)):
+    ORIGIN.append(ORIGIN[-1] + max(P, stub_top(ROWS[_r - 1]) - RAIL[0] + 250))
 
 
 # x extents set by the widest row (bits 3..0)
@@ -221,29 +268,65 @@ def draw_dac(layout):
     quads = {(1, 1): db.Trans(0, False, 0, 0), (-1, 1): db.Trans(db.Trans.M90),
              (1, -1): db.Trans(db.Trans.M0), (-1, -1): db.Trans(db.Trans.R180)}
     nrow = len(ROWS)
-    top_row_o = O1 + (nrow - 1) * P
-    stub_top = STUB + 600 * (len(ROWS[-1]) - 1) + 300      # highest stub of the outer row
-    y_ring_top = top_row_o + stub_top + 320                 # ring segment above the array
+    top_row_o = ORIGIN[-1]
+    top_stub = stub_top(ROWS[-1])                           # highest stub of the outer row
+    y_ring_top = top_row_o + top_stub + 320                 # ring segment above the array
     y_bus = y_ring_top                                      # tail buses over the ring
     bus_a = (y_bus, y_bus + 3000)
     bus_b = (y_bus + 7300, y_bus + 10300)                   # 4.3 um clear of bus_a
-    band = [-(top_row_o + stub_top + 400 + 600 * k) for k in range(6)]   # Metal4 lines to the drivers
+    # Metal4 lines to the drivers, one for each gate
+    band = {g: -(top_row_o + top_stub + 400 + 600 * k) for k, g in enumerate(BAND)}
+    # which tail each quadrant's legs feed (the risers below): the top-left and bottom-right
+    # quadrants are taila's, the others tailb's
+    tail_of = {(1, 1): 'tailb', (-1, 1): 'taila', (1, -1): 'taila', (-1, -1): 'tailb'}
+    # the straps and via stacks that carry a leg's current or more, for the current table of
+    # layout/qcore.py: (what, layer or cut, length nm or cut count, width nm or None, mirror
+    # fingers whose current it carries at most); a strap's length is its longest current path
+    straps = []
+    fingers = {}                                            # conducting fingers of each quadrant
+    rows0 = {1: 0, -1: 0}                                   # fingers of both rows 0 of each side
 
     for (sx, sy), qt in quads.items():
         q = pen.at(qt)
-        for r, pieces in enumerate(ROWS):
-            o = O1 + r * P
-            rp = q.at(db.Trans(0, o))
-            draw_row(rp, pieces, sx, rail=(sx > 0 and not (sy < 0 and r == 0)))
-        # the drains of this quadrant's rows go to its riser
         x1, x2 = RISER['top' if sy > 0 else 'bottom']
-        for r in range(nrow):
-            o = O1 + r * P
-            q.vias('Via2', x1, o + TRK_U[0], x2, o + TRK_U[1])
-        # link of the two bit-5 source straps
-        q.box('Metal3', SLINK[0], O1 + TRK_L[0], SLINK[1], O1 + P + TRK_L[1])
-        q.vias('Via2', SLINK[0], O1 + TRK_L[0], SLINK[1], O1 + TRK_L[1])
-        q.vias('Via2', SLINK[0], O1 + P + TRK_L[0], SLINK[1], O1 + P + TRK_L[1])
+        fingers[sx, sy] = 0
+        for r, pieces in enumerate(ROWS):
+            o = ORIGIN[r]
+            rp = q.at(db.Trans(0, o))
+            if sy < 0:
+                pieces = [p for p in pieces if p[0] != 'f0']
+            dummy = ('k',) if tail_of[sx, sy] == 'tailb' else ()
+            row = draw_row(rp, pieces, sx, rail=(sx > 0 and not (sy < 0 and r == 0)), dummy=dummy)
+            # the drains of this quadrant's rows go to its riser, the drain strap out to it
+            if row['drain'] < x2:
+                rp.box('Metal2', row['drain'] - 290, TRK_U[0], x2, TRK_U[1])
+            n = q.vias('Via2', x1, o + TRK_U[0], x2, o + TRK_U[1])
+            nf = row['fingers']
+            fingers[sx, sy] += nf
+            xr = (x1 + x2) // 2
+            straps.append(('DAC row %d drain strap to its riser' % r, 'Metal2',
+                           max(abs(xr - row['drain0']), abs(row['drain'] - xr)), TRK_U[1] - TRK_U[0], nf))
+            straps.append(('DAC row %d drain strap onto its riser' % r, 'Via2', n, None, nf))
+            for bit, nh, length, on in row['sources']:
+                if on:
+                    straps.append(('DAC leg %s source strap' % bit, 'Metal2', length, TRK_L[1] - TRK_L[0], nh))
+            # the switches' vss: the inner switch lies under the vss riser, down through its own
+            # patch and through the rail under the row (the rail under rows 0 serves both)
+            straps.append(('DAC row %d inner switch vss patch' % r, 'Via2', row['n_patch'], None,
+                           row['sources'][0][1]))
+            if r == 0:
+                rows0[sx] += nf
+            else:
+                straps.append(('DAC row %d rail onto the vss riser' % r, 'Via1', row['n_rail'][0], None, nf))
+                straps.append(('DAC row %d rail onto the vss riser' % r, 'Via2', row['n_rail'][1], None, nf))
+            if r == 0 and sy < 0:
+                straps.append(('DAC rows 0 rail onto the vss riser', 'Via1', row['n_rail'][0], None, rows0[sx]))
+                straps.append(('DAC rows 0 rail onto the vss riser', 'Via2', row['n_rail'][1], None, rows0[sx]))
+        # link of the two bit-5 source straps: it joins the two rows of one half, each with its
+        # own part of the half's switch, so it carries only their mismatch
+        q.box('Metal3', SLINK[0], ORIGIN[0] + TRK_L[0], SLINK[1], ORIGIN[1] + TRK_L[1])
+        q.vias('Via2', SLINK[0], ORIGIN[0] + TRK_L[0], SLINK[1], ORIGIN[0] + TRK_L[1])
+        q.vias('Via2', SLINK[0], ORIGIN[1] + TRK_L[0], SLINK[1], ORIGIN[1] + TRK_L[1])
 
     # tail risers up to the buses, the bottom quadrant's across the top quadrant
     for sx in (1, -1):
@@ -254,7 +337,13 @@ def draw_dac(layout):
             ylo = (O1 + TRK_U[0]) if serves_top else -(top_row_o + TRK_U[1])
             bus = bus_a if tail == 'taila' else bus_b
             col.box('Metal3', x1, ylo, x2, bus[1])
-            col.vias('Via3', x1, bus[0], x2, bus[1])
+            n = col.vias('Via3', x1, bus[0], x2, bus[1])
+            nf = fingers[sx, 1 if serves_top else -1]
+            straps.append(('DAC %s riser' % where, 'Metal3', bus[1] - ylo, x2 - x1, nf))
+            straps.append(('DAC %s riser onto its bus' % where, 'Via3', n, None, nf))
+            # taila's bus is fed at the centre, tailb's at its pin 3 um either side of it
+            xf = 0 if tail == 'taila' else 3000
+            straps.append(('DAC %s bus' % tail, 'Metal4', (x1 + x2) // 2 - xf, bus[1] - bus[0], nf))
     # vss risers: from the bottom edge (a pin) through the centre up to the top ring
     y_bottom = draw_drivers(pen, band, pin, top_row_o)
     for sx in (1, -1):
@@ -263,10 +352,13 @@ def draw_dac(layout):
         col.vias('Via2', VSSR[0], y_ring_top, VSSR[1], y_ring_top + RING_W)
         col.vias('Via2', VSSR[0], y_bottom, VSSR[1], y_bottom + RING_W)
         pin('vss', 'Metal3', col.box('Metal3', VSSR[0], y_bottom - 30, VSSR[1], y_bottom + 2000))
+        # the switches of this side's two quadrants return through it to its pin at the bottom
+        straps.append(('DAC vss riser to its pin', 'Metal3', y_ring_top - y_bottom, VSSR[1] - VSSR[0],
+                       fingers[sx, 1] + fingers[sx, -1]))
 
     # channel gate lines, from the band at the bottom to the top row's stubs
     for bit, (gx0, gx1) in GLINE.items():
-        pen.box('Metal3', gx0, band[bit] - 150, gx1, top_row_o + stub_top)
+        pen.box('Metal3', gx0, band[bit] - 150, gx1, top_row_o + top_stub)
 
     # tail buses (Metal4) at the top, fed at x = 0: tailb at the top edge, taila by a Metal5 strap
     # each bus only as long as its two risers need: taila's risers are the top-left and
@@ -275,7 +367,10 @@ def draw_dac(layout):
     pen.box('Metal4', -RISER['bottom'][1], bus_b[0], RISER['top'][1], bus_b[1])
     top = bus_b[1]
     pen.box('Metal5', -1500, bus_a[0], 1500, top)
-    pen.vias('Via4', -1500, bus_a[0], 1500, bus_a[1])
+    n = pen.vias('Via4', -1500, bus_a[0], 1500, bus_a[1])
+    nf = sum(f for q, f in fingers.items() if tail_of[q] == 'taila')
+    straps.append(('DAC taila bus onto its strap', 'Via4', n, None, nf))
+    straps.append(('DAC taila strap to its pin', 'Metal5', top - (bus_a[0] + bus_a[1]) // 2, 3000, nf))
     pin('taila', 'Metal5', db.Box(-1500, bus_b[0], 1500, top))
     pin('tailb', 'Metal4', db.Box(-4000, bus_b[0], -2000, top))
     pin('tailb', 'Metal4', db.Box(2000, bus_b[0], 4000, top))
@@ -304,14 +399,17 @@ def draw_dac(layout):
             b = col.box(lay, RING_IN, y_bottom, xo, y_ring_top + RING_W)
             pin('vss', lay, b)
         col.vias('Via1', RING_IN, y1, xo, y2, enc=100)
-    return cell, pins
+    return cell, pins, straps
 
 
 # drivers
 
 def draw_drivers(pen, band, pin, top_row_o):
-    """The six two-inverter drivers in one row below the array. Returns the cell's bottom y."""
-    y_ntap_top = band[5] - 700
+    """The nine two-inverter drivers (six bits, two fine bits, kick) in one row below the array.
+
+    Returns the cell's bottom y.
+    """
+    y_ntap_top = min(band.values()) - 700
     y_ntap = y_ntap_top - 1000
     y_pb = y_ntap - 800 - 4000            # bottom of every pmos diffusion
     y_nt = y_pb - 1400                    # top of every nmos diffusion
@@ -385,7 +483,7 @@ def draw_drivers(pen, band, pin, top_row_o):
         pen.box('Metal2', qx - 145, y_m - 250, qx + 145, y_m + 250)    # M2.d: 0.144 um2
         pen.box('Via2', qx - 95, y_m - 95, qx + 95, y_m + 95)
         pen.box('Metal3', qx - 200, y_ring - 30, qx + 200, y_m + 150)
-        pin('q%d' % bit, 'Metal3', db.Box(qx - 200, y_ring - 30, qx + 200, y_ring + 2000))
+        pin(PIN[bit], 'Metal3', db.Box(qx - 200, y_ring - 30, qx + 200, y_ring + 2000))
         # g: output joint up to the band line, across to the channel line
         pen.box('Via2', jout - 95, y_dp - 95, jout + 95, y_dp + 95)
         pen.box('Metal3', jout - 150, y_dp - 150, jout + 150, band[bit] + 150)
@@ -421,7 +519,7 @@ def main(argv):
     out = argv[1] if len(argv) > 1 else 'build/dac/qcore_dac.gds'
     ly = db.Layout()
     ly.dbu = 0.001
-    cell, pins = draw_dac(ly)
+    cell, pins, _ = draw_dac(ly)
     label_pins(ly, cell, pins)
     bb = cell.dbbox()
     print('qcore_dac: %.2f x %.2f um (%s)' % (bb.width(), bb.height(), bb))
