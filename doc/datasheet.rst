@@ -732,6 +732,81 @@ system that needs Q = 40 at every corner must choose the code per corner,
 as the benches do, or add the Q-tuning loop of later work. Code 33 is stable
 at every corner, which is why qctl's ceiling resets to it.
 
+Q calibration
+-------------
+
+One code does not give one Q from chip to chip, so the filter is calibrated
+at power-up. The q pins gain two fine bits, qf[1:0] (LSB / 4 and LSB / 2 on
+each tail), so that the composite fine code 4 q + qf runs from 0 to 255. A
+kick pin switches 8 LSB onto one tail alone, a code offset of 16 fine codes,
+and its one held edge rings the tank by about 3.7 mV peak differential at
+the outputs. A detector, enabled by cal_en, raises osc when the outputs
+oscillate above its threshold. The procedure finds the oscillation onset by
+trials and lands on the fine code (r xo_read + 1/2) rounded down, where
+xo_read is the tripping fine code plus 16 and r = CAL_RATIO / 256 lies in
+rtl/cal_ratio.svh, chosen once at tt. Each trial starts from a quiet hold
+two coarse codes below the code under test, where osc must read low, steps
+to the code under test with kick raised, and reads osc 0.5 us later. The
+specification's rows run with qf = 0, kick low and cal_en low.
+
+The cal bench runs the procedure on the transistors with the bench in the
+logic's place. Its fine ac search gives the onset and the Q = 40 fine code.
+The figures below come from ``signoff sim signoff/qbpf.toml cal --corner
+CORNER --samples 0 -j 1 --schematic`` on this revision (every block as a
+schematic). xo and x40 are the fine codes where 1/Q, interpolated between
+fine codes, crosses 0 and 1/40. The Q steps are taken between adjacent fine
+codes over the four steps around the Q = 40 fine code, so that every fine
+leg toggles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - first unstable fine code
+     - 167
+     - 194
+     - 146
+     -
+   * - continuous onset xo (fine codes)
+     - 166.42
+     - 193.34
+     - 145.33
+     -
+   * - continuous Q = 40 code x40 (fine codes)
+     - 130.10
+     - 151.55
+     - 113.46
+     -
+   * - x40 / xo
+     - 0.7818
+     - 0.7839
+     - 0.7807
+     -
+   * - smallest Q step between fine codes (%) (q_step_min)
+     - 2.72
+     - 2.41
+     - 3.07
+     - at least 1.7
+   * - largest Q step between fine codes (%) (q_step_max)
+     - 2.98
+     - 2.59
+     - 3.27
+     - at most 4
+
+The rows cal_q (Q at the landed code, 36 to 44), cal_trip (the read onset
+0 to +2 fine codes from the first unstable fine code) and cal_vce (the
+largest npn13G2 Vce over every trial, the coarse trip included, at most
+1.5 V) read osc from the detector, and the bench fails while the filter has
+none. The calibration report (``make calibration``, outside continuous
+integration) gives r and the landed Q at every corner, on ten mismatch
+seeds, with iref at 0.97 and 1.03 of nominal and at -20 and 85 C, and Q at
+each landed code 40 K either side of its calibration temperature. After
+the die temperature has moved by 40 K the filter should be calibrated again.
+
 Code controller
 ---------------
 
