@@ -2,7 +2,7 @@
 
 qbpf is a Q-enhanced LC bandpass filter for the receive path of a 2.45 GHz radio on IHP SG13G2. It sits ahead of the mixer and rejects images and blockers. An rsil-degenerated npn pair (Gf) drives a 3 nH differential tank whose inductor has a Q of 8. A cap_cmim divider scales the tank swing by a = 0.30 into a series-diode multi-tanh doublet (Gq, K = 4, N = 2, unit npn13G2 of Nx = 4), whose cross-coupled collectors cancel most of the tank loss. A 6-bit tail DAC sets the loaded Q from the q[5:0] pins, and emitter followers drive a 100 ohm differential load. A high level on pd stops every current from vdd. The linearization follows W. Gao and W. M. Snelgrove, "A Linear Integrated LC Bandpass Filter with Q-Enhancement", IEEE Transactions on Circuits and Systems II, 1998, sections II and III.
 
-The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks, apart from the model and power-down benches, which are Python commands that write and run their decks. Every block but the tank is also drawn, each by a klayout.db script of its own from the kit's PCells: qcore, the doublet with its tail DAC, code drivers, divider and base resistors (`layout/qcore.py`, with the DAC in `layout/qcore_dac.py`), gf (`layout/gf.py`), the buffer (`layout/buffer.py`) and the bias (`layout/bias.py`), the last three on the drawing primitives of `layout/draw.py`. Every filter bench simulates their extractions. The tank (inductor, tank capacitor, damping and common-mode network) stays a schematic, outside the drawn blocks, and the datasheet's integration section says what the integrator draws.
+The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. The benches in `benches/` are plain ngspice decks, apart from the model, power-down and calibration (cal) benches, which are Python commands that write and run their decks. Every block but the tank is also drawn, each by a klayout.db script of its own from the kit's PCells: qcore, the doublet with its tail DAC, code drivers, divider and base resistors (`layout/qcore.py`, with the DAC in `layout/qcore_dac.py`), gf (`layout/gf.py`), the buffer (`layout/buffer.py`) and the bias (`layout/bias.py`), the last three on the drawing primitives of `layout/draw.py`. Every filter bench simulates their extractions. The tank (inductor, tank capacitor, damping and common-mode network) stays a schematic, outside the drawn blocks, and the datasheet's integration section says what the integrator draws.
 
 ## Block diagram
 
@@ -84,6 +84,8 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 | model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.18 |  |  | at most 1 at tt |
 | model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.08 |  |  | at most 1 at tt |
 | SFDR over the 3 dB band, model (dB) | model | schematic | signoff sim --schematic | 47.0 | 45.8 | 47.8 | stretch: at least 40 at tt |
+| smallest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.72 | 2.41 | 3.07 | at least 1.7 |
+| largest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.98 | 2.59 | 3.27 | at most 4 |
 | current from vdd with pd high (nA) | pd | extracted | signoff sim | 0.10 | 0.05 | 9.07 | at most 1000 |
 | current from vdd with pd high (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.05 | 9.08 | at most 1000 |
 | current from vdd with vddd at 0 V (nA) | pd | extracted | signoff sim | 0.14 | 0.40 | 7.79 | at most 1000 |
@@ -170,6 +172,7 @@ bash .ci/run     # installs what the tests use, then runs every test and the who
 | `make check` | the extraction, the model and the logic images, then the unit tests and `make blocks` at a lower priority beside `make signoff`, each log printed at the end; what continuous integration runs |
 | `make crossings` | the benches at the crossings that the three corners miss, outside continuous integration; writes the crossing runs report |
 | `make coupling` | the twotone and cm benches at tt for an inductor coupling k of 0, 0.4, 0.6 and 0.75, outside continuous integration; writes the coupling report |
+| `make calibration` | the cal bench at every corner, on ten mismatch seeds at tt, with iref at 0.97 and 1.03 of nominal and at -20 and 85 C, and Q at each landed code 40 K from its calibration temperature, outside continuous integration; writes the calibration report |
 | `make plots`, `make layout-plot` | the datasheet's curves (needs matplotlib) and the picture of each drawn block |
 | `make rtl-bench` | qctl's reset test in Icarus and its bench around the model under Verilator |
 | `make flow` | qctl through the kit's stock OpenROAD flow, with its violations, slack and q drivers |
