@@ -2,7 +2,10 @@
 """Runs the cal bench of qbpf over corners, mismatch seeds, the reference current and
 temperature outside continuous integration, and writes doc/calibration.rst.
 
-usage: calibration.py [--jobs N] [--reuse] [--schematic] [--config FILE] [--out FOLDER] [--doc FILE]
+usage: calibration.py [--jobs N] [--reuse] [--schematic] [--parts LIST] [--config FILE] [--out FOLDER] [--doc FILE]
+
+--parts names the runs to make, of corner, iref, temp, seeds and drift (all by
+default); the runs left out stand in the report as not run.
 """
 
 import argparse
@@ -27,6 +30,7 @@ DRIFT_K = 40
 TEMP_RANGE = (-20, 85)
 WINDOW = (36.0, 44.0)        # the specification's Q window
 BUDGET = (36.8, 43.2)        # the plan's accuracy budget at the calibration temperature
+PARTS = ("corner", "iref", "temp", "seeds", "drift")
 EDGE = 1.0                   # a landing this close to the window's edge calls for a third fine bit
 
 
@@ -223,25 +227,38 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="runs side by side, one core each")
     parser.add_argument("--reuse", action="store_true", help="read the runs left in --out, run nothing")
     parser.add_argument("--schematic", action="store_true", help="every block as a schematic")
+    parser.add_argument("--parts", default=",".join(PARTS), help="runs to make, of " + ", ".join(PARTS))
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default=OUT)
     parser.add_argument("--doc", default=DOC)
     args = parser.parse_args(argv)
+    parts = set(args.parts.split(","))
+    if not parts <= set(PARTS):
+        parser.error(f"unknown parts {', '.join(sorted(parts - set(PARTS)))}")
     os.makedirs(os.path.join(ROOT, args.out), exist_ok=True)
     ratio = read_ratio(os.path.join(ROOT, RATIO_FILE))
 
     plan = calibration_runs()
+
+    def calibrate(item):
+        key, label, corner, extra, temp = item
+        if key[0] not in parts:
+            return Run(key, label, [], temp, failure="not run in this report")
+        return run_one(args, key, label, signoff_args(args.config, "cal", corner, extra, args.out, key,
+                                                      args.schematic), temp, "cal/*")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = list(pool.map(lambda item: run_one(
-            args, item[0], item[1], signoff_args(args.config, "cal", item[2], item[3], args.out, item[0],
-                                                 args.schematic), item[4], "cal/*"), plan))
-    seeds = seed_runs(args)
+        runs = list(pool.map(calibrate, plan))
+    if "seeds" in parts:
+        seeds = seed_runs(args)
+    else:
+        seeds = [Run(("seed", seed), f"tt, seed {seed}", [], failure="not run in this report")
+                 for seed in range(1, SEEDS + 1)]
 
     # Q at each landed code 40 K either side of its calibration temperature
     drift_plan = []
     for run, (_, _, corner, extra, temp) in zip(runs, plan):
         landed = value(run, "landed_code")
-        if landed is None:
+        if landed is None or "drift" not in parts:
             continue
         others = [extra[k:k + 2] for k in range(0, len(extra), 2) if not extra[k + 1].startswith("temp=")]
         for drift_temp in drift_temperatures(temp):
