@@ -1,0 +1,29 @@
+The cal bench over its time budget
+==================================
+
+The cal bench should take about 10 CPU minutes a corner, so that continuous
+integration stays under 30 minutes on 8 cores. Its first runs took 12.5
+(tt), 13.8 (slow_cold) and 15.8 (fast_hot) minutes on the schematic and 18.5
+minutes at tt with every block drawn, on a machine shared with other runs
+(``signoff sim signoff/qbpf.toml cal --corner CORNER --samples 0 -j 1``, with
+osc read as the outputs' differential envelope against 30 mV before the
+detector was in the filter).
+
+Cause. Each trial is its own transient of 0.52 us (a 20 ns hold and the
+wait W of 0.5 us) at 20 ps steps with the trapezoidal rule, 26,000 steps,
+and takes 2.2 to 2.5 minutes when osc stays low. A trial that trips runs its
+last few hundred nanoseconds in a large limit cycle, where the Newton
+iterations multiply: 2.8 minutes one fine code past the onset and 4.5
+minutes four fine codes past it (the coarse trip at tt, drawn). A run needs
+five to seven trials: one or two coarse codes, two fine codes below the
+onset after the kick's offset, the onset itself and the trip, less the ones
+that the coarse walk has already run (a trial at a code is run once). The ac
+search takes 1.3 to 1.7 minutes.
+
+Fix. Not made yet. The trials cannot be shortened without changing what
+they judge: W is the logic's wait, the two fine codes below the onset are
+what catches a detector stuck high (design review R23), and the coarse
+trip's limit cycle is what cal_vce judges. The candidates are steps of
+25 ps (about 20 % less, with the trapezoidal rule's growth rate about 4 %
+low at 2.45 GHz against 2 % at 20 ps), or running the trials of a corner two
+at a time where the sign-off has idle cores.
