@@ -797,6 +797,13 @@ leg toggles.
      - 3.27
      - at most 4
 
+With every block drawn (the same command without ``--schematic``, at tt)
+the first unstable fine code is 168, xo 167.41, x40 128.91 and x40 / xo
+0.7701, and the fine Q steps lie within 2.66 and 3.46 %, the largest across
+the carry from fine code 127 to 128. The drawn blocks lower x40 / xo by
+1.5 % from the schematic's, so r is chosen on the extracted netlist, the
+one that the sign-off judges.
+
 The rows cal_q (Q at the landed code, 36 to 44), cal_trip (the read onset
 0 to +2 fine codes from the first unstable fine code) and cal_vce (the
 largest npn13G2 Vce over every trial, the coarse trip included, at most
