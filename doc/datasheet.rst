@@ -259,10 +259,10 @@ from qctl, the others from the bench.
      -
      - at most 1 at tt
    * - SFDR over the 3 dB band, model, noise floor integrated by the bench
-       (dB) (model, schematic until the drawn qcore has the fine and kick legs)
-     - 47.0
-     - 45.8
-     - 47.8
+       (dB) (model)
+     - 46.4
+     - 45.6
+     - 46.6
      - stretch: at least 40 at tt
 
 The operating point at the Q = 40 code, from the same ac runs (extracted):
@@ -595,13 +595,13 @@ run down, and the extracted wake bench passes at every corner.
      -
      - 
    * - SFDR over the 3 dB band, model, noise floor integrated by the bench
-       (dB) (model; the extracted runs wait for the drawn fine and kick legs)
+       (dB) (model)
      - 47.0
-     - not rerun
+     - 46.4
      - 45.8
-     - not rerun
+     - 45.6
      - 47.8
-     - not rerun
+     - 46.6
      - stretch: at least 40 at tt
 
 Model against transistors
@@ -641,14 +641,14 @@ The model's own Q = 40 code is the transistors' at every corner. The model refer
      - -8.17
      - -5.68
    * - input noise over the 3 dB band (dBm), transistors' .noise density
-       integrated by the bench (schematic)
-     - -75.5
-     - -76.1
-     - -75.2
-   * - SFDR over the 3 dB band (dB), model (schematic)
-     - 47.0
-     - 45.8
-     - 47.8
+       integrated by the bench
+     - -76.0
+     - -76.4
+     - -75.8
+   * - SFDR over the 3 dB band (dB), model
+     - 46.4
+     - 45.6
+     - 46.6
    * - doublet cubic term g3 at the tank (1/V^2)
      - 0.277
      - 0.404

@@ -276,12 +276,13 @@ the tank drawn and extracted.
      - 0.277
      - 0.404
      - 0.188
-   * - SFDR (dB), model with the transistors' noise, on the schematic
-       (``signoff sim signoff/qbpf.toml model --corner CORNER --samples 0
-       --schematic``, until the drawn qcore has the fine and kick legs)
-     - 47.0
-     - 45.8
-     - 47.8
+   * - SFDR (dB), model with the transistors' noise integrated by the
+       bench (``signoff sim signoff/qbpf.toml model --corner CORNER
+       --samples 0``, every block but the tank drawn, with the fine and
+       kick legs)
+     - 46.4
+     - 45.6
+     - 46.6
 
 At tt the model's IIP3 lies 0.18 dB above the transistors', inside the 1 dB
 of row model_iip3. With g3_q taken from qcore alone it once lay 1.49 dB

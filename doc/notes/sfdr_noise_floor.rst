@@ -20,4 +20,7 @@ whose analytic 44.5 uV onoise_total read as 28.7 uV. On the schematic at tt
 (revision with the fine and kick legs, code 32) the bench's own integral gives
 148 uV where onoise_total gives 79.5 uV, a floor of -75.5 dBm and SFDR of
 47.0 dB (``signoff sim signoff/qbpf.toml model --corner tt --samples 0 -j 1
---schematic``). The stretch row of at least 40 dB still holds.
+--schematic``). With every block drawn the model bench gives SFDR of 46.4,
+45.6 and 46.6 dB at tt, slow_cold and fast_hot (``signoff sim
+signoff/qbpf.toml model --corner CORNER --samples 0``). The stretch row of at
+least 40 dB still holds.

@@ -83,6 +83,7 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 | model gain less transistor gain (dB) | model | schematic | signoff sim --schematic | 0.01 | 0.02 | 0.01 | at most 1 at tt |
 | model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.18 |  |  | at most 1 at tt |
 | model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.08 |  |  | at most 1 at tt |
+| SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 46.4 | 45.6 | 46.6 | stretch: at least 40 at tt |
 | SFDR over the 3 dB band, model (dB) | model | schematic | signoff sim --schematic | 47.0 | 45.8 | 47.8 | stretch: at least 40 at tt |
 | smallest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.72 | 2.41 | 3.07 | at least 1.7 |
 | largest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.98 | 2.59 | 3.27 | at most 4 |
@@ -105,7 +106,7 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 | largest voltage across an sg13_lv device, vddd lost (V) | pd, edges | extracted | signoff sim | 1.20 | 1.08 | 1.32 | at most 1.6 |
 | largest voltage across an sg13_lv device, vddd lost (V) | pd, edges | schematic | signoff sim --schematic | 1.20 | 1.08 | 1.32 | at most 1.6 |
 
-IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.64 dB with every block drawn (-6.53 dBm less 21.11 dB) and -26.68 dB on the schematic. Drawing gf raised its transconductance at f0 and cost about 1 dB of IIP3 until Gf's degeneration and the tank's damping resistor were trimmed; the trim moved 0.3 dB from NF to IIP3, so NF at fast_hot is 21.27 dB (design note on the drawn blocks). The tank's common-mode damping holds IIP3 within -6.53 to -6.21 dBm for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). With every block drawn the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 38.1 to 41.5 and IIP3 within -7.64 to -5.75 dBm (`--samples 10` and `--samples 5`). The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the blocks centres it there. On the schematic the wake bench finds no operating point at fast_hot (its code search's operating point gives NaN from the first iteration); the extracted wake bench passes at every corner. The model meets the SFDR stretch row with 47.0 dB at tt on the schematic, where the bench now integrates the noise density over the 3 dB band itself: ngspice's integrated noise had read the floor about 5.6 dB low and SFDR 3.8 dB high (50.2 dB; design note on the SFDR noise floor). The SFDR row comes from the schematic until the drawn qcore has the fine and kick legs.
+IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.64 dB with every block drawn (-6.53 dBm less 21.11 dB) and -26.68 dB on the schematic. Drawing gf raised its transconductance at f0 and cost about 1 dB of IIP3 until Gf's degeneration and the tank's damping resistor were trimmed; the trim moved 0.3 dB from NF to IIP3, so NF at fast_hot is 21.27 dB (design note on the drawn blocks). The tank's common-mode damping holds IIP3 within -6.53 to -6.21 dBm for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). With every block drawn the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 38.1 to 41.5 and IIP3 within -7.64 to -5.75 dBm (`--samples 10` and `--samples 5`). The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the blocks centres it there. On the schematic the wake bench finds no operating point at fast_hot (its code search's operating point gives NaN from the first iteration); the extracted wake bench passes at every corner. The model meets the SFDR stretch row with 46.4 dB at tt with every block drawn, where the bench now integrates the noise density over the 3 dB band itself: ngspice's integrated noise had read the floor about 5.6 dB low and SFDR 3.8 dB high (50.2 dB; design note on the SFDR noise floor).
 
 With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 7.8 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 230 to 292 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.21 V and no sg13_lv device 1.37 V in power-down, on either edge of pd, or when vddd is lost (pd, edges and wake benches; design note on power-down).
 
