@@ -20,9 +20,9 @@ rq3 qd3 q3 200
 rq4 qd4 q4 200
 rq5 qd5 q5 200
 
-* fine bits and kick, held at 0 unless a bench sets them; the composite code is
-* 4 code + qf
-.param qf=0 kick=0
+* fine bits, kick and the detector's enable, held at 0 unless a bench sets them;
+* the composite code is 4 code + qf
+.param qf=0 kick=0 cal_en=0
 .param bf0={qf - 2*floor(qf/2)}
 .param bf1={floor(qf/2) - 2*floor(qf/4)}
 bqf0 qfd0 0 v={bf0}*v(vddd)
@@ -31,3 +31,5 @@ bkick kickd 0 v={kick}*v(vddd)
 rqf0 qfd0 qf0 200
 rqf1 qfd1 qf1 200
 rkick kickd kick 200
+bcal cald 0 v={cal_en}*v(vddd)
+rcal cald cal_en 200

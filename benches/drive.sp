@@ -1,6 +1,9 @@
 * qbpf in its sources, load and reference, without the blocks or the code drivers
 
-xdut inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick pd iref vdd vddd 0 qbpf
+xdut inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick cal_en osc pd iref vdd vddd 0 qbpf
+
+* the detector's output drives one logic input
+cosc osc 0 10f
 
 * coupling between the inductor halves; signoff's parameters come after this
 * line, so --at tank_k=0.6 or a row's at overrides it

@@ -7,6 +7,7 @@
 .include $ROOT/spice/qcore.sp
 .include $ROOT/spice/buffer.sp
 .include $ROOT/spice/bias.sp
+.include $ROOT/spice/det.sp
 .include $ROOT/spice/qbpf.sp
 .include $ROOT/benches/drive.sp
 .include $ROOT/benches/codes.sp

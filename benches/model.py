@@ -354,7 +354,7 @@ destroy all""")
 vdd vdd 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 bref vdd iref i=100u*(temper+273.15)/300.15*(1 - exp(-max(v(vdd,iref), 0)/50m))
-xdut tp tn inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick 0 iref vdd vddd 0 qbpf_tank
+xdut tp tn inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick cal_en osc 0 iref vdd vddd 0 qbpf_tank
 rsp inp 0 50
 rsn inn 0 50
 rload outp outn 100

@@ -1,8 +1,8 @@
 * qbpf: Q-enhanced LC bandpass filter, top level
 * qcore, gf, the buffer and the bias are drawn, and the wiring inside each comes
-* from its extraction. The capacitors below are the estimated wires between the
+* from its extraction. The detector is not drawn yet. The capacitors below are the estimated wires between the
 * blocks, the tank and the pads, about 0.1 fF/um.
-.subckt qbpf inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick pd iref vdd vddd vss
+.subckt qbpf inp inn outp outn q0 q1 q2 q3 q4 q5 qf0 qf1 kick cal_en osc pd iref vdd vddd vss
 
 xbias iref nb vd vcas vb pd vdd vddd vss bias
 * the reference and pd pins to their pads, 100 um each
@@ -48,4 +48,15 @@ cwo_tn tn vss 5f
 cwo_outp outp vss 10f
 cwo_outn outn vss 10f
 cwo_nb nb vss 15f
+
+xdet outp outn cal_en pd osc nb vcas vdd vddd vss det
+* detector wire loads, until it is drawn: beside the output pads, 50 um from
+* each output, 150 um of bias lines, 100 um to the cal_en and osc pads
+cwd_outp outp vss 5f
+cwd_outn outn vss 5f
+cwd_nb nb vss 15f
+cwd_vcas vcas vss 15f
+cwd_pd pd vss 10f
+cwd_cal_en cal_en vss 10f
+cwd_osc osc vss 10f
 .ends qbpf

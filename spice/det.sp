@@ -1,0 +1,101 @@
+* det: oscillation detector at the filter's outputs, for Q calibration
+* a cascoded npn pair amplifies the differential signal at outp and outn about
+* six times at f0, two npn13G2 peak followers rectify the amplified signal on
+* pk, and a replica follower on the amplifier's output common mode, run at half
+* their current density, sits VT ln 2 above pk with no signal. A comparator
+* and a current-mode level shift into vddd raise osc once pk passes the
+* replica. The threshold is set by the amplified swing at which the peak
+* followers rise by VT ln 2 (design note on the oscillation detector).
+* pd is needed: in power-down nb is clamped and every current stops, but the
+* output node of the level shift would then float; pd gates the enable on
+* vddd, which pulls that node high and holds osc low.
+
+.subckt det outp outn cal_en pd osc nb vcas vdd vddd vss
+
+* enable, on vddd: en = cal_en and not pd. smallest practical gates; they
+* drive only the switch gates below, about 30 fF in all.
+xcal_n calb cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcal_p calb cal_en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_na en calb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xen_nb en pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xen_pa en_mid calb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xen_pb en pd en_mid vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xenb_p enb en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* gain stage
+* npn13G2 pair at 0.1 mA a side: gm 3.9 mS into 2 kohm gives a gain of 7.7 at
+* low frequency and about 6 at f0 with some 40 fF on each output. with the
+* bases on the outputs (vdd - 0.875 V) and the loads at vdd an uncascoded pair
+* would see 1.65 V of Vce at slow_cold; the cascodes, based on vcas, hold the
+* pair's collectors at vcas - VBE, 0.5 to 0.6 V above its emitters, and their
+* own Vce near 1.0 V. an npn cascode keeps the collector node's pole far above
+* f0, where an sg13_hv device with its body effect would not.
+xamp_p col_p outp amp_e vss npn13G2 Nx=1
+xamp_n col_n outn amp_e vss npn13G2 Nx=1
+xcas_p amp_n vcas col_p vss npn13G2 Nx=1
+xcas_n amp_p vcas col_n vss npn13G2 Nx=1
+* 2 kohm loads, 0.2 V of drop at 0.1 mA
+xload_p vdd amp_p vss rppd w=1u l=7.2u b=0
+xload_n vdd amp_n vss rppd w=1u l=7.2u b=0
+* tail, 20 mirror fingers (0.2 mA at 27 C, PTAT, so the gain holds over temperature)
+* with 2 um of switch per finger as in qcore's dac legs
+xamp_tail amp_e nb amp_s vss sg13_hv_nmos w=80u l=1u ng=20
+xamp_sw amp_s en vss vss sg13_lv_nmos w=40u l=0.13u ng=10
+
+* amplifier common mode, the midpoint of two 20 kohm, which the differential
+* signal does not reach; it loads each output with 20 kohm, 10 % of the gain
+xmid_p amp_p mid vss rppd w=1u l=76u b=0
+xmid_n amp_n mid vss rppd w=1u l=76u b=0
+
+* peak followers, 20 uA each from 4 mirror fingers on pk
+* the emitters share pk, so pk follows the larger output. 0.4 pF holds pk over
+* a cycle (4 ohm at f0 against 1.3 kohm of follower output resistance) and
+* slews down at 0.1 V/ns once the signal stops.
+xpeak_p vdd amp_p pk vss npn13G2 Nx=1
+xpeak_n vdd amp_n pk vss npn13G2 Nx=1
+xpeak_sink pk nb peak_s vss sg13_hv_nmos w=16u l=1u ng=4
+xpeak_sw peak_s en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xpeak_c pk vss cap_cmim w=16.3u l=16.3u
+
+* replica follower on the common mode, 10 uA from one finger: half the current
+* density of each peak follower, so ref sits VT ln 2 (18 mV at 27 C) above pk
+* with no signal. 0.1 pF on 10 uA slews as pk does, so a common-mode step
+* moves both alike.
+xrep vdd mid ref vss npn13G2 Nx=1
+xrep_sink ref nb rep_s vss sg13_hv_nmos w=4u l=1u ng=1
+xrep_sw rep_s en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrep_c ref vss cap_cmim w=8.1u l=8.1u
+
+* comparator, sg13_hv pair of 10 uA a side on pk and ref
+* 20 um by 2 um for a small offset against the 18 mV at pk; only the pk side's
+* current is used, so the ref side's drain returns to vdd.
+xcmp_p cmp_d pk cmp_s vss sg13_hv_nmos w=20u l=2u ng=2
+xcmp_n vdd ref cmp_s vss sg13_hv_nmos w=20u l=2u ng=2
+xcmp_tail cmp_s nb cmp_ts vss sg13_hv_nmos w=8u l=1u ng=2
+xcmp_sw cmp_ts en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* level shift into vddd, in current
+* the pk side's current is mirrored from vdd down to an nmos diode and again
+* onto y, where a 10 uA source on vddd opposes it: y falls when the pk side
+* carries more than half the tail, that is once pk passes ref.
+xmir_d cmp_d cmp_d vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+xmir_o dn cmp_d vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+xdn_d dn dn vss vss sg13_hv_nmos w=4u l=1u ng=1
+xdn_o y dn vss vss sg13_hv_nmos w=4u l=1u ng=1
+* 10 uA source on vddd from one mirror finger and an lv pmos mirror
+xup_ref up nb up_s vss sg13_hv_nmos w=4u l=1u ng=1
+xup_sw up_s en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xup_d up up vddd vddd sg13_lv_pmos w=4u l=0.5u ng=1
+xup_o y up vddd vddd sg13_lv_pmos w=4u l=0.5u ng=1
+* while disabled the pmos mirror is shut and y is held at vddd
+xup_off up en vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xy_off y en vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* output, osc = not y and en, a nor on vddd sized for about 10 fF of logic input
+xosc_na osc y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xosc_nb osc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xosc_pa osc_mid y vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xosc_pb osc enb osc_mid vddd sg13_lv_pmos w=2u l=0.13u ng=1
+
+.ends det
