@@ -53,9 +53,9 @@ layout-plot: gds
 	  $(PYTHON) tools/layout_plot.py build/gds/$$block.gds doc/plots/$${block}_layout.png || exit 1; \
 	done
 
-# block benches at every corner, design aids with no row: the Gq sweep and the
-# code drivers' pin load and gate skew
-BLOCK_BENCHES := gq drivers
+# block benches at every corner, design aids with no row: the Gq sweep, the
+# code drivers' pin load and gate skew, and the oscillation detector alone
+BLOCK_BENCHES := gq drivers det
 
 blocks:
 	mkdir -p build/blocks

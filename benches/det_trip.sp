@@ -1,9 +1,9 @@
 det_trip: the detector in the filter, one trial above and one below the onset
 * with cal_en high, the code is held for 300 ns with kick low, then kick rises
 * (4.00 codes) and is held; osc is read 0.5 us later, as the calibration's
-* trial does. the trial codes are parameters, chosen from the ac bench's
-* highest stable code at the corner: code_trip + 4 lies above the onset and
-* code_stay + 4 below it.
+* trial does. the trial codes, at the top of the control block, come from the
+* ac bench's highest stable code at tt on the schematic (41): code_trip + 4 lies
+* about 2.5 codes above the onset and code_stay + 4 about 2.5 codes below it.
 .include $ROOT/spice/tank.sp
 .include $ROOT/spice/gf.sp
 .include $ROOT/spice/qcore.sp
@@ -21,7 +21,7 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vsig sig 0 0
 
-.param code_trip=40 code_stay=35 code=0 tkick=300n
+.param code=0 tkick=300n
 .param b0={code - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
 .param b2={floor(code/4) - 2*floor(code/8)}
@@ -49,14 +49,16 @@ bcal cald 0 v=v(vddd)
 rcal cald cal_en 200
 
 .control
+let code_trip = 40
+let code_stay = 35
 let trial = 0
 while trial < 2
   if trial = 0
-    let c = code_trip
+    let trial_code = code_trip
   else
-    let c = code_stay
+    let trial_code = code_stay
   end
-  alterparam code = $&c
+  alterparam code = $&trial_code
   reset
   save outp outn osc vddd $vce_nodes
   tran 20p 800n 0 20p
@@ -90,7 +92,7 @@ while trial < 2
   let vout_max = vecmax(abs(vout))
   let t_trip_ns = (t_trip - 300e-9)*1e9
   if trial = 0
-    echo "code_trip = $&c"
+    echo "code_trip = $&trial_code"
     echo "osc_hold_trip_v = $&osc_hold"
     echo "osc_read_trip_v = $&osc_read"
     echo "trip_after_kick_ns = $&t_trip_ns"
@@ -98,7 +100,7 @@ while trial < 2
     echo "vce_max_trip_v = $&vce_max"
     wrdata det_trip_up.txt vout v(osc)
   else
-    echo "code_stay = $&c"
+    echo "code_stay = $&trial_code"
     echo "osc_hold_stay_v = $&osc_hold"
     echo "osc_read_stay_v = $&osc_read"
     echo "trip_after_kick_stay_ns = $&t_trip_ns"
@@ -106,8 +108,9 @@ while trial < 2
     echo "vce_max_stay_v = $&vce_max"
     wrdata det_trip_down.txt vout v(osc)
   end
-  destroy all
+  setplot const
   let trial = trial + 1
+  destroy all
 end
 .endc
 .end

@@ -24,8 +24,8 @@ xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xenb_p enb en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * gain stage
-* npn13G2 pair at 0.1 mA a side: gm 3.9 mS into 2 kohm gives a gain of 7.7 at
-* low frequency and about 6 at f0 with some 40 fF on each output. with the
+* npn13G2 pair at 0.1 mA a side: gm 3.9 mS into 2.6 kohm, with the midpoint
+* resistors and the output resistances, gives about 7 at f0. with the
 * bases on the outputs (vdd - 0.875 V) and the loads at vdd an uncascoded pair
 * would see 1.65 V of Vce at slow_cold; the cascodes, based on vcas, hold the
 * pair's collectors at vcas - VBE, 0.5 to 0.6 V above its emitters, and their
@@ -35,9 +35,9 @@ xamp_p col_p outp amp_e vss npn13G2 Nx=1
 xamp_n col_n outn amp_e vss npn13G2 Nx=1
 xcas_p amp_n vcas col_p vss npn13G2 Nx=1
 xcas_n amp_p vcas col_n vss npn13G2 Nx=1
-* 2 kohm loads, 0.2 V of drop at 0.1 mA
-xload_p vdd amp_p vss rppd w=1u l=7.2u b=0
-xload_n vdd amp_n vss rppd w=1u l=7.2u b=0
+* 2.6 kohm loads, 0.26 V of drop at 0.1 mA
+xload_p vdd amp_p vss rppd w=1u l=9.5u b=0
+xload_n vdd amp_n vss rppd w=1u l=9.5u b=0
 * tail, 20 mirror fingers (0.2 mA at 27 C, PTAT, so the gain holds over temperature)
 * with 2 um of switch per finger as in qcore's dac legs
 xamp_tail amp_e nb amp_s vss sg13_hv_nmos w=80u l=1u ng=20
@@ -67,20 +67,36 @@ xrep_sink ref nb rep_s vss sg13_hv_nmos w=4u l=1u ng=1
 xrep_sw rep_s en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrep_c ref vss cap_cmim w=8.1u l=8.1u
 
-* comparator, sg13_hv pair of 10 uA a side on pk and ref
-* 20 um by 2 um for a small offset against the 18 mV at pk; only the pk side's
-* current is used, so the ref side's drain returns to vdd.
-xcmp_p cmp_d pk cmp_s vss sg13_hv_nmos w=20u l=2u ng=2
-xcmp_n vdd ref cmp_s vss sg13_hv_nmos w=20u l=2u ng=2
+* comparator, an sg13_hv pair of 10 uA a side with a mirror load
+* 20 um by 2 um for about 1.1 mV of Vth spread a device (the kit's 7 mV um),
+* against the 18 mV between ref and pk. the mirror is 2 x 8 um by 2 um (its
+* spread moves the decision by about 2 mV) and wide enough that its Vsg stays
+* near 0.9 V: z, the pk side's drain, then rises to within 0.2 V of vdd while
+* ref is above pk, which shuts the switch below, and falls to the tail node
+* once pk passes ref.
+xcmp_r cmp_d ref cmp_s vss sg13_hv_nmos w=20u l=2u ng=2
+xcmp_k z pk cmp_s vss sg13_hv_nmos w=20u l=2u ng=2
 xcmp_tail cmp_s nb cmp_ts vss sg13_hv_nmos w=8u l=1u ng=2
 xcmp_sw cmp_ts en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xcmp_md cmp_d cmp_d vdd vdd sg13_hv_pmos w=16u l=2u ng=2
+xcmp_mo z cmp_d vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 
 * level shift into vddd, in current
-* the pk side's current is mirrored from vdd down to an nmos diode and again
-* onto y, where a 10 uA source on vddd opposes it: y falls when the pk side
-* carries more than half the tail, that is once pk passes ref.
-xmir_d cmp_d cmp_d vdd vdd sg13_hv_pmos w=8u l=1u ng=2
-xmir_o dn cmp_d vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+* a 20 uA pmos source on vdd, switched by z, feeds an nmos diode whose mirror
+* pulls y down against a 10 uA source on vddd. the 2 to 1 margin between the
+* two currents makes the mirrors' spread irrelevant to the decision, which the
+* comparator alone sets. the pmos source mirrors one nb finger.
+xsrc_ref pb nb pb_s vss sg13_hv_nmos w=4u l=1u ng=1
+xsrc_rsw pb_s en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsrc_d pb pb vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+* 0.6 pF on pb: as the detector is enabled, the comparator's mirror takes some
+* 20 ns to charge its gates while the pk side already pulls z down; the source
+* then ramps in over about 50 ns, after the comparator has settled, so osc
+* stays low. it does not slow a trip, because pb is settled by then.
+xsrc_c pb vdd cap_cmim w=20u l=20u
+xsrc_o src pb vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+* the switch: off while z is near vdd, on with 1.2 V or more of gate drive
+xsrc_sw dn z src vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xdn_d dn dn vss vss sg13_hv_nmos w=4u l=1u ng=1
 xdn_o y dn vss vss sg13_hv_nmos w=4u l=1u ng=1
 * 10 uA source on vddd from one mirror finger and an lv pmos mirror
