@@ -1,0 +1,61 @@
+import pytest
+
+from decks import case_text, run_deck
+
+
+def run_case(tmp_path, replace=()):
+    text = case_text("det_known.sp", "det_measure.sp")
+    for old, new in replace:
+        assert old in text
+        text = text.replace(old, new)
+    return run_deck(tmp_path, text)
+
+
+def test_known_threshold_delays_and_currents(tmp_path):
+    result, fig = run_case(tmp_path)
+    assert result.returncode == 0, result.stdout
+    # the ramp runs from 10 mV at 380 ns to 40 mV at 470 ns; osc rises at 420 ns
+    assert fig["threshold_mv"] == pytest.approx(10 + 40 / 90 * 30, abs=0.05)
+    assert fig["release_ramp_ns"] == pytest.approx(9, abs=0.05)
+    assert fig["trip_ns"] == pytest.approx(11, abs=0.05)
+    assert fig["release_ns"] == pytest.approx(20, abs=0.05)
+    assert fig["idd_on_ua"] == pytest.approx(300, rel=1e-3)
+    assert fig["idd_off_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert fig["idd_pd_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert fig["iddd_on_ua"] == pytest.approx(10, rel=1e-3)
+    assert fig["iddd_off_ua"] == pytest.approx(0.01, rel=1e-3)
+    assert fig["iddd_pd_ua"] == pytest.approx(0.02, rel=1e-3)
+    assert fig["osc_quiet_max_v"] == pytest.approx(0.005, abs=1e-4)
+    assert fig["osc_off_max_v"] == pytest.approx(0, abs=1e-6)
+
+
+def test_currents_into_the_supplies_are_negative(tmp_path):
+    # a block that returned current into vdd must not read as drawing it
+    _, fig = run_case(tmp_path, replace=[("idd vdd_det 0 pwl(0 300u", "idd 0 vdd_det pwl(0 300u")])
+    assert fig["idd_on_ua"] == pytest.approx(-300, rel=1e-3)
+
+
+def test_osc_high_while_disabled_is_reported(tmp_path):
+    _, fig = run_case(tmp_path, replace=[("+ 510.9n 0 511.1n 1.2 579.9n 1.2 580.1n 0)",
+                                          "+ 510.9n 0 511.1n 1.2 579.9n 1.2 580.1n 0 620n 0 620.1n 1.2)")])
+    assert fig["osc_off_max_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_osc_that_never_trips_fails(tmp_path):
+    result, fig = run_case(tmp_path, replace=[("419.9n 0 420.1n 1.2 478.9n 1.2 479.1n 0", "479.1n 0")])
+    assert "threshold_mv" not in fig
+    assert "osc does not rise on the ramp" in result.stdout
+    assert result.returncode != 0
+
+
+def test_osc_stuck_high_after_the_limit_cycle_fails(tmp_path):
+    result, fig = run_case(tmp_path, replace=[("579.9n 1.2 580.1n 0)", "579.9n 1.2 660n 1.2)")])
+    assert "release_ns" not in fig
+    assert "osc does not fall within 40 ns after the limit cycle" in result.stdout
+    assert result.returncode != 0
+
+
+def test_missing_ammeter_fails(tmp_path):
+    result, fig = run_case(tmp_path, replace=[("vdetd vddd vddd_det 0\n", "rdetd vddd vddd_det 1m\n")])
+    assert "idd_on_ua" not in fig
+    assert result.returncode != 0
