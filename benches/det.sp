@@ -25,6 +25,12 @@ xdut outp outn cal_en pd osc nb vcas vdd_det vddd_det 0 det
 * one logic input
 cosc osc 0 10f
 
+* a start for the operating point, which from all nodes at 0 V can fail on the
+* npn13G2 self-heating at fast_hot
+.nodeset v(nb)=0.8 v(xdut.amp_e)={vcm - 0.8} v(xdut.col_p)={0.86*vdd - 0.8} v(xdut.col_n)={0.86*vdd - 0.8}
++ v(xdut.amp_p)={vdd - 0.3} v(xdut.amp_n)={vdd - 0.3} v(xdut.mid)={vdd - 0.3} v(xdut.base_p)={vdd - 0.3}
++ v(xdut.base_n)={vdd - 0.3} v(xdut.pk)={vdd - 1.1} v(xdut.ref)={vdd - 1.1}
+
 * collector-emitter voltage of each npn13G2 in det
 .control
 set det_vce_nodes = ( vdd xdut.amp_e xdut.amp_n xdut.amp_p xdut.col_n xdut.col_p xdut.pk xdut.ref )

@@ -12,36 +12,36 @@
 *   240-300  cal_en high, pd high, quiet: power-down current
 *   300-380  enabled and quiet, common-mode steps of +50 mV at 320 and -50 mV
 *            at 345: osc must stay low from 310 on
-*   380-470  amplitude ramps from 10 to 40 mV peak differential (0.33 mV/ns):
+*   380-515  amplitude ramps from 10 to 40 mV peak differential (0.22 mV/ns):
 *            the threshold is the amplitude at the first rise of osc, which
 *            counts the trip delay at that slope
-*   470      amplitude to 0: release from the ramp
-*   500-530  a 30 mV step: the trip delay
-*   532-560  0.6 V peak differential, a limit cycle of 0.3 V a side; at 560
+*   515      amplitude to 0: release from the ramp
+*   545-575  a 30 mV step: the trip delay
+*   577-605  0.6 V peak differential, a limit cycle of 0.3 V a side; at 605
 *            the amplitude goes to 0: the release delay
-*   600-660  the limit cycle again with cal_en low (600), pd high (620) and
-*            vddd at 0 (640): osc must stay low, and the Vce probes see them all
+*   645-705  the limit cycle again with cal_en low (645), pd high (665) and
+*            vddd at 0 (685): osc must stay low, and the Vce probes see them all
 
 .param freq=2.45g
-vddd vddd 0 pwl(0 {vddd} 640n {vddd} 645n 0)
-vcal cal_set 0 pwl(0 1 40n 1 40.1n 0 240n 0 240.1n 1 600n 1 600.1n 0)
+vddd vddd 0 pwl(0 {vddd} 685n {vddd} 690n 0)
+vcal cal_set 0 pwl(0 1 40n 1 40.1n 0 240n 0 240.1n 1 645n 1 645.1n 0)
 bcal cal_en 0 v=v(cal_set)*v(vddd)
-vpd pd_set 0 pwl(0 0 240n 0 240.1n 1 300n 1 300.1n 0 620n 0 620.1n 1 640n 1 640.1n 0)
+vpd pd_set 0 pwl(0 0 240n 0 240.1n 1 300n 1 300.1n 0 665n 0 665.1n 1 685n 1 685.1n 0)
 bpd pd 0 v=v(pd_set)*v(vddd)
 
 * peak differential amplitude (V) and the common-mode steps
 * the limit cycle is switched in over 2 ns, as abrupt as the integrator takes
-vamp amp 0 pwl(0 0 380n 0 380.1n 10m 470n 40m 470.1n 0 500n 0 500.1n 30m 530n 30m 532n 0.6 560n 0.6
-+ 560.1n 0 600n 0 602n 0.6 660n 0.6)
+vamp amp 0 pwl(0 0 380n 0 380.1n 10m 515n 40m 515.1n 0 545n 0 545.1n 30m 575n 30m 577n 0.6 605n 0.6
++ 605.1n 0 645n 0 647n 0.6 705n 0.6)
 vcms cms 0 pwl(0 0 320n 0 320.1n 50m 345n 50m 345.1n 0)
 bp outp 0 v={vcm} + v(cms) + v(amp)/2*sin(2*pi*freq*time)
 bn outn 0 v={vcm} + v(cms) - v(amp)/2*sin(2*pi*freq*time)
 
 .control
 save osc vddd amp vdet#branch vdetd#branch $det_vce_nodes
-tran 25p 660n
+tran 25p 705n
 
-* osc against half of vddd, which is flat until 640 ns
+* osc against half of vddd, which is flat until 685 ns
 let half = 0.5*v(vddd)[0]
 set halfv = "$&half"
 
@@ -91,7 +91,7 @@ if one = -1e9
 end
 echo "osc_quiet_max_v = $&one"
 let one = -1e9
-meas tran one max v(osc) from=601e-9 to=660e-9
+meas tran one max v(osc) from=646e-9 to=705e-9
 if one = -1e9
   echo "det: error: no osc while disabled"
   quit 1
@@ -100,37 +100,37 @@ echo "osc_off_max_v = $&one"
 
 * threshold: the amplitude at the first rise of osc on the ramp
 let t_up = -1
-meas tran t_up when v(osc)=$halfv rise=1 from=380e-9 to=470e-9
+meas tran t_up when v(osc)=$halfv rise=1 from=380e-9 to=515e-9
 if t_up < 0
   echo "det: error: osc does not rise on the ramp to 40 mV"
   quit 1
 end
-let thr = 10 + (t_up - 380e-9)/90e-9*30
+let thr = 10 + (t_up - 380e-9)/135e-9*30
 echo "threshold_mv = $&thr"
 
 * release after the ramp, trip delay on the 30 mV step, release after the limit cycle
 let t_down = -1
-meas tran t_down when v(osc)=$halfv fall=1 from=470e-9 to=500e-9
+meas tran t_down when v(osc)=$halfv fall=1 from=515e-9 to=545e-9
 if t_down < 0
   echo "det: error: osc does not fall within 30 ns after the ramp"
   quit 1
 end
-let t_down = (t_down - 470e-9)*1e9
+let t_down = (t_down - 515e-9)*1e9
 echo "release_ramp_ns = $&t_down"
 let t_up = -1
-meas tran t_up when v(osc)=$halfv rise=1 from=500e-9 to=530e-9
+meas tran t_up when v(osc)=$halfv rise=1 from=545e-9 to=575e-9
 if t_up < 0
   echo "det: error: osc does not rise within 30 ns of the 30 mV step"
   quit 1
 end
-let t_up = (t_up - 500e-9)*1e9
+let t_up = (t_up - 545e-9)*1e9
 echo "trip_ns = $&t_up"
 let t_down = -1
-meas tran t_down when v(osc)=$halfv fall=1 from=560e-9 to=600e-9
+meas tran t_down when v(osc)=$halfv fall=1 from=605e-9 to=645e-9
 if t_down < 0
   echo "det: error: osc does not fall within 40 ns after the limit cycle"
   quit 1
 end
-let t_down = (t_down - 560e-9)*1e9
+let t_down = (t_down - 605e-9)*1e9
 echo "release_ns = $&t_down"
 .endc

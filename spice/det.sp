@@ -24,8 +24,9 @@ xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xenb_p enb en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * gain stage
-* npn13G2 pair at 0.1 mA a side: gm 3.9 mS into 2.6 kohm, with the midpoint
-* resistors and the output resistances, gives about 7 at f0. with the
+* npn13G2 pair at 0.1 mA a side: gm 3.9 mS into 3.3 kohm, less the emitter and
+* base resistances, the midpoint resistors and the output capacitance, gives
+* about 6.5 at f0. with the
 * bases on the outputs (vdd - 0.875 V) and the loads at vdd an uncascoded pair
 * would see 1.65 V of Vce at slow_cold; the cascodes, based on vcas, hold the
 * pair's collectors at vcas - VBE, 0.5 to 0.6 V above its emitters, and their
@@ -35,47 +36,63 @@ xamp_p col_p outp amp_e vss npn13G2 Nx=1
 xamp_n col_n outn amp_e vss npn13G2 Nx=1
 xcas_p amp_n vcas col_p vss npn13G2 Nx=1
 xcas_n amp_p vcas col_n vss npn13G2 Nx=1
-* 2.6 kohm loads, 0.26 V of drop at 0.1 mA
-xload_p vdd amp_p vss rppd w=1u l=9.5u b=0
-xload_n vdd amp_n vss rppd w=1u l=9.5u b=0
+* 3.3 kohm loads, 0.33 V of drop at 0.1 mA. the gain is about the drop over
+* VT, so the drop is as large as the peak followers' Vce (drop + VBE, 1.25 V
+* at slow_cold) and the comparator's tail headroom below pk allow
+xload_p vdd amp_p vss rppd w=1u l=12.1u b=0
+xload_n vdd amp_n vss rppd w=1u l=12.1u b=0
 * tail, 20 mirror fingers (0.2 mA at 27 C, PTAT, so the gain holds over temperature)
 * with 2 um of switch per finger as in qcore's dac legs
 xamp_tail amp_e nb amp_s vss sg13_hv_nmos w=80u l=1u ng=20
 xamp_sw amp_s en vss vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * amplifier common mode, the midpoint of two 20 kohm, which the differential
-* signal does not reach; it loads each output with 20 kohm, 10 % of the gain
+* signal does not reach; it loads each output with 20 kohm, about 10 % of the gain
 xmid_p amp_p mid vss rppd w=1u l=76u b=0
 xmid_n amp_n mid vss rppd w=1u l=76u b=0
 
+* coupling to the peak followers
+* the gain stage's own input offset (the kit's npn13G2 draw 10 % of emitter
+* area a device, 3.7 mV between the pair) comes out 7.7 times larger at dc,
+* and the peak followers would rectify it as they rectify the signal (3.3 mV
+* at one sigma, 12 mV at two, against the 18 mV below). 0.2 pF into 20 kohm
+* from mid passes f0 at 0.95 and leaves both follower bases at mid's dc level;
+* the corner is 40 MHz and it settles in about 20 ns after enable.
+xcp_p amp_p base_p cap_cmim w=11.52u l=11.52u
+xcp_n amp_n base_n cap_cmim w=11.52u l=11.52u
+xrb_p mid base_p vss rppd w=1u l=76u b=0
+xrb_n mid base_n vss rppd w=1u l=76u b=0
+
 * peak followers, 20 uA each from 4 mirror fingers on pk
-* the emitters share pk, so pk follows the larger output. 0.4 pF holds pk over
-* a cycle (4 ohm at f0 against 1.3 kohm of follower output resistance) and
-* slews down at 0.1 V/ns once the signal stops.
-xpeak_p vdd amp_p pk vss npn13G2 Nx=1
-xpeak_n vdd amp_n pk vss npn13G2 Nx=1
+* the emitters share pk, so pk follows the larger base. 0.4 pF holds pk over
+* a cycle (0.16 kohm at f0 against 1.3 kohm of follower output resistance)
+* and slews down at 0.1 V/ns once the signal stops.
+xpeak_p vdd base_p pk vss npn13G2 Nx=1
+xpeak_n vdd base_n pk vss npn13G2 Nx=1
 xpeak_sink pk nb peak_s vss sg13_hv_nmos w=16u l=1u ng=4
 xpeak_sw peak_s en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xpeak_c pk vss cap_cmim w=16.3u l=16.3u
 
-* replica follower on the common mode, 10 uA from one finger: half the current
-* density of each peak follower, so ref sits VT ln 2 (18 mV at 27 C) above pk
-* with no signal. 0.1 pF on 10 uA slews as pk does, so a common-mode step
-* moves both alike.
-xrep vdd mid ref vss npn13G2 Nx=1
-xrep_sink ref nb rep_s vss sg13_hv_nmos w=4u l=1u ng=1
-xrep_sw rep_s en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrep_c ref vss cap_cmim w=8.1u l=8.1u
+* replica followers on the common mode, two units sharing 20 uA from two
+* fingers: half the current density of each peak follower, so ref sits
+* VT ln 2 (18 mV at 27 C) above pk with no signal. two units, each its own
+* draw, as pk has two. 0.2 pF on 20 uA slews as pk does, so a common-mode
+* step moves both alike.
+xrep_1 vdd mid ref vss npn13G2 Nx=1
+xrep_2 vdd mid ref vss npn13G2 Nx=1
+xrep_sink ref nb rep_s vss sg13_hv_nmos w=8u l=1u ng=2
+xrep_sw rep_s en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xrep_c ref vss cap_cmim w=11.52u l=11.52u
 
 * comparator, an sg13_hv pair of 10 uA a side with a mirror load
-* 20 um by 2 um for about 1.1 mV of Vth spread a device (the kit's 7 mV um),
+* 2 x 20 um by 2 um for about 0.8 mV of Vth spread a device (the kit's 7 mV um),
 * against the 18 mV between ref and pk. the mirror is 2 x 8 um by 2 um (its
 * spread moves the decision by about 2 mV) and wide enough that its Vsg stays
 * near 0.9 V: z, the pk side's drain, then rises to within 0.2 V of vdd while
 * ref is above pk, which shuts the switch below, and falls to the tail node
 * once pk passes ref.
-xcmp_r cmp_d ref cmp_s vss sg13_hv_nmos w=20u l=2u ng=2
-xcmp_k z pk cmp_s vss sg13_hv_nmos w=20u l=2u ng=2
+xcmp_r cmp_d ref cmp_s vss sg13_hv_nmos w=40u l=2u ng=4
+xcmp_k z pk cmp_s vss sg13_hv_nmos w=40u l=2u ng=4
 xcmp_tail cmp_s nb cmp_ts vss sg13_hv_nmos w=8u l=1u ng=2
 xcmp_sw cmp_ts en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xcmp_md cmp_d cmp_d vdd vdd sg13_hv_pmos w=16u l=2u ng=2

@@ -14,8 +14,8 @@ def run_case(tmp_path, replace=()):
 def test_known_threshold_delays_and_currents(tmp_path):
     result, fig = run_case(tmp_path)
     assert result.returncode == 0, result.stdout
-    # the ramp runs from 10 mV at 380 ns to 40 mV at 470 ns; osc rises at 420 ns
-    assert fig["threshold_mv"] == pytest.approx(10 + 40 / 90 * 30, abs=0.05)
+    # the ramp runs from 10 mV at 380 ns to 40 mV at 515 ns; osc rises at 420 ns
+    assert fig["threshold_mv"] == pytest.approx(10 + 40 / 135 * 30, abs=0.05)
     assert fig["release_ramp_ns"] == pytest.approx(9, abs=0.05)
     assert fig["trip_ns"] == pytest.approx(11, abs=0.05)
     assert fig["release_ns"] == pytest.approx(20, abs=0.05)
@@ -36,20 +36,20 @@ def test_currents_into_the_supplies_are_negative(tmp_path):
 
 
 def test_osc_high_while_disabled_is_reported(tmp_path):
-    _, fig = run_case(tmp_path, replace=[("+ 510.9n 0 511.1n 1.2 579.9n 1.2 580.1n 0)",
-                                          "+ 510.9n 0 511.1n 1.2 579.9n 1.2 580.1n 0 620n 0 620.1n 1.2)")])
+    _, fig = run_case(tmp_path, replace=[("+ 555.9n 0 556.1n 1.2 624.9n 1.2 625.1n 0)",
+                                          "+ 555.9n 0 556.1n 1.2 624.9n 1.2 625.1n 0 665n 0 665.1n 1.2)")])
     assert fig["osc_off_max_v"] == pytest.approx(1.2, abs=1e-3)
 
 
 def test_osc_that_never_trips_fails(tmp_path):
-    result, fig = run_case(tmp_path, replace=[("419.9n 0 420.1n 1.2 478.9n 1.2 479.1n 0", "479.1n 0")])
+    result, fig = run_case(tmp_path, replace=[("419.9n 0 420.1n 1.2 523.9n 1.2 524.1n 0", "524.1n 0")])
     assert "threshold_mv" not in fig
     assert "osc does not rise on the ramp" in result.stdout
     assert result.returncode != 0
 
 
 def test_osc_stuck_high_after_the_limit_cycle_fails(tmp_path):
-    result, fig = run_case(tmp_path, replace=[("579.9n 1.2 580.1n 0)", "579.9n 1.2 660n 1.2)")])
+    result, fig = run_case(tmp_path, replace=[("624.9n 1.2 625.1n 0)", "624.9n 1.2 705n 1.2)")])
     assert "release_ns" not in fig
     assert "osc does not fall within 40 ns after the limit cycle" in result.stdout
     assert result.returncode != 0
