@@ -75,6 +75,15 @@ Pins
    * - pd
      - input
      - power-down at vddd logic levels, high stops every current from vdd
+   * - cal_en
+     - input
+     - detector enable at vddd logic levels, for Q calibration; low in
+       normal use, where the detector draws no bias current
+   * - osc
+     - output
+     - detector output at vddd logic levels, high while the differential
+       amplitude at outp and outn exceeds 21 to 27 mV peak (see Oscillation
+       detector); low while cal_en is low or pd is high; drives about 10 fF
    * - iref
      - input
      - 100 uA at 27 C, proportional to absolute temperature, sunk into the
@@ -86,6 +95,25 @@ Pins
 The code drivers, the pd input and the mirror's reference switch take vddd.
 While vddd is low the filter is powered down, whatever pd and the q pins
 carry (see Power-down).
+
+Oscillation detector
+--------------------
+
+For Q calibration, a detector at outp and outn (spice/det.sp, not drawn
+yet) raises osc while the filter oscillates. It amplifies the output about
+six times at f0 with a cascoded npn13G2 pair, rectifies the result in two
+peak followers and compares them with a replica on the common mode, set
+VT ln 2 higher; a current-mode level shift takes the decision into vddd. It
+is biased only while cal_en is high and pd low, from the mirror line nb, and
+draws 0.29 mA from vdd and 10 uA from vddd then (tt). Its threshold is
+21.4, 23.4 and 26.6 mV peak differential at the outputs at slow_cold, tt
+and fast_hot, so the kick's ring of 3.7 mV is 0.14 to 0.17 of it; osc rises
+12 to 15 ns after a 30 mV step and falls 9 to 12 ns after a 0.3 V limit
+cycle stops; common-mode steps of 50 mV at the outputs leave it low (det
+bench, ``signoff sim signoff/qbpf.toml det --corner CORNER --samples 0
+--schematic``). A tone at the input near f0 above about -60 dBm trips a code
+just below the onset, so the receiver calibrates with its input quiet. The
+design note on the oscillation detector gives the analysis.
 
 Operating conditions
 --------------------

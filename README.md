@@ -28,6 +28,7 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 | qcore | `spice/qcore.sp`, `layout/qcore.py` | Ca 4 and Cb 8 unit MIMs of 0.2 pF per side (Cb to vdd), 20 unit doublet, 10 kohm base feeds from vd, two 6-bit tail DACs of 40 uA LSB with every leg in two halves, a two-inverter driver for each bit on vddd |
 | buffer | `spice/buffer.sp`, `layout/buffer.py` | npn13G2 emitter followers (Nx = 5) with 4 mA sg13_hv sinks |
 | bias | `spice/bias.sp`, `layout/bias.py` | sg13_hv mirror diode behind an sg13_hv switch at the iref pin, an always-on sg13_lv switch gated from vddd, rppd string for vd, vcas and vb with an sg13_hv switch at its foot, an sg13_hv clamp on nb, and a level shifter from vddd to vdd for pd that holds power-down while vddd is low |
+| det | `spice/det.sp` | oscillation detector for Q calibration, not drawn yet: cascoded npn13G2 pair (about 6 at f0) on outp and outn, two peak followers against a replica on the common mode, an sg13_hv comparator and a current-mode level shift to osc on vddd; biased from nb only while cal_en is high and pd low |
 | top | `spice/qbpf.sp` | the blocks and the estimated wires between them, the tank and the pads |
 
 ## Results
