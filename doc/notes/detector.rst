@@ -174,4 +174,34 @@ osc while quiet or disabled, largest (V)  0.007      0.0001 0.0001
 largest npn13G2 Vce (V)                   1.12       1.08   1.03
 ========================================  =========  =====  =========
 
-The filter with the detector: see the datasheet's calibration section.
+In the filter
+-------------
+
+With cal_en low the ac bench at tt on the schematic gives f0 2.4745 GHz,
+Q 37.79 at code 32, highest stable code 41 and 8.95 dB of gain, against
+2.4745 GHz, Q 37.78, 41 and 8.95 dB on the same revision without the
+detector (``signoff sim signoff/qbpf.toml ac --corner tt --samples 0
+--schematic``). The pd and edges benches at tt on the schematic keep their
+figures (0.13 nA from vdd in power-down, largest Vce 1.19 V and largest
+sg13_lv voltage 1.22 V through the edges).
+
+benches/det_trip.sp runs two trials of the calibration on the whole filter
+at tt on the schematic with cal_en high and the trapezoidal rule: the code
+is held for 300 ns, kick rises and is held, and osc is read 0.5 us later.
+The onset lies between codes 41 and 42 (the ac bench's highest stable code
+is 41), and kick adds 4.00 codes. Run with ``signoff sim`` on a copy of
+signoff/qbpf.toml that lists it as a bench, ``det_trip --corner tt
+--samples 0 --schematic`` (1.6 us of the whole filter, about 12 minutes, so
+it is not in continuous integration):
+
+- code 40 (44 with the kick, 2.5 codes above the onset): osc low through the
+  hold, up 59 ns after the kick, when the ring has grown to about 35 mV; the
+  limit cycle settles at 0.28 V peak differential and osc is high at the
+  read; largest npn13G2 Vce in the filter 1.18 V;
+- code 35 (39 with the kick, 2.5 codes below the onset): the kick's ring
+  peaks at 4.3 mV and decays, osc stays low to the read (0.1 uV); largest
+  Vce 1.07 V.
+
+.. image:: ../plots/det_trip.png
+
+The plot is ``python3 tools/det_plot.py`` on that run's folder.
