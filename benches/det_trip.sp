@@ -1,9 +1,10 @@
 det_trip: the detector in the filter, one trial above and one below the onset
 * with cal_en high, the code is held for 300 ns with kick low, then kick rises
 * (4.00 codes) and is held; osc is read 0.5 us later, as the calibration's
-* trial does. the trial codes, at the top of the control block, come from the
-* ac bench's highest stable code at tt on the schematic (41): code_trip + 4 lies
-* about 2.5 codes above the onset and code_stay + 4 about 2.5 codes below it.
+* trial does. the trial codes come from the ac bench's highest stable code at
+* the corner (41 at tt on the schematic): code_trip + 4 lies about 2.5 codes
+* above the onset and code_stay + 4 about 2.5 codes below it; other corners set
+* them with --at code_trip=N --at code_stay=M.
 .include $ROOT/spice/tank.sp
 .include $ROOT/spice/gf.sp
 .include $ROOT/spice/qcore.sp
@@ -21,7 +22,10 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vsig sig 0 0
 
-.param code=0 tkick=300n
+.param code=0 tkick=300n code_trip=40 code_stay=35
+* the trial codes as node voltages, for the control block to read
+vcode_trip code_trip_v 0 {code_trip}
+vcode_stay code_stay_v 0 {code_stay}
 .param b0={code - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
 .param b2={floor(code/4) - 2*floor(code/8)}
@@ -49,8 +53,15 @@ bcal cald 0 v=v(vddd)
 rcal cald cal_en 200
 
 .control
-let code_trip = 40
-let code_stay = 35
+op
+let trip_code_v = v(code_trip_v)
+let stay_code_v = v(code_stay_v)
+set trip_code_s = "$&trip_code_v"
+set stay_code_s = "$&stay_code_v"
+setplot const
+let code_trip = $trip_code_s
+let code_stay = $stay_code_s
+destroy all
 let trial = 0
 while trial < 2
   if trial = 0

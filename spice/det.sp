@@ -26,19 +26,21 @@ xenb_p enb en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 * gain stage
 * npn13G2 pair at 0.1 mA a side: gm 3.9 mS into 3.3 kohm, less the emitter and
 * base resistances, the midpoint resistors and the output capacitance, gives
-* about 6.5 at f0. with the
-* bases on the outputs (vdd - 0.875 V) and the loads at vdd an uncascoded pair
-* would see 1.65 V of Vce at slow_cold; the cascodes, based on vcas, hold the
-* pair's collectors at vcas - VBE, 0.5 to 0.6 V above its emitters, and their
-* own Vce near 1.0 V. an npn cascode keeps the collector node's pole far above
-* f0, where an sg13_hv device with its body effect would not.
+* about 6 at f0. with the bases on the outputs (vdd - 0.875 V) and the loads
+* at vdd an uncascoded pair would see 1.65 V of Vce at slow_cold; the
+* cascodes, based on vcas, hold the pair's collectors at vcas - VBE, 0.5 to
+* 0.6 V above its emitters, and their own Vce near 0.85 V (1.2 V on the side
+* that a limit cycle switches off). npn cascodes add less capacitance at the
+* collectors than sg13_hv devices, whose body effect would also take about
+* 1 V of Vgs (gf's cascodes).
 xamp_p col_p outp amp_e vss npn13G2 Nx=1
 xamp_n col_n outn amp_e vss npn13G2 Nx=1
 xcas_p amp_n vcas col_p vss npn13G2 Nx=1
 xcas_n amp_p vcas col_n vss npn13G2 Nx=1
 * 3.3 kohm loads, 0.33 V of drop at 0.1 mA. the gain is about the drop over
-* VT, so the drop is as large as the peak followers' Vce (drop + VBE, 1.25 V
-* at slow_cold) and the comparator's tail headroom below pk allow
+* VT, so the drop is as large as the peak followers' Vce (drop + VBE, about
+* 1.1 V at slow_cold) and the comparator's tail headroom below pk (0.44 V at
+* slow_cold) allow
 xload_p vdd amp_p vss rppd w=1u l=12.1u b=0
 xload_n vdd amp_n vss rppd w=1u l=12.1u b=0
 * tail, 20 mirror fingers (0.2 mA at 27 C, PTAT, so the gain holds over temperature)

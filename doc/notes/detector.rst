@@ -138,6 +138,12 @@ gain stage, 40 and 20 uA in the followers, 20 uA in the comparator and
 nodes charge for a while through junctions near cut-off, C VT / t, which is
 0.13 uA from vdd 200 ns after cal_en falls at tt and falls further.
 
+Load on the outputs. Each output carries the base of one Nx = 1 npn13G2:
+with cal_en low about 4 fF of junctions (the kit's cje 2.2 fF, cjep 0.9 fF,
+cjc and cbco 1.0 fF, at zero bias), and the top level adds 5 fF of
+estimated wire; enabled, the pair's base sees its emitter held by the other
+side, and the outputs' 6 ohm source hardly notices either.
+
 Bench
 -----
 
