@@ -76,14 +76,15 @@ device, 2.6 mV of VBE, and hv MOS devices 7 mV um (nmos) and 4.5 mV um
   corner at 40 MHz.
 - The followers against the replica: two units a side, each its own draw,
   give 10 % of area ratio, 2.6 mV.
-- The comparator pair (2 x 40 um by 2 um): 0.8 mV a device, 1.1 mV.
-- Its mirror load (2 x 16 um by 2 um): 0.8 mV between the two, which in weak
-  inversion moves the decision by about 1.6 mV.
+- The comparator pair (40 um by 2 um a side): 0.8 mV a device, 1.1 mV.
+- Its mirror load (16 um by 2 um a side): 0.8 mV a device, 1.1 mV between
+  the two, which moves the decision by about as much, the pair and the
+  mirror both being in weak inversion.
 
-Together 3.2 mV at one sigma against the 18 mV: a detector stuck high needs
-5.6 sigma. At the threshold pk moves by I1 / I0 = 0.65 mV for each mV of b,
+Together 3.0 mV at one sigma against the 18 mV: a detector stuck high needs
+6 sigma. At the threshold pk moves by I1 / I0 = 0.65 mV for each mV of b,
 so one sigma moves the threshold by about 10 %; three sigma at fast_hot
-(26.6 mV, below) reach 34.6 mV, still within the 37 mV.
+(26.6 mV, below) reach about 34.5 mV, still within the 37 mV.
 
 Common-mode steps. The gain stage's tail holds its output common mode, so a
 step at outp and outn barely reaches pk. What does reach it (the
