@@ -22,7 +22,7 @@ the 18 mV that separates pk from the replica with no signal.
 Fix. The pair has a mirror load of its own, whose output z switches a 20 uA
 pmos source into the chain; y is pulled down against 10 uA, so the chain
 only has to carry twice the opposing current, and only the pair and its
-load set the decision (2 mV at one sigma).
+load set the decision (1.6 mV at one sigma).
 
 The gain stage's offset, rectified
 ----------------------------------
