@@ -30,6 +30,8 @@ cosc osc 0 10f
 .nodeset v(nb)=0.8 v(xdut.amp_e)={vcm - 0.8} v(xdut.col_p)={0.86*vdd - 0.8} v(xdut.col_n)={0.86*vdd - 0.8}
 + v(xdut.amp_p)={vdd - 0.3} v(xdut.amp_n)={vdd - 0.3} v(xdut.mid)={vdd - 0.3} v(xdut.base_p)={vdd - 0.3}
 + v(xdut.base_n)={vdd - 0.3} v(xdut.pk)={vdd - 1.1} v(xdut.ref)={vdd - 1.1}
++ v(xdut.calb)=0 v(xdut.en)={vddd} v(xdut.enb)=0 v(xdut.cmp_s)={vdd - 1.9}
++ v(xdut.cmp_d)={vdd - 0.9} v(xdut.z)={vdd - 0.1} v(xdut.y)={vddd} v(osc)=0
 
 * collector-emitter voltage of each npn13G2 in det
 .control

@@ -84,7 +84,12 @@ device, 2.6 mV of VBE, and hv MOS devices 7 mV um (nmos) and 4.5 mV um
 Together 3.0 mV at one sigma against the 18 mV: a detector stuck high needs
 6 sigma. At the threshold pk moves by I1 / I0 = 0.65 mV for each mV of b,
 so one sigma moves the threshold by about 10 %; three sigma at fast_hot
-(26.6 mV, below) reach about 34.5 mV, still within the 37 mV.
+(26.6 mV, below) reach about 34.5 mV, still within the 37 mV. The kit's
+models spread it less than this budget: eight mismatch samples of the det
+bench at tt on the schematic (a copy of signoff/qbpf.toml with a row on
+det.threshold_mv of samples = 8, ``--corner tt --samples 8 --schematic``)
+gave 22.1 to 25.1 mV against 23.4 mV nominal, 0.87 mV at one sigma (3.7 %),
+trip delays of 11.7 to 14.4 ns and release delays of 10.3 to 10.9 ns.
 
 Common-mode steps. The gain stage's tail holds its output common mode, so a
 step at outp and outn barely reaches pk. What does reach it (the
@@ -208,6 +213,26 @@ it is not in continuous integration):
 - code 35 (39 with the kick, 2.5 codes below the onset): the kick's ring
   peaks at 4.3 mV and decays, osc stays low to the read (0.1 uV); largest
   Vce 1.07 V.
+
+The same trials at the other corners, with the codes set from the
+highest stable code on the schematic (48 at slow_cold, 36 at fast_hot;
+README), ``--at code_trip=N --at code_stay=M``:
+
+=====================================  ===========  ======  ===========
+trial                                  slow_cold    tt      fast_hot
+=====================================  ===========  ======  ===========
+trip code (with the kick)              47 (51)      40 (44) 35 (39)
+osc up after the kick (ns)             71           59      43
+limit cycle, peak differential (V)     0.22         0.28    0.37
+largest npn13G2 Vce, trip trial (V)    1.19         1.18    1.19
+stay code (with the kick)              42 (46)      35 (39) 30 (34)
+kick's ring, peak differential (mV)    3.3          4.3     5.7
+ring over the block bench threshold    0.15         0.18    0.21
+osc at the read, stay trial            low          low     low
+largest npn13G2 Vce, stay trial (V)    1.09         1.07    1.03
+=====================================  ===========  ======  ===========
+
+osc is low through the hold before the kick in every trial.
 
 .. image:: ../plots/det_trip.png
 
