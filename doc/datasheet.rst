@@ -112,8 +112,11 @@ and fast_hot, so the kick's ring of 3.7 mV is 0.14 to 0.17 of it; osc rises
 cycle stops; common-mode steps of 50 mV at the outputs leave it low (det
 bench, ``signoff sim signoff/qbpf.toml det --corner CORNER --samples 0
 --schematic``). A tone at the input near f0 above about -60 dBm trips a code
-just below the onset, so the receiver calibrates with its input quiet. The
-design note on the oscillation detector gives the analysis.
+just below the onset, so the receiver calibrates with its input quiet. In
+the filter (schematic, det_trip bench), a trial 2.5 to 3 codes above the
+onset trips 43 to 71 ns after the kick at every corner, and one about 2
+codes below stays low 0.5 us after it; the kick's ring there is 3.3 to
+5.7 mV. The design note on the oscillation detector gives the analysis.
 
 Operating conditions
 --------------------

@@ -215,8 +215,9 @@ it is not in continuous integration):
   Vce 1.07 V.
 
 The same trials at the other corners, with the codes set from the
-highest stable code on the schematic (48 at slow_cold, 36 at fast_hot;
-README), ``--at code_trip=N --at code_stay=M``:
+README's highest stable codes on the schematic (48 at slow_cold, 36 at
+fast_hot, from before the fine and kick legs, which moved tt's from 42 to
+41), ``--at code_trip=N --at code_stay=M``:
 
 =====================================  ===========  ======  ===========
 trial                                  slow_cold    tt      fast_hot
