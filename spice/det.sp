@@ -67,7 +67,7 @@ xrb_n mid base_n vss rppd w=1u l=76u b=0
 
 * peak followers, 20 uA each from 4 mirror fingers on pk
 * the emitters share pk, so pk follows the larger base. 0.4 pF holds pk over
-* a cycle (0.16 kohm at f0 against 1.3 kohm of follower output resistance)
+* a cycle (0.16 kohm at f0 against 0.65 kohm of the followers' 1 / gm)
 * and slews down at 0.1 V/ns once the signal stops.
 xpeak_p vdd base_p pk vss npn13G2 Nx=1
 xpeak_n vdd base_n pk vss npn13G2 Nx=1
@@ -87,10 +87,10 @@ xrep_sw rep_s en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xrep_c ref vss cap_cmim w=11.52u l=11.52u
 
 * comparator, an sg13_hv pair of 10 uA a side with a mirror load
-* 2 x 20 um by 2 um for about 0.8 mV of Vth spread a device (the kit's 7 mV um),
-* against the 18 mV between ref and pk. the mirror is 2 x 8 um by 2 um (its
-* spread moves the decision by about 2 mV) and wide enough that its Vsg stays
-* near 0.9 V: z, the pk side's drain, then rises to within 0.2 V of vdd while
+* 40 um by 2 um a side for about 0.8 mV of Vth spread a device (the kit's
+* 7 mV um), against the 18 mV between ref and pk. the mirror is 16 um by 2 um
+* a side (its spread moves the decision by about 1.1 mV) and wide enough that
+* its Vsg stays near 0.9 V: z, the pk side's drain, then rises to within 0.2 V of vdd while
 * ref is above pk, which shuts the switch below, and falls to the tail node
 * once pk passes ref.
 xcmp_r cmp_d ref cmp_s vss sg13_hv_nmos w=40u l=2u ng=4
