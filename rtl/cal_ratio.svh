@@ -4,8 +4,8 @@
 // the cal bench reads it from here. Chosen once, at tt, from the cal bench's own trip
 // (r = x40 / xo_read), so that the detector's late read lies inside it; never tuned
 // per corner.
-// Chosen by: signoff sim signoff/qbpf.toml cal --corner tt --samples 0 -j 1 --schematic,
-// with osc read as the outputs' differential envelope against 30 mV, before the
-// detector was in the filter: x40 = 130.10, xo_read = 168, x40 / xo_read = 0.7744,
-// 256 r = 198.2. To be chosen again from the detector's own trip at tt.
-localparam logic [7:0] CAL_RATIO = 8'd198;
+// Chosen by: signoff sim signoff/qbpf.toml cal --corner tt --samples 0 -j 1, every
+// block but the tank and the detector drawn: x40 = 128.89, xo_read = 169 (trip 153,
+// one fine code past the first unstable fine code 168), x40 / xo_read = 0.7627,
+// 256 r = 195.25.
+localparam logic [7:0] CAL_RATIO = 8'd195;
