@@ -781,13 +781,15 @@ to the code under test with kick raised, and reads osc 0.5 us later. The
 specification's rows run with qf = 0, kick low and cal_en low.
 
 The cal bench runs the procedure on the transistors with the bench in the
-logic's place. Its fine ac search gives the onset and the Q = 40 fine code.
-The figures below come from ``signoff sim signoff/qbpf.toml cal --corner
-CORNER --samples 0 -j 1 --schematic`` on this revision (every block as a
-schematic). xo and x40 are the fine codes where 1/Q, interpolated between
-fine codes, crosses 0 and 1/40. The Q steps are taken between adjacent fine
-codes over the four steps around the Q = 40 fine code, so that every fine
-leg toggles.
+logic's place. Its fine ac search, with the detector enabled as in the
+trials, gives the onset and the Q = 40 fine code. The figures below come
+from ``signoff sim signoff/qbpf.toml cal --corner CORNER --samples 0 -j 1``
+on this revision, with every block but the tank and the detector drawn
+(calibration report runs). xo and x40 are the fine codes where 1/Q,
+interpolated between fine codes, crosses 0 and 1/40. The Q steps are taken
+between adjacent fine codes over the four steps around the Q = 40 fine code,
+so that every fine leg toggles; at tt they include the carry from fine code
+127 to 128, the largest step.
 
 .. list-table::
    :header-rows: 1
@@ -798,42 +800,41 @@ leg toggles.
      - fast_hot
      - Limit
    * - first unstable fine code
-     - 167
-     - 194
+     - 168
+     - 195
      - 146
      -
    * - continuous onset xo (fine codes)
-     - 166.42
-     - 193.34
-     - 145.33
+     - 167.39
+     - 194.54
+     - 145.47
      -
    * - continuous Q = 40 code x40 (fine codes)
-     - 130.10
-     - 151.55
-     - 113.46
+     - 128.89
+     - 150.99
+     - 111.37
      -
    * - x40 / xo
-     - 0.7818
-     - 0.7839
-     - 0.7807
+     - 0.7700
+     - 0.7761
+     - 0.7655
      -
    * - smallest Q step between fine codes (%) (q_step_min)
-     - 2.72
-     - 2.41
-     - 3.07
+     - 2.66
+     - 2.27
+     - 2.84
      - at least 1.7
    * - largest Q step between fine codes (%) (q_step_max)
-     - 2.98
-     - 2.59
-     - 3.27
+     - 3.47
+     - 2.43
+     - 3.09
      - at most 4
 
-With every block drawn (the same command without ``--schematic``, at tt)
-the first unstable fine code is 168, xo 167.41, x40 128.91 and x40 / xo
-0.7701, and the fine Q steps lie within 2.66 and 3.46 %, the largest across
-the carry from fine code 127 to 128. The drawn blocks lower x40 / xo by
-1.5 % from the schematic's, so r is chosen on the extracted netlist, the
-one that the sign-off judges.
+On the schematic (``--schematic``) the fine steps lie within 2.41 and
+3.27 % and x40 / xo within 0.7807 and 0.7839 at the three corners; the drawn
+blocks lower x40 / xo by about 1.5 %, so r is chosen on the extracted
+netlist, the one that the sign-off judges: r = 195 / 256 = 0.7617, from
+x40 / xo_read = 0.7627 at tt.
 
 The rows cal_q (Q at the landed code, 36 to 44), cal_trip (the read onset
 0 to +2 fine codes from the first unstable fine code) and cal_vce (the

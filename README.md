@@ -86,7 +86,9 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 | model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.08 |  |  | at most 1 at tt |
 | SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 46.4 | 45.6 | 46.6 | stretch: at least 40 at tt |
 | SFDR over the 3 dB band, model (dB) | model | schematic | signoff sim --schematic | 47.0 | 45.8 | 47.8 | stretch: at least 40 at tt |
+| smallest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | extracted | signoff sim | 2.66 | 2.27 | 2.84 | at least 1.7 |
 | smallest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.72 | 2.41 | 3.07 | at least 1.7 |
+| largest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | extracted | signoff sim | 3.47 | 2.43 | 3.09 | at most 4 |
 | largest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.98 | 2.59 | 3.27 | at most 4 |
 | current from vdd with pd high (nA) | pd | extracted | signoff sim | 0.10 | 0.05 | 9.07 | at most 1000 |
 | current from vdd with pd high (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.05 | 9.08 | at most 1000 |
