@@ -7,7 +7,9 @@ integration stays under 30 minutes on 8 cores. Its first runs took 12.5
 minutes at tt with every block drawn, on a machine shared with other runs
 (``signoff sim signoff/qbpf.toml cal --corner CORNER --samples 0 -j 1``, with
 osc read as the outputs' differential envelope against 30 mV before the
-detector was in the filter).
+detector was in the filter). With the detector in the filter the
+calibration report's runs, three at once, took 24.4 minutes at tt and 22.4
+at fast_hot (``python3 tools/calibration.py --parts corner --jobs 3``).
 
 Cause. Each trial is its own transient of 0.52 us (a 20 ns hold and the
 wait W of 0.5 us) at 20 ps steps with the trapezoidal rule, 26,000 steps,
