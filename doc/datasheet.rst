@@ -836,11 +836,45 @@ blocks lower x40 / xo by about 1.5 %, so r is chosen on the extracted
 netlist, the one that the sign-off judges: r = 195 / 256 = 0.7617, from
 x40 / xo_read = 0.7627 at tt.
 
-The rows cal_q (Q at the landed code, 36 to 44), cal_trip (the read onset
-0 to +2 fine codes from the first unstable fine code) and cal_vce (the
-largest npn13G2 Vce over every trial, the coarse trip included, at most
-1.5 V) read osc from the detector, and the bench fails while the filter has
-none. The calibration report (``make calibration``, outside continuous
+The trials read osc from the detector (calibration report runs, every
+block but the tank and the detector drawn):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - tripping fine code (kick's 16 added: xo_read)
+     - 153 (169)
+     - 181 (197)
+     - 131 (147)
+     -
+   * - read onset less the first unstable fine code (cal_trip)
+     - +1
+     - +2
+     - +1
+     - 0 to +2
+   * - landed fine code
+     - 129
+     - 150
+     - 112
+     -
+   * - Q at the landed code, detector off (cal_q)
+     - 40.11
+     - 39.10
+     - 40.78
+     - 36 to 44
+   * - largest npn13G2 Vce over the trials, coarse trip included (V) (cal_vce)
+     - 1.11
+     - 1.13
+     - 1.04
+     - at most 1.5
+
+At slow_cold the trip lies at the edge of cal_trip: one fine code past the
+onset the ring grows too slowly within the 0.5 us wait. The calibration report (``make calibration``, outside continuous
 integration) gives r and the landed Q at every corner, on ten mismatch
 seeds, with iref at 0.97 and 1.03 of nominal and at -20 and 85 C, and Q at
 each landed code 40 K either side of its calibration temperature. After

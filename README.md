@@ -86,6 +86,10 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 | model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.08 |  |  | at most 1 at tt |
 | SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 46.4 | 45.6 | 46.6 | stretch: at least 40 at tt |
 | SFDR over the 3 dB band, model (dB) | model | schematic | signoff sim --schematic | 47.0 | 45.8 | 47.8 | stretch: at least 40 at tt |
+| Q at the landed fine code, calibrated | cal | extracted | signoff sim | 40.1 | 39.1 | 40.8 | 36 to 44 |
+| landed fine code (4 code + qf) | cal | extracted | signoff sim | 129 | 150 | 112 |  |
+| read onset less the first unstable fine code (fine codes) | cal | extracted | signoff sim | 1 | 2 | 1 | 0 to +2 |
+| largest Vce over the calibration trials (V) | cal | extracted | signoff sim | 1.11 | 1.13 | 1.04 | at most 1.5 |
 | smallest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | extracted | signoff sim | 2.66 | 2.27 | 2.84 | at least 1.7 |
 | smallest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.72 | 2.41 | 3.07 | at least 1.7 |
 | largest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | extracted | signoff sim | 3.47 | 2.43 | 3.09 | at most 4 |
