@@ -30,6 +30,7 @@ DRIFT_K = 40
 TEMP_RANGE = (-20, 85)
 WINDOW = (36.0, 44.0)        # the specification's Q window
 BUDGET = (36.8, 43.2)        # the plan's accuracy budget at the calibration temperature
+NOT_RUN = "not run in this report"
 PARTS = ("corner", "iref", "temp", "seeds", "drift")
 EDGE = 1.0                   # a landing this close to the window's edge calls for a third fine bit
 
@@ -119,6 +120,8 @@ def read_ratio(path):
 
 def cell(run, name, digits):
     figure = value(run, name)
+    if run is not None and run.failure == NOT_RUN:
+        return "not run"
     if figure is None:
         return "failed" if run is None or run.failure else "none"
     return f"{figure:.{digits}f}"
@@ -243,7 +246,7 @@ def main(argv=None):
     def calibrate(item):
         key, label, corner, extra, temp = item
         if key[0] not in parts:
-            return Run(key, label, [], temp, failure="not run in this report")
+            return Run(key, label, [], temp, failure=NOT_RUN)
         return run_one(args, key, label, signoff_args(args.config, "cal", corner, extra, args.out, key,
                                                       args.schematic), temp, "cal/*")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -251,7 +254,7 @@ def main(argv=None):
     if "seeds" in parts:
         seeds = seed_runs(args)
     else:
-        seeds = [Run(("seed", seed), f"tt, seed {seed}", [], failure="not run in this report")
+        seeds = [Run(("seed", seed), f"tt, seed {seed}", [], failure=NOT_RUN)
                  for seed in range(1, SEEDS + 1)]
 
     # Q at each landed code 40 K either side of its calibration temperature
