@@ -801,6 +801,10 @@ about 100 ps of each other.
      - output
      - set when load asks for a code above the ceiling, cleared by the next
        accepted load or by reset
+   * - qf[1:0], kick, cal_en
+     - output
+     - the calibration pins to qbpf, held at 0 in reset and after it; the
+       calibration logic that will drive them is not built yet
 
 .. list-table::
    :header-rows: 1

@@ -8,8 +8,10 @@ row that covers it in continuous integration. A second review of the plan
 added C1 and C2. C3 to C9 were found later, in the design and its
 verification. A third review, of the plan beyond the specification (linearity
 on the drawn core, every block drawn, power-down and Q calibration), added R15
-to R19. R15 is planned work, and no coverage is claimed for it until the
-parts exist.
+to R19. A fourth review, of the plan for Q calibration, added R20 to R24 and
+answered R15 with a fixed fraction of the oscillation onset read on a finer
+code. Coverage named as planned belongs to the calibration logic, which is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +277,14 @@ parts exist.
        and a timed ring-down at a candidate code. The onset search only
        bounds the walk, with its own ceiling and a time-out. An accuracy
        budget by hand comes first.
-     - planned: transistor runs of the calibration mode at every corner and
-       on the mismatch seeds, with iref moved by +-3 %. Not built yet.
+     - Answered by the fourth review (R20 to R24): the onset is read on the
+       fine code (two legs of LSB / 4 and LSB / 2 a tail), whose steps near
+       Q = 40 are about 3 % in place of 10 to 13 %, and the code is set to a
+       fixed fraction r of it, chosen once at tt. Rows q_step_min,
+       q_step_max, cal_q, cal_trip and cal_vce (cal bench) at every corner;
+       the calibration report (``make calibration``) on ten seeds, with
+       iref at +-3 % and at -20 and 85 C at tt. The calibration logic in
+       qctl is planned.
    * - R16
      - serious
      - Power-down by clamping nb lets the bench's PTAT reference (119 uA at
@@ -343,3 +351,65 @@ parts exist.
      - rows nf and gain at every corner, iip3_stretch at tt; IIP3 less NF at
        tt beside the README's results (design note on the IIP3 stretch
        goal, four recorded attempts)
+   * - R20
+     - serious
+     - A kick pulsed for one clock gives two opposite edges 10 ns apart,
+       whose rings cancel where f0 is a multiple of 100 MHz (2.40 and
+       2.50 GHz lie inside the untrimmed spread). A trial may also start from
+       the last trip's limit cycle and trip at once, 0.25 to 0.5 code early.
+     - The kick is one edge, held until osc is read: a leg of 8 LSB on taila
+       (a code offset of 4.00 codes, 16 fine codes) with an identical leg on
+       tailb that never switches. Each trial starts from a quiet hold two
+       coarse codes below its code, with osc required low, or is void; the
+       coarse trip comes first.
+     - rows cal_q and cal_trip (cal bench) at every corner. The logic's own
+       hold and void rule is planned with the calibration logic.
+   * - R21
+     - serious
+     - An npn13G2 follower with its base on outp and its collector on vdd
+       sits at 1.64 V of Vce at tt and 1.8 V at slow_cold with no signal.
+     - The detector's input pair is cascoded by npn13G2 devices based on
+       vcas, which hold each input transistor near 0.5 to 0.6 V and each
+       cascode near 0.85 V (1.2 V on the side that a limit cycle switches
+       off); its peak followers sit behind the gain stage's loads (design
+       note on the oscillation detector).
+     - the largest-Vce probes, which cover every npn13G2 of the detector
+       (``make probes``), in every transient bench; row cal_vce over every
+       trial of the cal bench, the coarse trip included; the det bench's
+       largest Vce, with a 0.6 V limit cycle, cal_en low, pd high and vddd
+       at 0 V
+   * - R22
+     - serious
+     - One calibration at power-up: the budget's low edge (Q 37.0) less the
+       drift from 27 to 85 C (3.4 %) gives 35.7, and a die calibrated at
+       -20 C and run at 85 C loses 4.4 %.
+     - A new calibration after the die temperature moves by 40 K (about
+       2 % of Q); the budget counts the 31 to 32 carry; a third fine bit is
+       the lever if a landing falls within 1 of the window's edge.
+     - the calibration report (``make calibration``): landings at every
+       corner, on ten seeds, with iref at +-3 % and at -20 and 85 C, and Q
+       40 K either side of the calibration temperature. The datasheet's
+       calibration procedure is planned with the logic.
+   * - R23
+     - serious
+     - Three rows could not fail: cal_q with trials from one fine code below
+       the onset passes a detector stuck high, q_step at most 4 % passes a
+       dead LSB / 4 leg or fine legs on one tail only, and cal_vce saw only
+       the quiet fine trials.
+     - Fine trials start at least two fine codes below the ac onset, a row
+       holds the trip at 0 to +2 fine codes from it, q_step holds each fine
+       step at the Q = 40 code to 1.7 to 4 %, and cal_vce counts the coarse
+       trip.
+     - rows cal_trip, q_step_min, q_step_max and cal_vce (cal bench) at
+       every corner
+   * - R24
+     - serious
+     - Each trial needs about 0.5 us of wait, so a calibration run is 1.1 to
+       2.8 us of RF; three corners and ten seeds would add 65 to 170 CPU
+       minutes to continuous integration.
+     - Only the corners run in continuous integration; the seeds, iref at
+       +-3 % and the temperatures go to the calibration report outside it.
+     - the cal bench at the three corners in ``make check``; the calibration
+       report outside it. Planned: the logic's end-to-end run under d_cosim
+       from one coarse code below the onset, in place of the bench's own
+       trials.

@@ -117,6 +117,10 @@ The four drawn blocks pass `signoff run` on their configurations, `signoff/qcore
 | inp, inn | input | AC coupled | RF input, driven from 50 ohm per side |
 | outp, outn | output | about vdd - 0.87 V | RF output into 100 ohm differential |
 | q[5:0] | input | vddd logic | Q code of the tail DAC, q[5] is the MSB |
+| qf[1:0] | input | vddd logic | fine code: legs of LSB / 4 (qf[0]) and LSB / 2 (qf[1]) on each tail; the composite code is 4 q + qf. 0 in normal use |
+| kick | input | vddd logic | calibration: switches 8 LSB onto one tail only, one held edge that rings the tank, a code offset of 4.00 codes. 0 in normal use |
+| cal_en | input | vddd logic | calibration: enables the oscillation detector; it draws nothing while low or in power-down. 0 in normal use |
+| osc | output | vddd logic | calibration: the detector's output, high while the outputs oscillate above its threshold (21 to 27 mV peak differential); low while cal_en is low |
 | pd | input | vddd logic | power-down: high stops every current from vdd; while vddd is low the filter is powered down whatever pd carries |
 | iref | input | about 0.87 V | reference current, 100 uA at 27 C, proportional to absolute temperature, sunk into the pin from vdd; the pin rises to vdd in power-down |
 | vdd | supply | 2.5 V +-5 % | analog supply |
@@ -127,7 +131,7 @@ The code is not trimmed. Codes above the Q = 60 point are outside specified use.
 
 ## Logic
 
-qctl (`rtl/qctl.sv`, on vddd) sets the code on q[5:0]. A load registers the target when it is not above the ceiling register and otherwise raises refused, which the next accepted load clears. q then steps one LSB per clock toward the registered goal. A load_ceiling writes the ceiling from target and pulls a higher goal down to it. While rst_n is low, every register is held in reset with no clock needed, and q and refused are gated to 0.
+qctl (`rtl/qctl.sv`, on vddd) sets the code on q[5:0]. A load registers the target when it is not above the ceiling register and otherwise raises refused, which the next accepted load clears. q then steps one LSB per clock toward the registered goal. A load_ceiling writes the ceiling from target and pulls a higher goal down to it. While rst_n is low, every register is held in reset with no clock needed, and q and refused are gated to 0. The calibration outputs qf, kick and cal_en are held at 0, in reset and after it: the calibration logic that will drive them is not built yet.
 
 | port | direction | description |
 |---|---|---|
@@ -137,6 +141,7 @@ qctl (`rtl/qctl.sv`, on vddd) sets the code on q[5:0]. A load registers the targ
 | load_ceiling | input | writes target into the ceiling |
 | target[5:0] | input | code for load and load_ceiling |
 | q[5:0] | output | code to qcore's drivers |
+| qf[1:0], kick, cal_en | output | the calibration pins, held at 0 in reset and after it until the calibration logic exists |
 | refused | output | the last load was above the ceiling |
 
 | register | reset value | description |
@@ -149,7 +154,7 @@ The bench `rtl` (`make rtl-bench`) runs two tests. The reset test in Icarus (`be
 
 The bench `walk` runs qctl in Icarus under ngspice's d_cosim on the whole filter with every block drawn, through the kit's sg13g2_buf_1 on each q pin, walks from code 0 to the corner's own Q = 40 code and back with a -40 dBm tone at f0, and judges a 100 mV input step at each end as the step bench does, with the tone removed first. The bench `powerup` starts qctl with every flop at one and releases reset after the supply ramp.
 
-The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow into `build/flow` with the slow and fast Liberty corners, a 5 % derate, an 18 fF load on each q output and an output delay of 2 ns. It prints the routing violations and, at each corner, the worse of the setup and hold slack. In the flow bench's run on this revision (`signoff sim signoff/qbpf.toml flow --corner tt`), qctl synthesised to 133 cells and routed with no violation. On the routed netlist with the flow's extracted parasitics, the worst slack was the hold slack at both corners, 0.359 ns at slow and 0.092 ns at fast, with setup slack of 4.71 and 5.40 ns. Every q output is driven by an sg13g2_buf_1 that the flow places at the port.
+The bench `flow` (`make flow`) takes qctl through the kit's stock OpenROAD flow into `build/flow` with the slow and fast Liberty corners, a 5 % derate, an 18 fF load on each q output and on each calibration output and an output delay of 2 ns. It prints the routing violations and, at each corner, the worse of the setup and hold slack. In the flow's run on this revision (`make flow`), qctl routed with no violation. On the routed netlist with the flow's extracted parasitics, the worst slack was the hold slack at both corners, 0.361 ns at slow and 0.093 ns at fast, with setup slack of 4.91 and 5.48 ns. Every q output is driven by an sg13g2_buf_1 that the flow places at the port; qf, kick and cal_en are tied low by sg13g2_tielo cells.
 
 ## Use
 
