@@ -760,6 +760,48 @@ system that needs Q = 40 at every corner must choose the code per corner,
 as the benches do, or add the Q-tuning loop of later work. Code 33 is stable
 at every corner, which is why qctl's ceiling resets to it.
 
+Temperature and process apart. The corners move process, passives, supply
+and temperature together. Runs of the ac bench that move one of them at a
+time (extracted, every block drawn but the tank and the detector; ``signoff
+sim signoff/qbpf.toml ac --corner CORNER --samples 0`` with ``--at temp=T``,
+and ``--at vdd=2.5 --at vddd=1.2`` where named) give the Q of the fixed
+code 33 and the code nearest Q = 40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Q of code 33
+     - Q = 40 code
+   * - tt, 2.5 V, -20 C
+     - 44.2
+     - 32
+   * - tt, 2.5 V, 27 C
+     - 43.6
+     - 32
+   * - tt, 2.5 V, 85 C
+     - 42.0
+     - 33
+   * - ss with wcs passives, 2.375 V, 27 C
+     - 27.4
+     - 38
+   * - ff with bcs passives, 2.5 V, 27 C
+     - 104.7
+     - 28
+   * - ff with bcs passives, 2.625 V, 27 C
+     - 115.3
+     - 28
+
+Over temperature alone Q moves by +1.4 % and -3.7 % from 27 C, because the
+PTAT reference holds the doublet's transconductance; over process alone
+the Q = 40 code moves by ten codes. This is the basis of the calibration
+(see Q calibration): the code is found once per die, and again only after
+the die temperature has moved by about 40 K. At ff the supply also moves Q
+(10 % from 2.5 to 2.625 V). The ss run at 2.5 V and 27 C was made too, but
+its code search failed: the operating point at code 63 did not converge
+(the npn13G2 self-heating gave NaN), on the extracted netlist and on the
+schematic alike, so the ss row is at its corner's supply of 2.375 V.
+
 Code controller
 ---------------
 
