@@ -19,6 +19,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -150,25 +151,26 @@ def coarse_start(onset):
 def walk(onset, trip_of, ceiling=FINE_CODES - 1 - KICK_OFFSET):
     """The logic's trial order: coarse codes up from coarse_start until one trips, then
     fine codes up from at least FINE_MARGIN below the onset (and from the last coarse
-    code that did not trip) until one trips. trip_of(code) runs or recalls a trial and
-    says whether osc read high. Returns the coarse and fine tripping codes and the
-    trials in order."""
+    code that did not trip) until one trips. trip_of(code, following) runs or recalls a
+    trial and says whether osc read high; following is the code that the walk tests
+    next if this one does not trip, which the bench may run beside it. Returns the
+    coarse and fine tripping codes and the trials in order."""
     order = []
 
-    def trial(code):
+    def trial(code, following):
         if not 0 <= code - HOLD_BELOW or code > ceiling:
             raise BenchError(f"trial code {code} lies outside the codes that a trial can hold and test")
         if len(order) >= MAX_TRIALS:
             raise BenchError(f"no trip within {MAX_TRIALS} trials")
         order.append(code)
-        return trip_of(code)
+        return trip_of(code, following if following <= ceiling else None)
 
     coarse = coarse_start(onset)
-    while not trial(4 * coarse):
+    while not trial(4 * coarse, 4 * coarse + 4):
         coarse += 1
     coarse_trip = 4 * coarse
     code = min(coarse_trip - 4, onset - KICK_OFFSET - FINE_MARGIN)
-    while not trial(code):
+    while not trial(code, code + 1):
         code += 1
     return coarse_trip, code, order
 
@@ -303,12 +305,19 @@ def measure(bench):
 
     trials = {}
 
-    def trip_of(code):
+    # the code that the walk tests next if this one does not trip runs beside it, so
+    # that a corner takes about half the wall time; a trial that the walk never asks
+    # for counts in no figure
+    def trip_of(code, following):
         if code not in trials:
-            trials[code] = run_trial(bench, code)
-            found = trials[code]
-            print(f"cal: trial {code} (+{KICK_OFFSET}) hold {found['hold_v']:.4g} V read {found['read_v']:.4g} V "
-                  f"osc {int(found['osc'])} vce {found['vce_max_v']:.4g} V {found['seconds']:.0f} s", file=sys.stderr)
+            codes = [code] + ([following] if following is not None and following not in trials
+                              and following - HOLD_BELOW >= 0 else [])
+            with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+                for run_code, found in zip(codes, pool.map(lambda c: run_trial(bench, c), codes)):
+                    trials[run_code] = found
+                    print(f"cal: trial {run_code} (+{KICK_OFFSET}) hold {found['hold_v']:.4g} V "
+                          f"read {found['read_v']:.4g} V osc {int(found['osc'])} vce {found['vce_max_v']:.4g} V "
+                          f"{found['seconds']:.0f} s", file=sys.stderr)
         # a trial whose hold does not read low is void (design review R20)
         if trials[code]["osc_hold"]:
             raise BenchError(f"the trial at {code} is void: osc reads high at the end of its hold")
@@ -320,6 +329,7 @@ def measure(bench):
     landed = landed_code(ratio, xo_read)
     # Q in use, with the detector off
     q_landed, landed_seconds = q_at(bench, landed)
+    walked = sorted(set(order))
     trial_seconds = sum(found["seconds"] for found in trials.values())
     figures = {
         "ratio_code": ratio,
@@ -339,8 +349,9 @@ def measure(bench):
         "trip_fine": xo_read - onset,
         "landed_code": landed,
         "q_landed": q_landed,
-        "trials": len(trials),
-        "vce_max_v": max(found["vce_max_v"] for found in trials.values()),
+        "trials": len(walked),
+        "trials_run": len(trials),
+        "vce_max_v": max(trials[code]["vce_max_v"] for code in walked),
         "search_s": search_seconds + landed_seconds,
         "trial_s": trial_seconds,
         "bench_s": time.monotonic() - start,

@@ -152,8 +152,8 @@ def walk_with(onset, late):
     """The walk against a detector that trips at codes late fine codes past the onset."""
     runs = []
 
-    def trip_of(code):
-        runs.append(code)
+    def trip_of(code, following):
+        runs.append((code, following))
         return code + cal.KICK_OFFSET >= onset + late
     return cal.walk(onset, trip_of), runs
 
@@ -164,6 +164,23 @@ def test_walk_trips_coarse_then_fine():
     assert coarse == 156
     assert trip == 155
     assert order == [152, 156, 152, 153, 154, 155]
+
+
+def test_walk_names_the_code_it_tests_next():
+    # coarse codes step by 4 and fine codes by 1; the bench may run that code beside
+    _, runs = walk_with(171, 0)
+    assert runs == [(152, 156), (156, 160), (152, 153), (153, 154), (154, 155), (155, 156)]
+
+
+def test_walk_names_no_code_past_its_ceiling():
+    runs = []
+
+    def trip_of(code, following):
+        runs.append((code, following))
+        return code >= 156
+    cal.walk(171, trip_of, ceiling=157)
+    assert (156, None) in runs
+    assert all(following is None or following <= 157 for _, following in runs)
 
 
 def test_walk_starts_two_fine_codes_below_the_onset():
