@@ -201,10 +201,11 @@ benches/det_trip.sp runs two trials of the calibration on the whole filter
 at tt on the schematic with cal_en high and the trapezoidal rule: the code
 is held for 300 ns, kick rises and is held, and osc is read 0.5 us later.
 The onset lies between codes 41 and 42 (the ac bench's highest stable code
-is 41), and kick adds 4.00 codes. Run with ``signoff sim`` on a copy of
-signoff/qbpf.toml that lists it as a bench, ``det_trip --corner tt
+is 41), and kick adds 4.00 codes. It runs from the calibration report's
+configuration, ``signoff sim calibration/qbpf.toml det_trip --corner tt
 --samples 0 --schematic`` (1.6 us of the whole filter, about 12 minutes, so
-it is not in continuous integration):
+it is not in continuous integration); the runs below were made from a copy
+of signoff/qbpf.toml that listed it, with the same deck:
 
 - code 40 (44 with the kick, 2.5 codes above the onset): osc low through the
   hold, up 59 ns after the kick, when the ring has grown to about 35 mV; the
