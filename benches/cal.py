@@ -305,13 +305,15 @@ def measure(bench):
 
     trials = {}
 
-    # the code that the walk tests next if this one does not trip runs beside it, so
-    # that a corner takes about half the wall time; a trial that the walk never asks
-    # for counts in no figure
+    # the code that the walk tests next if this one does not trip runs beside it, where
+    # that code lies no more than FINE_MARGIN past the ac onset after the kick's offset:
+    # one that trips harder runs long in its limit cycle and would hold the pair back.
+    # A trial that the walk never asks for counts in no figure.
     def trip_of(code, following):
         if code not in trials:
-            codes = [code] + ([following] if following is not None and following not in trials
-                              and following - HOLD_BELOW >= 0 else [])
+            ahead = (following is not None and following not in trials and following - HOLD_BELOW >= 0
+                     and following + KICK_OFFSET <= onset + FINE_MARGIN)
+            codes = [code] + ([following] if ahead else [])
             with ThreadPoolExecutor(max_workers=len(codes)) as pool:
                 for run_code, found in zip(codes, pool.map(lambda c: run_trial(bench, c), codes)):
                     trials[run_code] = found
