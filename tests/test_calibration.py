@@ -77,3 +77,14 @@ def test_render_names_the_budget_and_the_edge(tmp_path):
     assert "within 1 of the window's edge; outside the budget" in text
     assert "+3.8" in text
     assert "198/256" in text
+
+
+def test_kept_reads_only_what_is_there(tmp_path):
+    from types import SimpleNamespace
+    folder = str(tmp_path / "corner.tt")
+    open(folder + ".out", "w").close()
+    missing = str(tmp_path / "corner.fast_hot")
+    assert calibration.kept(SimpleNamespace(reuse=True, keep=False), missing)
+    assert calibration.kept(SimpleNamespace(reuse=False, keep=True), folder)
+    assert not calibration.kept(SimpleNamespace(reuse=False, keep=True), missing)
+    assert not calibration.kept(SimpleNamespace(reuse=False, keep=False), folder)

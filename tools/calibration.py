@@ -2,10 +2,12 @@
 """Runs the cal bench of qbpf over corners, mismatch seeds, the reference current and
 temperature outside continuous integration, and writes doc/calibration.rst.
 
-usage: calibration.py [--jobs N] [--reuse] [--schematic] [--parts LIST] [--config FILE] [--out FOLDER] [--doc FILE]
+usage: calibration.py [--jobs N] [--reuse | --keep] [--schematic] [--parts LIST] [--config FILE] [--out FOLDER] [--doc FILE]
 
 --parts names the runs to make, of corner, iref, temp, seeds and drift (all by
-default); the runs left out stand in the report as not run.
+default); the runs left out stand in the report as not run. --reuse runs nothing
+and reads the runs left in --out; --keep reads those whose output is there and
+makes the others.
 """
 
 import argparse
@@ -196,7 +198,7 @@ def failures(runs):
 def run_one(args, key, label, command, temp, pattern):
     folder = os.path.join(ROOT, args.out, folder_name(key))
     run = Run(key, label, command, temp)
-    stdout = run_signoff(command, folder + ".out", label, args.reuse)
+    stdout = run_signoff(command, folder + ".out", label, kept(args, folder))
     if stdout is None:
         run.failure = "no output from signoff"
         return run
@@ -207,12 +209,18 @@ def run_one(args, key, label, command, temp, pattern):
     return read_figures(run, logs[0])
 
 
+def kept(args, folder):
+    """Whether a run is read from what --out holds rather than made: always with
+    --reuse, and with --keep where its output is there."""
+    return args.reuse or (args.keep and os.path.isfile(folder + ".out"))
+
+
 def seed_runs(args):
     """The ten seeds at tt in one signoff sim, as many at once as --jobs allows."""
     key = ("seeds", SEEDS)
     command = signoff_args(args.config, "cal_seeds", "tt", [], args.out, key, args.schematic, SEEDS, args.jobs)
     folder = os.path.join(ROOT, args.out, folder_name(key))
-    stdout = run_signoff(command, folder + ".out", f"{SEEDS} seeds at tt", args.reuse)
+    stdout = run_signoff(command, folder + ".out", f"{SEEDS} seeds at tt", kept(args, folder))
     runs = []
     for seed in range(1, SEEDS + 1):
         run = Run(("seed", seed), f"tt, seed {seed}", command)
@@ -229,6 +237,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=3, help="runs side by side, one core each")
     parser.add_argument("--reuse", action="store_true", help="read the runs left in --out, run nothing")
+    parser.add_argument("--keep", action="store_true", help="read the runs left in --out, make the others")
     parser.add_argument("--schematic", action="store_true", help="every block as a schematic")
     parser.add_argument("--parts", default=",".join(PARTS), help="runs to make, of " + ", ".join(PARTS))
     parser.add_argument("--config", default=CONFIG)
