@@ -12,9 +12,18 @@ layouts, with Magic's capacitance extraction, together with the schematic of
 the tank, which the integrator draws (see Integration), and estimated wires
 between the blocks.
 Unless a figure names another run, it comes from ``signoff sim
-signoff/qbpf.toml BENCH --corner CORNER --samples 0`` on the sources of this
-revision (the bench runs), the same simulations that the sign-off run of
-``make check`` repeats.
+signoff/qbpf.toml BENCH --corner CORNER --samples 0`` (the bench runs), the
+same simulations that the sign-off run of ``make check`` repeats. The
+tables of Performance, f0 and Q spread, Q calibration, the detector and
+Drawn blocks come from runs of this revision, with the detector as a
+schematic and the calibration parts idle except in the cal bench. The
+figures in the running text of the other sections (Linearity, Schematic
+against extracted, Power-down, Code walk, Crossings, Integration) and the
+curves come from the same benches on the revision before the calibration
+parts (commit 3dceb83) and were not run again: on this revision the idle
+fine and kick legs move every corner's Q = 40 code down by one (design note
+on the kick leg), so those figures may differ from this revision's by that
+code's share.
 Those marked schematic simulate every block as a schematic. Those marked
 model come from the real-number model, whose parameters the model bench
 takes from block simulations at the same corner. The run that made each
@@ -392,12 +401,17 @@ Schematic against extracted
 ---------------------------
 
 The schematic column comes from ``signoff sim signoff/qbpf.toml BENCH
---corner CORNER --samples 0 --schematic`` on this revision, the extracted
-column from the bench runs above, with all four blocks drawn. The
-extraction adds 3,858 fF of wiring capacitance inside the blocks, 1,880 fF
-of it in qcore and 1,417 fF in the buffer (most of that on its outputs and
-nb), which lowers f0 by 26 to 35 MHz and moves the Q = 40 code by at most
-one LSB. The tank capacitor outside the blocks centres f0 on
+--corner CORNER --samples 0 --schematic`` on the revision before the
+calibration parts (commit 3dceb83), and was not run again on this one; the
+extracted column comes from the bench runs above, with all four blocks drawn
+and the calibration parts idle. On that revision the extraction added
+3,858 fF of wiring capacitance inside the blocks, 1,880 fF of it in qcore
+and 1,417 fF in the buffer (most of that on its outputs and nb), which
+lowered f0 by 26 to 35 MHz and moved the Q = 40 code by at most one LSB.
+With the fine and kick legs drawn qcore's wiring is 2,157 fF, and the idle
+legs raise the Q of every code, so the Q = 40 code of this revision lies one
+below that of the earlier schematic at every corner (design note on the
+kick leg). The tank capacitor outside the blocks centres f0 on
 the extracted netlist, so the schematic's f0 at fast_hot, 2.603 GHz, lies
 above the upper limit of 2.60 GHz. The specification holds f0 on the
 extracted netlist, where it is 2.568 GHz. On the schematic the wake bench

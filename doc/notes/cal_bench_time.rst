@@ -22,10 +22,19 @@ onset after the kick's offset, the onset itself and the trip, less the ones
 that the coarse walk has already run (a trial at a code is run once). The ac
 search takes 1.3 to 1.7 minutes.
 
-Fix. Not made yet. The trials cannot be shortened without changing what
-they judge: W is the logic's wait, the two fine codes below the onset are
-what catches a detector stuck high (design review R23), and the coarse
-trip's limit cycle is what cal_vce judges. The candidates are steps of
-25 ps (about 20 % less, with the trapezoidal rule's growth rate about 4 %
-low at 2.45 GHz against 2 % at 20 ps), or running the trials of a corner two
-at a time where the sign-off has idle cores.
+Fix, in part. The trials cannot be shortened without changing what they
+judge: W is the logic's wait, the two fine codes below the onset are what
+catches a detector stuck high (design review R23), and the coarse trip's
+limit cycle is what cal_vce judges. So the bench now runs the code that its
+walk tests next beside the one it asks for, where that code lies no more
+than two fine codes past the onset after the kick's offset (a code that
+trips harder runs long in its limit cycle and would hold the pair back); a
+trial that the walk never asks for counts in no figure. At tt with every
+block but the tank and the detector drawn (``signoff sim signoff/qbpf.toml
+cal --corner tt --samples 0 -j 1``, beside six other runs on 8 cores) the
+run took 19.7 minutes of wall time, against 24.4, with the same figures
+(landed fine code 129, Q 40.11, trip +1 fine code, largest Vce 1.11 V): eight
+trials run for the six that the walk asked for, 33 minutes of simulator
+time in all. The wall time still lies over the budget, and continuous
+integration with it runs over 30 minutes on 8 cores; signoff/pending lists
+this as cal_time. Steps of 25 ps were not tried.

@@ -33,7 +33,7 @@ The circuits are hand-written SPICE for ngspice, one block a file in `spice/`. T
 
 ## Results
 
-The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0`, run on the sources of this revision with qcore, gf, the buffer and the bias simulated from their extracted layouts, the tank as a schematic, and the wires between blocks as estimates. These are the runs that the sign-off run of `make check` repeats. The schematic rows come from the same command with `--schematic`, with every block as a schematic, on this revision. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The tank runs with its inductor halves uncoupled (k = 0), which gives the lowest IIP3 of the couplings from 0 to 0.75 (coupling report).
+The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNER --samples 0`, run on the sources of this revision with qcore, gf, the buffer and the bias simulated from their extracted layouts, the detector and the tank as schematics, and the wires between blocks as estimates; the calibration parts are idle (qf = 0, kick and cal_en low) in every bench but cal. These are the runs that the sign-off run of `make check` repeats. The schematic rows come from the same command with `--schematic`, with every block as a schematic, on the revision before the calibration parts (commit 3dceb83), apart from the cal bench's rows, which ran on this one; the others were not run again on the schematic. Each bench searches its own Q = 40 code. The model rows compare the real-number model, whose parameters the model bench takes from block simulations at the same corner, with the transistors. The tank runs with its inductor halves uncoupled (k = 0), which gives the lowest IIP3 of the couplings from 0 to 0.75 (coupling report).
 
 | figure | bench | netlist | run | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|---|---|
