@@ -27,3 +27,12 @@ def run_deck(tmp_path, text):
                             timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     return result, {key: float(value) for key, value in figures.items()}
+
+
+def run_edited_case(tmp_path, name, include, replace=()):
+    """Runs a case deck with each (old, new) of replace made in its text; old must be there."""
+    text = case_text(name, include)
+    for old, new in replace:
+        assert old in text
+        text = text.replace(old, new)
+    return run_deck(tmp_path, text)

@@ -1,14 +1,10 @@
 import pytest
 
-from decks import case_text, run_deck
+from decks import run_edited_case
 
 
 def run_case(tmp_path, replace=()):
-    text = case_text("det_known.sp", "det_measure.sp")
-    for old, new in replace:
-        assert old in text
-        text = text.replace(old, new)
-    return run_deck(tmp_path, text)
+    return run_edited_case(tmp_path, "det_known.sp", "det_measure.sp", replace)
 
 
 def test_known_threshold_delays_and_currents(tmp_path):

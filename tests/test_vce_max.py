@@ -1,14 +1,10 @@
 import pytest
 
-from decks import case_text, run_deck
+from decks import run_edited_case
 
 
 def run_case(tmp_path, replace=(), case="vce_max_pairs.sp", include="vce_max.sp"):
-    text = case_text(case, include)
-    for old, new in replace:
-        assert old in text
-        text = text.replace(old, new)
-    return run_deck(tmp_path, text)
+    return run_edited_case(tmp_path, case, include, replace)
 
 
 def test_largest_of_the_pairs(tmp_path):
