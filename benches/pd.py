@@ -118,7 +118,13 @@ def run_deck(bench, name, code, run):
     vddd_0, vddd_1, vddd_t1 = run.get("vddd", (1, 1, 1e-6))
     step = run.get("step", 1.0)
     lines = [bench.fixture(), sources(),
-             ".options method=trap",
+             # 1 Tohm from every node to ground: with the fine and kick legs drawn, the
+             # operating point in power-down at tt found no solution (NaN from the npn13G2
+             # self-heating, every gmin and source step failing), with the detector or
+             # without it. The shunts give each node that every off device leaves floating
+             # a defined level, and add about 1 nA to the current from vdd (1.04 against
+             # 0.10 nA at tt), which the off-current rows count against their limit.
+             ".options method=trap rshunt=1e12",
              f".include {ROOT}/benches/vce.sp",
              f".include {bench.path('lv.sp')}",
              ".control",

@@ -174,19 +174,19 @@ from qctl, the others from the bench.
      - fast_hot
      - Specification
    * - centre frequency f0 (GHz) (ac)
-     - 2.443
-     - 2.334
-     - 2.568
+     - 2.444
+     - 2.335
+     - 2.569
      - 2.30 to 2.60
    * - Q at the Q = 40 code (ac)
-     - 40.1
-     - 41.8
-     - 42.1
+     - 39.1
+     - 41.0
+     - 40.8
      - 36 to 44
    * - Q = 40 code (ac)
-     - 33
-     - 39
-     - 29
+     - 32
+     - 38
+     - 28
      -
    * - Q at code 0 (ac)
      - 7.21
@@ -194,84 +194,84 @@ from qctl, the others from the bench.
      - 7.46
      - at most 8
    * - highest stable code (ac)
-     - 42
-     - 49
-     - 37
+     - 41
+     - 48
+     - 36
      - Q of 60 reachable
    * - Q of the typical code 33 (ac)
-     - 40.1
-     - 26.3
-     - 84.6
+     - 43.6
+     - 27.6
+     - 103.2
      -
    * - transducer gain (dB) (ac)
-     - 9.7
-     - 9.3
-     - 10.9
+     - 9.5
+     - 9.1
+     - 10.6
      - at least 4
    * - tank voltage gain (ac)
-     - 2.03
-     - 2.00
-     - 2.26
+     - 1.98
+     - 1.96
+     - 2.19
      - about 1 to 3.8
    * - noise figure (dB) (noise)
-     - 21.11
-     - 21.08
-     - 21.27
+     - 21.03
+     - 21.01
+     - 21.18
      - at most 24
    * - IIP3, tones at f0 +- 5 MHz (dBm) (twotone)
-     - -6.53
+     - -6.75
      -
      -
      - at least -15 (stretch -8)
    * - IM3 slope, -34 to -28 dBm (twotone)
-     - 2.94
+     - 2.93
      -
      -
      - 2.7 to 3.3
    * - step decay ratio, Q = 40 code (step)
-     - 0.064
-     - 0.092
-     - 0.064
+     - 0.061
+     - 0.085
+     - 0.059
      - at most 0.5
    * - step decay ratio, code 33 (step)
-     - 0.064
+     - 0.078
      - 0.049
-     - 0.241
+     - 0.310
      - at most 0.5
    * - largest Vce, power-up and step (V) (step)
      - 0.94
-     - 0.99
+     - 1.05
      - 0.89
      - at most 1.5
    * - common-mode decay ratio after a kick (cm)
      - 0.012
-     - 0.013
-     - 0.011
+     - 0.012
+     - 0.010
      - at most 0.5 (project row)
    * - largest Vce, tone and blocker (V) (filter)
-     - 1.02
+     - 1.01
      - 1.06
      - 0.96
      - at most 1.5
    * - blocker rejection at 1.1 f0 (dB) (filter)
      - 16.9
-     - 17.1
-     - 17.4
+     - 17.2
+     - 17.3
      - at least 15
    * - power (mW) (filter)
-     - 32.1
-     - 26.4
-     - 39.7
+     - 32.0
+     - 26.2
+     - 39.5
      - at most 40 at tt
    * - step decay ratio after the code walk to the Q = 40 code (walk)
-     - 0.064
      - 0.097
-     - 0.085
+     - 0.095
+     - 0.052
      - at most 0.5
    * - step decay ratio after the code walk back to code 0 (walk)
-     - 0.206
-     - 0.238
-     - 0.199
+     - 0.209
+     - 0.245
+     - 0.231
      - at most 0.5
    * - largest Vce, code walk (V) (walk)
      - 0.96
@@ -279,8 +279,8 @@ from qctl, the others from the bench.
      - 0.89
      - at most 1.5
    * - largest Vce, power-up with qctl's flops at one (V) (powerup)
-     - 0.87
-     - 0.91
+     - 0.94
+     - 1.05
      - 0.82
      - at most 1.5
    * - largest code on the q pins while rst_n is low (powerup)
@@ -290,11 +290,11 @@ from qctl, the others from the bench.
      - 0
    * - model gain less transistor gain, absolute (dB) (model)
      - 0.01
-     - 0.01
-     - 0.02
+     - 0.00
+     - 0.03
      - at most 1 at tt
    * - model IIP3 less transistor IIP3, absolute (dB) (model)
-     - 0.18
+     - 0.29
      -
      -
      - at most 1 at tt
@@ -331,9 +331,9 @@ The operating point at the Q = 40 code, from the same ac runs (extracted):
      - 0.883
      - 0.782
    * - doublet tails, mean
-     - 0.776
-     - 0.548
-     - 1.030
+     - 0.778
+     - 0.550
+     - 1.033
 
 Linearity
 ---------
@@ -731,45 +731,46 @@ extracted).
      - slow_cold
      - fast_hot
    * - f0 at the Q = 40 code (GHz)
-     - 2.442
-     - 2.334
-     - 2.567
+     - 2.444
+     - 2.335
+     - 2.569
    * - Q = 40 code
-     - 33
-     - 39
+     - 32
+     - 38
      - 28
    * - Q of the code below
-     - 36.5
-     - 38.1
-     - 33.9
+     - 35.1
+     - 37.4
+     - 36.4
    * - Q at the Q = 40 code
-     - 40.4
-     - 41.8
-     - 37.8
+     - 39.1
+     - 41.0
+     - 40.8
    * - Q of the code above
+     - 43.6
      - 45.3
-     - 46.4
-     - 42.5
+     - 46.3
    * - Q of the typical code 33
-     - 40.4
-     - 26.3
-     - 86.7
+     - 43.6
+     - 27.6
+     - 103.2
    * - step decay ratio of code 33 (step)
-     - 0.064
+     - 0.078
      - 0.049
-     - 0.241
+     - 0.310
 
 With mismatch (ten fixed seeds at tt, extracted, ``--samples 10``, the
-sign-off run's rows) f0 lies within 2.439 to 2.446 GHz, the Q = 40 code
-moves between 31 and 35, the Q at that code lies within 38.1 to 41.5 and
-the gain within 9.27 to 10.03 dB. The Q of the typical code 33 spreads from
-33.9 to 52.7 over the same seeds. IIP3 lies within -7.64 to -5.75 dBm over
-five seeds (``--samples 5``). With only qcore drawn the same seeds gave 32.6
-to 52.3 for code 33 and -8.27 to -6.15 dBm.
+sign-off run's rows, this revision) f0 lies within 2.442 to 2.447 GHz, the
+Q = 40 code moves between 31 and 33, the Q at that code lies within 38.0 to
+41.9 and the gain within 9.31 to 10.15 dB. The Q of the typical code 33
+spreads from 39.0 to 55.3 over the same seeds. IIP3 lies within -8.00 to
+-6.52 dBm over five seeds (``--samples 5``). On the revision before the
+calibration parts the same seeds gave 38.1 to 41.5 at the Q = 40 code and
+-7.64 to -5.75 dBm.
 
 f0 moves by -4.5 % and +5.1 % from tt to the extreme corners, because about
 98 % of the tank capacitance is MIM. The Q of a fixed code spreads much
-more, from 26.3 to 84.6 for code 33. The spread comes from the inductor
+more, from 27.6 to 103.2 for code 33. The spread comes from the inductor
 loss, which scales with the square of f0 while the doublet's conductance
 stays nearly constant: at Q = 40 the net conductance is about a fifth of the
 inductor loss, so a 10 % change of that loss moves Q by about half. A

@@ -37,52 +37,52 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 
 | figure | bench | netlist | run | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|---|---|
-| centre frequency f0 (GHz) | ac | extracted | signoff sim | 2.443 | 2.334 | 2.568 | 2.30 to 2.60 |
+| centre frequency f0 (GHz) | ac | extracted | signoff sim | 2.444 | 2.335 | 2.569 | 2.30 to 2.60 |
 | centre frequency f0 (GHz) | ac | schematic | signoff sim --schematic | 2.472 | 2.360 | 2.603 | 2.30 to 2.60 |
-| Q at the Q = 40 code | ac | extracted | signoff sim | 40.1 | 41.8 | 42.1 | 36 to 44 |
+| Q at the Q = 40 code | ac | extracted | signoff sim | 39.1 | 41.0 | 40.8 | 36 to 44 |
 | Q at the Q = 40 code | ac | schematic | signoff sim --schematic | 39.8 | 38.3 | 40.5 | 36 to 44 |
-| Q = 40 code | ac | extracted | signoff sim | 33 | 39 | 29 |  |
+| Q = 40 code | ac | extracted | signoff sim | 32 | 38 | 28 |  |
 | Q = 40 code | ac | schematic | signoff sim --schematic | 33 | 38 | 29 |  |
 | Q at code 0 | ac | extracted | signoff sim | 7.21 | 6.98 | 7.46 | at most 8 |
 | Q at code 0 | ac | schematic | signoff sim --schematic | 7.24 | 7.01 | 7.48 | at most 8 |
-| highest stable code | ac | extracted | signoff sim | 42 | 49 | 37 | Q of 60 reachable |
+| highest stable code | ac | extracted | signoff sim | 41 | 48 | 36 | Q of 60 reachable |
 | highest stable code | ac | schematic | signoff sim --schematic | 42 | 48 | 36 | Q of 60 reachable |
-| Q of the typical code 33 | ac | extracted | signoff sim | 40.1 | 26.3 | 84.6 |  |
+| Q of the typical code 33 | ac | extracted | signoff sim | 43.6 | 27.6 | 103.2 |  |
 | Q of the typical code 33 | ac | schematic | signoff sim --schematic | 39.8 | 25.9 | 85.3 |  |
-| transducer gain (dB) | ac | extracted | signoff sim | 9.7 | 9.3 | 10.9 | at least 4 |
+| transducer gain (dB) | ac | extracted | signoff sim | 9.5 | 9.1 | 10.6 | at least 4 |
 | transducer gain (dB) | ac | schematic | signoff sim --schematic | 9.4 | 8.3 | 10.3 | at least 4 |
-| tank voltage gain | ac | extracted | signoff sim | 2.03 | 2.00 | 2.26 | about 1 to 3.8 |
+| tank voltage gain | ac | extracted | signoff sim | 1.98 | 1.96 | 2.19 | about 1 to 3.8 |
 | tank voltage gain | ac | schematic | signoff sim --schematic | 1.96 | 1.79 | 2.12 | about 1 to 3.8 |
-| noise figure (dB) | noise | extracted | signoff sim | 21.11 | 21.08 | 21.27 | at most 24 |
+| noise figure (dB) | noise | extracted | signoff sim | 21.03 | 21.01 | 21.18 | at most 24 |
 | noise figure (dB) | noise | schematic | signoff sim --schematic | 21.40 | 21.27 | 21.57 | at most 24 |
-| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | signoff sim | -6.53 |  |  | at least -15 (stretch -8) |
+| IIP3, tones at f0 +- 5 MHz (dBm) | twotone | extracted | signoff sim | -6.75 |  |  | at least -15 (stretch -8) |
 | IIP3, tones at f0 +- 5 MHz (dBm) | twotone | schematic | signoff sim --schematic | -5.28 |  |  | at least -15 (stretch -8) |
-| IM3 slope, -34 to -28 dBm | twotone | extracted | signoff sim | 2.94 |  |  | 2.7 to 3.3 |
+| IM3 slope, -34 to -28 dBm | twotone | extracted | signoff sim | 2.93 |  |  | 2.7 to 3.3 |
 | IM3 slope, -34 to -28 dBm | twotone | schematic | signoff sim --schematic | 2.99 |  |  | 2.7 to 3.3 |
-| step decay ratio, Q = 40 code | step | extracted | signoff sim | 0.064 | 0.092 | 0.064 | at most 0.5 |
+| step decay ratio, Q = 40 code | step | extracted | signoff sim | 0.061 | 0.085 | 0.059 | at most 0.5 |
 | step decay ratio, Q = 40 code | step | schematic | signoff sim --schematic | 0.064 | 0.076 | 0.054 | at most 0.5 |
-| step decay ratio, code 33 | step | extracted | signoff sim | 0.064 | 0.049 | 0.241 | at most 0.5 |
+| step decay ratio, code 33 | step | extracted | signoff sim | 0.078 | 0.049 | 0.310 | at most 0.5 |
 | step decay ratio, code 33 | step | schematic | signoff sim --schematic | 0.064 | 0.048 | 0.233 | at most 0.5 |
-| largest Vce, power-up and step (V) | step | extracted | signoff sim | 0.94 | 0.99 | 0.89 | at most 1.5 |
+| largest Vce, power-up and step (V) | step | extracted | signoff sim | 0.94 | 1.05 | 0.89 | at most 1.5 |
 | largest Vce, power-up and step (V) | step | schematic | signoff sim --schematic | 0.94 | 0.99 | 0.89 | at most 1.5 |
-| common-mode decay ratio after a kick | cm | extracted | signoff sim | 0.012 | 0.013 | 0.011 | at most 0.5 |
+| common-mode decay ratio after a kick | cm | extracted | signoff sim | 0.012 | 0.012 | 0.010 | at most 0.5 |
 | common-mode decay ratio after a kick | cm | schematic | signoff sim --schematic | 0.012 | 0.013 | 0.011 | at most 0.5 |
-| largest Vce, tone and blocker (V) | filter | extracted | signoff sim | 1.02 | 1.06 | 0.96 | at most 1.5 |
+| largest Vce, tone and blocker (V) | filter | extracted | signoff sim | 1.01 | 1.06 | 0.96 | at most 1.5 |
 | largest Vce, tone and blocker (V) | filter | schematic | signoff sim --schematic | 1.02 | 1.06 | 0.96 | at most 1.5 |
-| blocker rejection at 1.1 f0 (dB) | filter | extracted | signoff sim | 16.9 | 17.1 | 17.4 | at least 15 |
+| blocker rejection at 1.1 f0 (dB) | filter | extracted | signoff sim | 16.9 | 17.2 | 17.3 | at least 15 |
 | blocker rejection at 1.1 f0 (dB) | filter | schematic | signoff sim --schematic | 17.4 | 16.7 | 17.3 | at least 15 |
-| power (mW) | filter | extracted | signoff sim | 32.1 | 26.4 | 39.7 | at most 40 at tt |
+| power (mW) | filter | extracted | signoff sim | 32.0 | 26.2 | 39.5 | at most 40 at tt |
 | power (mW) | filter | schematic | signoff sim --schematic | 32.1 | 26.2 | 39.7 | at most 40 at tt |
-| step decay ratio after the code walk up | walk | extracted | signoff sim | 0.064 | 0.097 | 0.085 | at most 0.5 |
+| step decay ratio after the code walk up | walk | extracted | signoff sim | 0.097 | 0.095 | 0.052 | at most 0.5 |
 | step decay ratio after the code walk up | walk | schematic | signoff sim --schematic | 0.044 | 0.042 | 0.077 | at most 0.5 |
-| step decay ratio after the code walk down | walk | extracted | signoff sim | 0.206 | 0.238 | 0.199 | at most 0.5 |
+| step decay ratio after the code walk down | walk | extracted | signoff sim | 0.209 | 0.245 | 0.231 | at most 0.5 |
 | step decay ratio after the code walk down | walk | schematic | signoff sim --schematic | 0.223 | 0.247 | 0.226 | at most 0.5 |
-| largest Vce, power-up from preset flops (V) | powerup | extracted | signoff sim | 0.87 | 0.91 | 0.82 | at most 1.5 |
+| largest Vce, power-up from preset flops (V) | powerup | extracted | signoff sim | 0.94 | 1.05 | 0.82 | at most 1.5 |
 | largest Vce, power-up from preset flops (V) | powerup | schematic | signoff sim --schematic | 0.87 | 0.91 | 0.82 | at most 1.5 |
 | largest code on the q pins in reset | powerup | both | signoff sim; signoff sim --schematic | 0 | 0 | 0 | 0 |
-| model gain less transistor gain (dB) | model | extracted | signoff sim | 0.01 | 0.01 | 0.02 | at most 1 at tt |
+| model gain less transistor gain (dB) | model | extracted | signoff sim | 0.01 | 0.00 | 0.03 | at most 1 at tt |
 | model gain less transistor gain (dB) | model | schematic | signoff sim --schematic | 0.01 | 0.02 | 0.01 | at most 1 at tt |
-| model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.18 |  |  | at most 1 at tt |
+| model IIP3 less transistor IIP3 (dB) | model | extracted | signoff sim | 0.29 |  |  | at most 1 at tt |
 | model IIP3 less transistor IIP3 (dB) | model | schematic | signoff sim --schematic | 0.08 |  |  | at most 1 at tt |
 | SFDR over the 3 dB band, model (dB) | model | extracted | signoff sim | 46.4 | 45.6 | 46.6 | stretch: at least 40 at tt |
 | SFDR over the 3 dB band, model (dB) | model | schematic | signoff sim --schematic | 47.0 | 45.8 | 47.8 | stretch: at least 40 at tt |
@@ -94,28 +94,32 @@ The extracted rows come from `signoff sim signoff/qbpf.toml BENCH --corner CORNE
 | smallest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.72 | 2.41 | 3.07 | at least 1.7 |
 | largest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | extracted | signoff sim | 3.47 | 2.43 | 3.09 | at most 4 |
 | largest Q step between adjacent fine codes about the Q = 40 fine code (%) | cal | schematic | signoff sim --schematic | 2.98 | 2.59 | 3.27 | at most 4 |
-| current from vdd with pd high (nA) | pd | extracted | signoff sim | 0.10 | 0.05 | 9.07 | at most 1000 |
+| current from vdd with pd high (nA) | pd | extracted | signoff sim | 1.04 | 0.92 | 10.68 | at most 1000 |
 | current from vdd with pd high (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.05 | 9.08 | at most 1000 |
-| current from vdd with vddd at 0 V (nA) | pd | extracted | signoff sim | 0.14 | 0.40 | 7.79 | at most 1000 |
+| current from vdd with vddd at 0 V (nA) | pd | extracted | signoff sim | 1.07 | 1.22 | 9.49 | at most 1000 |
 | current from vdd with vddd at 0 V (nA) | pd | schematic | signoff sim --schematic | 0.10 | 0.04 | 8.88 | at most 1000 |
-| largest Vce in power-down (V) | pd | extracted | signoff sim | 0.32 | 0.40 | 0.33 | at most 1.5 |
+| largest Vce in power-down (V) | pd | extracted | signoff sim | 0.37 | 0.48 | 0.33 | at most 1.5 |
 | largest Vce in power-down (V) | pd | schematic | signoff sim --schematic | 0.32 | 0.40 | 0.33 | at most 1.5 |
-| Q 1 us after pd falls over settled Q | wake | extracted | signoff sim | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+| Q 1 us after pd falls over settled Q | wake | extracted | signoff sim | 1.000 | 1.001 | 1.000 | 0.9 to 1.1 |
 | Q 1 us after pd falls over settled Q | wake | schematic | signoff sim --schematic | 1.000 | 1.000 | no operating point (see below) | 0.9 to 1.1 |
-| largest Vce through both edges of pd, code 33 (V) | edges | extracted | signoff sim | 1.21 | 1.15 | 1.06 | at most 1.5 |
+| largest Vce through both edges of pd, code 33 (V) | edges | extracted | signoff sim | 1.09 | 1.02 | 1.06 | at most 1.5 |
 | largest Vce through both edges of pd, code 33 (V) | edges | schematic | signoff sim --schematic | 1.19 | 1.13 | 1.02 | at most 1.5 |
-| largest Vce, wake-up at the Q = 40 code (V) | wake | extracted | signoff sim | 1.21 | 1.15 | 1.06 | at most 1.5 |
+| largest Vce, wake-up at the Q = 40 code (V) | wake | extracted | signoff sim | 1.09 | 1.01 | 1.06 | at most 1.5 |
 | largest Vce, wake-up at the Q = 40 code (V) | wake | schematic | signoff sim --schematic | 1.19 | 1.13 | no operating point (see below) | at most 1.5 |
 | largest voltage across an sg13_lv device, power-down, edges and wake-up (V) | pd, edges, wake | extracted | signoff sim | 1.27 | 1.18 | 1.37 | at most 1.6 |
 | largest voltage across an sg13_lv device, power-down, edges and wake-up (V) | pd, edges, wake | schematic | signoff sim --schematic | 1.22 | 1.11 | no operating point (see below) | at most 1.6 |
-| largest Vce, vddd lost in normal use (V) | edges | extracted | signoff sim | 0.94 | 0.98 | 0.88 | at most 1.5 |
+| largest Vce, vddd lost in normal use (V) | edges | extracted | signoff sim | 0.97 | 1.01 | 0.90 | at most 1.5 |
 | largest Vce, vddd lost in normal use (V) | edges | schematic | signoff sim --schematic | 0.94 | 0.98 | 0.88 | at most 1.5 |
 | largest voltage across an sg13_lv device, vddd lost (V) | pd, edges | extracted | signoff sim | 1.20 | 1.08 | 1.32 | at most 1.6 |
 | largest voltage across an sg13_lv device, vddd lost (V) | pd, edges | schematic | signoff sim --schematic | 1.20 | 1.08 | 1.32 | at most 1.6 |
 
-IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts). IIP3 less NF at tt is -27.64 dB with every block drawn (-6.53 dBm less 21.11 dB) and -26.68 dB on the schematic. Drawing gf raised its transconductance at f0 and cost about 1 dB of IIP3 until Gf's degeneration and the tank's damping resistor were trimmed; the trim moved 0.3 dB from NF to IIP3, so NF at fast_hot is 21.27 dB (design note on the drawn blocks). The tank's common-mode damping holds IIP3 within -6.53 to -6.21 dBm for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted). With every block drawn the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 38.1 to 41.5 and IIP3 within -7.64 to -5.75 dBm (`--samples 10` and `--samples 5`). The schematic's f0 at fast_hot, 2.603 GHz, lies above 2.60 GHz. The specification holds f0 on the extracted netlist, and the tank capacitor outside the blocks centres it there. On the schematic the wake bench finds no operating point at fast_hot (its code search's operating point gives NaN from the first iteration); the extracted wake bench passes at every corner. The model meets the SFDR stretch row with 46.4 dB at tt with every block drawn, where the bench now integrates the noise density over the 3 dB band itself: ngspice's integrated noise had read the floor about 5.6 dB low and SFDR 3.8 dB high (50.2 dB; design note on the SFDR noise floor).
+IIP3 meets the specification's stretch row of -8 dBm at tt on both netlists (design note on the IIP3 stretch goal, four recorded attempts): -6.75 dBm extracted on this revision, at code 32 (Q 39.1). IIP3 less NF at tt is -27.78 dB with every block drawn (-6.75 dBm less 21.03 dB); on the schematic of the revision before the calibration parts it was -26.68 dB. Drawing gf raised its transconductance at f0 and cost about 1 dB of IIP3 until Gf's degeneration and the tank's damping resistor were trimmed (design note on the drawn blocks). On the revision before the calibration parts the tank's common-mode damping held IIP3 within -6.53 to -6.21 dBm for an inductor coupling k from 0 to 0.75 at tt (coupling report, extracted; not run again). With every block drawn the mismatch rows (ten fixed seeds on the Q window, five on IIP3, at tt) keep Q within 38.0 to 41.9 and IIP3 within -8.00 to -6.52 dBm (`--samples 10` and `--samples 5`). On the revision before the calibration parts the schematic's f0 at fast_hot, 2.603 GHz, lay above 2.60 GHz; the specification holds f0 on the extracted netlist, and the tank capacitor outside the blocks centres it there (2.569 GHz). On that schematic the wake bench found no operating point at fast_hot; the extracted wake bench passes at every corner. The model meets the SFDR stretch row with 46.4 dB at tt with every block drawn, where the bench now integrates the noise density over the 3 dB band itself: ngspice's integrated noise had read the floor about 5.6 dB low and SFDR 3.8 dB high (50.2 dB; design note on the SFDR noise floor).
 
-With pd high the filter draws at most 9.1 nA from vdd (fast_hot), with the bench's reference still connected, and at most 7.8 nA with vddd at 0 V, where the level shifter holds power-down. After pd falls the supply current is within 1 % of its final value in 230 to 292 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.21 V and no sg13_lv device 1.37 V in power-down, on either edge of pd, or when vddd is lost (pd, edges and wake benches; design note on power-down).
+With the calibration parts idle (qf = 0, kick and cal_en low) every row of the specification and of the project holds, against the bench runs of the revision before them (commit 3dceb83): power at tt 31.95 mW against 32.1 mW (limit of the calibration work: within 0.5 mW); NF 21.03, 21.01 and 21.18 dB against 21.11, 21.08 and 21.27 dB at tt, slow_cold and fast_hot (within 0.1 dB); IIP3 at tt -6.75 dBm against -6.53 dBm, 0.22 dB lower against at most 0.2 dB, which is not met and stands in `signoff/pending` (idle_iip3). The idle kick leg and its dummy hang 32 mirror fingers of drain on each tail and raise the Q of every code, so each corner's Q = 40 code is one lower than before (32, 38 and 28); a switch in the leg's drain, which hid them, put 2.02 V across an sg13_lv device in power-down and was dropped (design note on the kick leg).
+
+The calibration (cal bench, its rows at every corner, extracted, run through the calibration report's configuration, `signoff sim calibration/qbpf.toml cal --corner CORNER -j 1`, which lists the same bench): the fine steps near Q = 40 lie within 2.27 and 3.47 % (q_step, 1.7 to 4 %); the trials trip 1, 2 and 1 fine codes past the ac onset after the kick's offset (cal_trip, 0 to +2); the largest npn13G2 Vce over every trial, the coarse trip included, is 1.13 V (cal_vce, at most 1.5 V); and Q at the landed code is 40.11, 39.10 and 40.78 at tt, slow_cold and fast_hot (cal_q, 36 to 44), with r = 195 / 256 chosen once at tt (`rtl/cal_ratio.svh`). The calibration report (`make calibration`) lands Q within 38.77 and 40.78 over the corners, iref at 0.97 and 1.03 of nominal and tt at -20 and 85 C, inside the plan's budget of 36.8 to 43.2 and never within 1 of 36 or 44; 40 K from the calibration temperature Q moves by -2.2 to +2.7 %. Its ten mismatch seeds were not run (`signoff/pending`, calibration_seeds). The cal bench takes 20 to 25 minutes a corner on a loaded machine, over its budget of about 10 CPU minutes (cal_time).
+
+With pd high the filter draws at most 10.7 nA from vdd (fast_hot), with the bench's reference still connected, and at most 9.5 nA with vddd at 0 V, where the level shifter holds power-down. These benches now give every node 1 Tohm to ground (ngspice's rshunt), because with the fine and kick legs drawn their operating point at tt found no solution without it; the shunts add about 1 nA to each of these currents. After pd falls the supply current is within 1 % of its final value in 240 to 297 ns, and 1 us after the fall Q at the Q = 40 code equals its settled value within 0.1 % at every corner. No npn13G2 passes 1.09 V and no sg13_lv device 1.37 V in power-down, on either edge of pd, or when vddd is lost (pd, edges and wake benches; design note on power-down).
 
 The four drawn blocks pass `signoff run` on their configurations, `signoff/qcore.toml`, `gf.toml`, `buffer.toml` and `bias.toml`: DRC, LVS and extraction of each drawn block, and each block's locked row on the whole filter with that block and qcore drawn and the others as schematics (f0 for qcore and gf, gain for the buffer, the highest stable Q for the bias) at every corner, beside the project's rows that design review R18 asks for (NF with gf drawn, the common-mode decay with the buffer drawn, power at tt with the bias drawn). Areas from signoff's figures: qcore 41,861 um2 (with its fine and kick legs), gf 10,283 um2, buffer 9,530 um2 and bias 22,481 um2. Open rows and parts are listed in `signoff/pending`, which continuous integration prints.
 
