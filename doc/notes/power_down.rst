@@ -146,3 +146,24 @@ after pd falls is 1.038 times its settled value at fast process, -20 C and
 2.375 V, against 1.000 elsewhere. The supply current has settled there as
 elsewhere, and the slower part has not been run down; the self-heating of
 the npn13G2 units, which cool in power-down, is a candidate.
+
+No operating point in power-down at tt with the fine and kick legs drawn
+-----------------------------------------------------------------------
+
+What failed. With the fine legs, the kick leg and its dummy drawn in qcore,
+the pd, edges and wake benches stopped at tt: the operating point of their
+first run gave NaN (the npn13G2 self-heating's temperature limit received
+NaN) and every gmin and source step failed (``signoff sim
+signoff/qbpf.toml pd edges wake --corner tt --samples 0``, extracted).
+slow_cold and fast_hot converged. The same pd run on a copy of qbpf without
+the detector failed alike, so the detector is not the cause.
+
+Cause. Not run down. In power-down every current stops, so the nodes that
+only off devices touch (the sources of the DAC's open switches, the kick
+dummy's source, the doublet's emitters) have no defined level but their
+junctions' leakage; the new legs add such nodes.
+
+Fix. The power-down benches give every node 1 Tohm to ground (ngspice's
+rshunt). Every run then converged (op_fallbacks 0 at every corner), and the
+shunts add about 1 nA to the current from vdd (1.04 against 0.10 nA at tt
+before the legs), which the off-current rows count against their 1000 nA.
