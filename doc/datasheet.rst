@@ -1175,15 +1175,21 @@ pd rising, and the filter's supply current is within 1 % of its final value
 of mirror gates on nb. Allow 1 us after pd falls before the filter is used,
 which the pd_wake row covers.
 
-Power-up order. vdd and vddd may come up in either order. While vddd is
-below the threshold of the level shifter's sg13_hv pull-downs (0.41 to
-0.64 V over the corners in a run of the device alone), the filter stays
-powered down whatever pd carries, and it wakes when vddd rises if pd is
-low. Hold rst_n low until vddd is valid (see Code controller), and pd high
-until the code is loaded if the filter must not run at code 0 first. The
-step bench's power-up (vdd in 100 ns, vddd 50 ns later) gives a largest Vce
-of 0.94, 0.99 and 0.89 V at tt, slow_cold and fast_hot (step bench,
-extracted).
+Power-up order. vdd must take at least 100 ns to rise from 0 V; a faster
+rise is outside specified use. A 20 ns rise fails: with cal_en low the
+detector's pair and cascodes carry no current, so the cascodes' emitters
+follow vcas, which the bias string's capacitors hold back, while their
+collector loads follow vdd, and the Vce of a cascode passes the 1.5 V limit
+at slow_cold and tt (a transient run of the filter with its four drawn
+blocks extracted; no committed bench raises vdd this fast). vdd and vddd may
+come up in either order. While vddd is below the threshold of the level
+shifter's sg13_hv pull-downs (0.41 to 0.64 V over the corners in a run of
+the device alone), the filter stays powered down whatever pd carries, and it
+wakes when vddd rises if pd is low. Hold rst_n low until vddd is valid (see
+Code controller), and pd high until the code is loaded if the filter must
+not run at code 0 first. The step bench's power-up (vdd in 100 ns, vddd 50
+ns later) gives a largest Vce of 0.94, 0.99 and 0.89 V at tt, slow_cold and
+fast_hot (step bench, extracted).
 
 Drawn blocks
 ------------

@@ -5,7 +5,7 @@ The plan was reviewed against the specification before any design work, by
 reading and hand calculation from the kit's models. Each finding below is kept
 with its failing case, its severity, the fix now in the design and the bench or
 row that covers it in continuous integration. A second review of the plan
-added C1 and C2. C3 to C9 were found later, in the design and its
+added C1 and C2. C3 to C10 were found later, in the design and its
 verification. A third review, of the plan beyond the specification (linearity
 on the drawn core, every block drawn, power-down and Q calibration), added R15
 to R19. A fourth review, of the plan for Q calibration, added R20 to R24 and
@@ -413,3 +413,9 @@ not built yet.
        report outside it. Planned: the logic's end-to-end run under d_cosim
        from one coarse code below the onset, in place of the bench's own
        trials.
+   * - C10
+     - moderate
+     - A 20 ns vdd rise takes the disabled detector's cascode past 1.5 V Vce
+       at slow_cold and tt: its emitter follows vcas, which lags vdd.
+     - vdd must rise in at least 100 ns.
+     - row vce_step (step bench)

@@ -136,7 +136,7 @@ The four drawn blocks pass `signoff run` on their configurations, `signoff/qcore
 | osc | output | vddd logic | calibration: the detector's output, high while the outputs oscillate above its threshold (21 to 27 mV peak differential); low while cal_en is low |
 | pd | input | vddd logic | power-down: high stops every current from vdd; while vddd is low the filter is powered down whatever pd carries |
 | iref | input | about 0.87 V | reference current, 100 uA at 27 C, proportional to absolute temperature, sunk into the pin from vdd; the pin rises to vdd in power-down |
-| vdd | supply | 2.5 V +-5 % | analog supply |
+| vdd | supply | 2.5 V +-5 % | analog supply; must take at least 100 ns to rise from 0 V. A faster rise is outside specified use: a 20 ns rise fails, because it drives the disabled detector's cascode over the 1.5 V Vce limit at slow_cold and tt |
 | vddd | supply | 1.2 V +-10 % | logic supply of the code drivers, the pd input and the reference switch |
 | vss | supply | 0 V | ground and substrate |
 
