@@ -154,7 +154,9 @@ for s, side in ((-1, "n"), (1, "p")):
 for s in (-1, 1):
     u0 = PU["dummy"]
     place(npn, s, u0, YP)
-    du = (u0 + FIN + 0.2, u0 + C1.right + 0.45)
+    # the strap clears the outer emitter finger by 0.25 um: both are wider than 0.3 um, so the
+    # kit's M1.e asks 0.22 um where they run side by side for more than 1 um
+    du = (u0 + FIN + 0.25, u0 + C1.right + 0.45)
     sbox(s, "Metal1", du[0], YP + B1.bottom, du[1], YP + C1.top)
     scuts(s, "Via1", u0 + E2.right - 0.31, YP + E2.bottom, u0 + E2.right + 0.01, YP + E2.top)
     sstack(s, "Metal2", "Metal4", du[0], YP + E2.bottom, du[1], YP + E2.top)

@@ -97,7 +97,9 @@ for k in range(NCOL):
     place(npn, x, YQ)
     if k == 0 or k == NCOL - 1:
         # dummy column: every terminal of both units to a strap on the outer side, then to the ring
-        sx0, sx1 = (x + C1.left - 0.7, x + FIN0 - 0.25) if k == 0 else (x + FIN + 0.2, x + C1.right + 0.45)
+        # the strap clears the outer emitter finger by 0.25 um: both are wider than 0.3 um, so the
+        # kit's M1.e asks 0.22 um where they run side by side for more than 1 um
+        sx0, sx1 = (x + C1.left - 0.7, x + FIN0 - 0.25) if k == 0 else (x + FIN + 0.25, x + C1.right + 0.45)
         box("Metal1", sx0, YD + B1.bottom, sx1, YQ + C1.top)
         for y in (YD, YQ):
             ex0, ex1 = (x + E2.left, x + E2.left + 0.3) if k == 0 else (x + E2.right - 0.3, x + E2.right)
@@ -108,8 +110,9 @@ for k in range(NCOL):
     side = ORDER[k - 1]
     name = f"{side}{sum(1 for s in ORDER[:k] if s == side)}"
     ux0, ux1 = x + C1.left, x + C1.right
-    # diode: base strip strapped to its collector strip beside the last emitter finger
-    box("Metal1", x + FIN + 0.2, YD + B1.bottom, x + B1.right, YD + C1.top)
+    # diode: base strip strapped to its collector strip beside the last emitter finger, 0.25 um
+    # clear of it (M1.e: 0.22 um beside a line wider than 0.3 um; the strap is 0.375 um wide)
+    box("Metal1", x + FIN + 0.25, YD + B1.bottom, x + B1.right, YD + C1.top)
     # transistor emitter down to the diode's collector, over the transistor's base strip
     box("Metal1", ux0, YD + C1.bottom, ux1, CH_M1)
     n1 = cuts("Via1", ux0, YD + C1.bottom, ux1, CH_M1)
