@@ -199,37 +199,37 @@ The project needs `signoff`, the sign-off command of this workplace. It runs the
 
 ## Tests
 
-`bash .ci/run` is the test command: it installs make, rsync, util-linux, pytest, numpy and klayout, stops on a missing tool or kit, and runs `make check`. On a clean clone of revision c4215b3, with an empty HOME and the shared folder beside it, on 8 cores, it passed in 21 min 41 s: 266 unit tests passed, `SIGNOFF PASS` for qcore, gf, buffer, bias and qbpf (faults 5 of 5), and `signoff/pending` printed. Continuous integration of revision 7745191 had passed in 47 min (2812 s) on the machine that lands the project; times move with the machine and its load. The times below are from the c4215b3 run: the parts from their logs, the benches from the first and last file written in each of their run folders, summed over corners and samples.
+`bash .ci/run` is the test command: it installs make, rsync, util-linux, pytest, numpy and klayout, stops on a missing tool or kit, and runs `make check`. On a clean clone of revision f4778f6, with an empty HOME and the shared folder beside it, on 8 cores, it passed in 26 min 7 s: 266 unit tests passed, `SIGNOFF PASS` for qcore, gf, buffer, bias and qbpf (faults 5 of 5), and `signoff/pending` printed. The same command on revision c4215b3 had passed in 21 min 41 s on this machine, and continuous integration of revision 7745191 in 47 min (2812 s) on the machine that lands the project; times move with the machine and its load. The times below are from the f4778f6 run: the parts from their logs, the benches from the first and last file written in each of their run folders, summed over corners and samples.
 
 Each block configuration runs with two jobs at nice 10 beside the filter's, which runs at full priority.
 
 | part | wall time |
 |---|---|
-| unit tests (pytest, nice 10) | 7 min 18 s |
-| `make blocks` (nice 10) | done 5.7 min into the run |
-| `signoff/qcore.toml` | done 16.3 min in; DRC 3.2 min, spec 15.0 min |
-| `signoff/gf.toml` | done 18.2 min in; DRC 12.3 min, spec 17.9 min |
-| `signoff/bias.toml` | done 18.5 min in; DRC 2.9 min, spec 18.2 min |
-| `signoff/buffer.toml` | done 19.3 min in; DRC 3.6 min, spec 18.8 min |
-| `signoff/qbpf.toml` | done 21.7 min in; spec 19.1 min, faults 2.3 min |
+| unit tests (pytest, nice 10) | 9 min 15 s |
+| `make blocks` (nice 10) | done 6.6 min into the run |
+| `signoff/qcore.toml` | done 19.7 min in; DRC 5.0 min, spec 17.9 min |
+| `signoff/gf.toml` | done 22.2 min in; DRC 5.7 min, spec 21.7 min |
+| `signoff/bias.toml` | done 22.8 min in; DRC 3.6 min, spec 22.3 min |
+| `signoff/buffer.toml` | done 23.6 min in; DRC 4.5 min, spec 22.9 min |
+| `signoff/qbpf.toml` | done 26.1 min in; spec 22.9 min, faults 2.7 min |
 
 | qbpf bench | runs | wall time summed (min) | minutes into the run, first start to last end |
 |---|---|---|---|
-| walk | 3 corners | 51.2 | 0.4 to 19.4 |
-| powerup | 3 corners | 43.5 | 0.4 to 16.3 |
-| twotone | tt and 5 samples | 32.4 | 1.6 to 7.3 |
-| cal | 3 corners | 26.9 | 7.3 to 17.6 |
-| step | 3 corners | 14.6 | 1.9 to 11.8 |
-| model | 3 corners | 12.4 | 7.1 to 19.2 |
-| ac | 3 corners and 10 samples | 7.9 | 0.5 to 1.7 |
-| filter | 3 corners | 6.3 | 6.5 to 9.0 |
-| cm | 3 corners | 5.1 | 8.9 to 10.8 |
-| wake | 3 corners | 4.4 | 16.1 to 17.8 |
-| edges | 3 corners | 2.7 | 16.4 to 17.5 |
-| noise | 3 corners | 2.0 | 1.1 to 1.9 |
-| flow | once | 1.7 | 7.2 to 8.9 |
-| pd | 3 corners | 0.6 | 15.8 to 16.3 |
-| rtl | once | 0.2 | 7.2 to 7.4 |
+| walk | 3 corners | 62.2 | 0.5 to 23.3 |
+| powerup | 3 corners | 51.5 | 0.5 to 19.8 |
+| twotone | tt and 5 samples | 38.2 | 1.9 to 8.7 |
+| cal | 3 corners | 33.7 | 8.7 to 21.8 |
+| step | 3 corners | 16.5 | 2.4 to 13.5 |
+| model | 3 corners | 14.9 | 8.5 to 23.4 |
+| ac | 3 corners and 10 samples | 9.7 | 0.6 to 2.2 |
+| filter | 3 corners | 7.9 | 7.7 to 10.9 |
+| wake | 3 corners | 5.5 | 19.7 to 21.7 |
+| cm | 3 corners | 5.0 | 10.8 to 12.7 |
+| edges | 3 corners | 3.5 | 19.9 to 21.4 |
+| noise | 3 corners | 2.4 | 1.4 to 2.4 |
+| flow | once | 2.1 | 8.7 to 10.8 |
+| pd | 3 corners | 0.7 | 19.2 to 19.9 |
+| rtl | once | 0.2 | 8.5 to 8.7 |
 
 ## Documents
 
